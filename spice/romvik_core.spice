@@ -1,0 +1,24 @@
+* Romvik drawn core: bridge amplifier, Rref, Rd, peak holder and test loads
+.subckt romvik_core VDD VSS IB_AMP IB_PEAK VMID VMID_REF DRV DUT_IN DUT_OUT HOLD_RST TEST TSEL VPEAK
+
+* bridge amplifier
+* the inverting node is held at vmid_ref, which feeds gates only
+Xamp VDD VSS IB_AMP VMID_REF DUT_IN DUT_OUT romvik_amp
+
+* reference and de-sensitive resistors
+* Rref 1 kOhm, w 2.85 for matching and 250 uA peak
+XRref DRV DUT_IN VSS sky130_fd_pr__res_high_po w=2.85 l=7.52
+* Rd 500 Ohm returns its signal current to the buffered vmid, never to vmid_ref
+XRd DUT_IN VMID VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+
+* peak holder
+Xpeak VDD VSS IB_PEAK HOLD_RST DUT_OUT VMID VPEAK romvik_peak
+
+* production test loads
+Xtest VDD VSS TEST TSEL DUT_IN DUT_OUT romvik_testload
+
+* wire estimates
+cwire_in DUT_IN VSS 40f
+cwire_out DUT_OUT VSS 60f
+
+.ends romvik_core
