@@ -1,0 +1,104 @@
+Romvik detect bench: REST, fake and live over three codes around the resonant code
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/spice/romvik.spice
+.include $ROOT/benches/fixture/coil.sp
+.include $ROOT/benches/fixture/supply.sp
+.include $ROOT/benches/fixture/codes.sp
+.option num_threads=1
+.param rp_load=1.8k kres=9 scan=1 osc_on=1
+
+Xsupply vdd 0 romvik_supply vdc={vdd}
+
+* control pins behind 100 Ohm; EN is high from the start, so each run starts settled
+ven en_src 0 {vdd}
+vtest test_src 0 0
+vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd*osc_on} 4u {vdd*osc_on} 4.0005u 0)
+vhold hold_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1u {vdd} 1.0005u 0)
+ren en_src en 100
+rtest test_src test 100
+rosc osc_src osc_en 100
+rhold hold_src hold_rst 100
+Xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 0 romvik_codes vhigh={vdd} kres={kres} scan={scan}
+
+Xchip vdd 0 en test test osc_en hold_rst sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 dut_in dut_out vpeak romvik
+Xcoil dut_in dut_out 0 romvik_coil rp={rp_load}
+cadc vpeak 0 2p
+
+.control
+save v(dut_out) v(vpeak) v(xchip.vmid_ref)
+
+* resonant code: scan every code with the fake coil, 0.6 us a code
+tran 1n 15.4u 0 1n
+let best = -1
+let code_best = -1
+let code = 0
+while code < 24
+  let window_start = 1u + code * 0.6u + 0.3u
+  let window_end = 1u + (code + 1) * 0.6u
+  set from = $&window_start
+  set to = $&window_end
+  let swing = -1
+  meas tran swing pp v(dut_out) from=$from to=$to
+  if swing > best
+    let best = swing
+    let code_best = code
+  end
+  let code = code + 1
+end
+if best < 0
+  echo "detect: the scan measured no swing"
+  quit 1
+end
+if code_best < 1
+  let code_best = 1
+end
+if code_best > 22
+  let code_best = 22
+end
+set code_value = $&code_best
+
+* three codes around it: REST, then fake, then live
+alterparam scan=0
+alterparam kres=$code_value
+alterparam osc_on=0
+reset
+tran 1n 6.1u 0 1n
+let rest = -9
+meas tran rest find v(vpeak) at=6u
+
+alterparam osc_on=1
+reset
+tran 1n 6.1u 0 1n
+let held_fake = -9
+let bridge_fake = -9
+let vmid_ref_swing = -1
+meas tran held_fake find v(vpeak) at=6u
+meas tran bridge_fake max v(dut_out) from=1u to=4u
+meas tran vmid_ref_swing pp v(xchip.vmid_ref) from=2.5u to=3u
+
+alterparam rp_load=1.62k
+reset
+tran 1n 6.1u 0 1n
+let held_live = -9
+let bridge_live = -9
+meas tran held_live find v(vpeak) at=6u
+meas tran bridge_live max v(dut_out) from=1u to=4u
+
+if rest < -8 or held_fake < -8 or held_live < -8 or bridge_fake < -8 or bridge_live < -8 or vmid_ref_swing < 0
+  echo "detect: a measure did not run"
+  quit 1
+end
+
+let amp_fake = 1000 * (held_fake - rest)
+let amp_live = 1000 * (held_live - rest)
+let delta = amp_fake - amp_live
+let efficiency = (held_fake - held_live) / (bridge_fake - bridge_live)
+let swing_mv = 500 * vmid_ref_swing
+echo "resonant_code = $&code_best"
+echo "amp_fake_mv = $&amp_fake"
+echo "amp_live_mv = $&amp_live"
+echo "delta_mv = $&delta"
+echo "holder_efficiency = $&efficiency"
+echo "vmid_ref_swing_mv = $&swing_mv"
+.endc
+.end

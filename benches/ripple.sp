@@ -1,0 +1,93 @@
+Romvik ripple bench: held peak with and without 20 mV of supply ripple at 24 MHz
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/spice/romvik.spice
+.include $ROOT/benches/fixture/coil.sp
+.include $ROOT/benches/fixture/supply.sp
+.include $ROOT/benches/fixture/codes.sp
+.option num_threads=1
+.param rp_load=2k kres=9 scan=1 ripple_amp=0
+
+Xsupply vdd 0 romvik_supply vdc={vdd} ripple={ripple_amp}
+
+* control pins behind 100 Ohm; EN is high from the start, so each run starts settled
+ven en_src 0 {vdd}
+vtest test_src 0 0
+vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 4u {vdd} 4.0005u 0)
+vhold hold_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1u {vdd} 1.0005u 0)
+ren en_src en 100
+rtest test_src test 100
+rosc osc_src osc_en 100
+rhold hold_src hold_rst 100
+Xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 0 romvik_codes vhigh={vdd} kres={kres} scan={scan}
+
+Xchip vdd 0 en test test osc_en hold_rst sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 dut_in dut_out vpeak romvik
+Xcoil dut_in dut_out 0 romvik_coil rp={rp_load}
+cadc vpeak 0 2p
+
+.control
+save v(dut_out) v(vpeak)
+
+* resonant code: scan every code with the air coil, 0.6 us a code
+tran 1n 15.4u 0 1n
+let best = -1
+let code_best = -1
+let code = 0
+while code < 24
+  let window_start = 1u + code * 0.6u + 0.3u
+  let window_end = 1u + (code + 1) * 0.6u
+  set from = $&window_start
+  set to = $&window_end
+  let swing = -1
+  meas tran swing pp v(dut_out) from=$from to=$to
+  if swing > best
+    let best = swing
+    let code_best = code
+  end
+  let code = code + 1
+end
+if best < 0
+  echo "ripple: the scan measured no swing"
+  quit 1
+end
+if code_best < 1
+  let code_best = 1
+end
+if code_best > 22
+  let code_best = 22
+end
+set code_value = $&code_best
+alterparam scan=0
+alterparam kres=$code_value
+
+* air, then live, each with ripple off and on
+let held = vector(4)
+let index = 0
+foreach load 2k 1.62k
+  foreach amplitude 0 20m
+    alterparam rp_load=$load
+    alterparam ripple_amp=$amplitude
+    reset
+    tran 1n 6.1u 0 1n
+    let reading = -9
+    meas tran reading find v(vpeak) at=6u
+    if reading < -8
+      echo "ripple: the held peak was not measured"
+      quit 1
+    end
+    let held[index] = reading
+    let index = index + 1
+  end
+end
+
+let shift_air = 1000 * abs(held[1] - held[0])
+let shift_live = 1000 * abs(held[3] - held[2])
+let shift = shift_air
+if shift_live > shift_air
+  let shift = shift_live
+end
+echo "resonant_code = $&code_best"
+echo "shift_air_mv = $&shift_air"
+echo "shift_live_mv = $&shift_live"
+echo "shift_mv = $&shift"
+.endc
+.end

@@ -1,0 +1,64 @@
+Romvik test-mode bench: held amplitude with each on-chip load, no coil
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/spice/romvik.spice
+.include $ROOT/benches/fixture/supply.sp
+.include $ROOT/benches/fixture/codes.sp
+.option num_threads=1
+.param tsel_on=0 osc_on=1
+
+Xsupply vdd 0 romvik_supply vdc={vdd}
+
+* control pins behind 100 Ohm; EN is high from the start, so each run starts settled
+ven en_src 0 {vdd}
+vtest test_src 0 {vdd}
+vtsel tsel_src 0 {vdd*tsel_on}
+vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd*osc_on} 4u {vdd*osc_on} 4.0005u 0)
+vhold hold_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1u {vdd} 1.0005u 0)
+ren en_src en 100
+rtest test_src test 100
+rtsel tsel_src tsel 100
+rosc osc_src osc_en 100
+rhold hold_src hold_rst 100
+Xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 0 romvik_codes vhigh={vdd} kres=9 scan=0
+
+* no coil: the pins keep their pads
+Xchip vdd 0 en test tsel osc_en hold_rst sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 dut_in dut_out vpeak romvik
+cpad_in dut_in 0 2p
+cpad_out dut_out 0 2p
+cadc vpeak 0 2p
+
+.control
+save v(vpeak)
+
+* REST level and held peak with each load: 2.0 kOhm, then 1.6 kOhm
+let held = vector(4)
+let index = 0
+foreach select 0 1
+  foreach running 0 1
+    alterparam tsel_on=$select
+    alterparam osc_on=$running
+    reset
+    tran 1n 6.1u 0 1n
+    let reading = -9
+    meas tran reading find v(vpeak) at=6u
+    if reading < -8
+      echo "testmode: the held peak was not measured"
+      quit 1
+    end
+    let held[index] = reading
+    let index = index + 1
+  end
+end
+
+let amp_high = 1000 * (held[1] - held[0])
+let amp_low = 1000 * (held[3] - held[2])
+if amp_low < 1
+  echo "testmode: no amplitude with the 1.6 kOhm load"
+  quit 1
+end
+let ratio = amp_high / amp_low
+echo "amp_2k0_mv = $&amp_high"
+echo "amp_1k6_mv = $&amp_low"
+echo "ratio = $&ratio"
+.endc
+.end
