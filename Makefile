@@ -1,0 +1,25 @@
+# Romvik front end
+JOBS ?= $(shell nproc)
+CONFIG := signoff/romvik.toml
+SEQ_VVP := build/rtl/romvik_seq.vvp
+
+.PHONY: all rtl sweep test clean
+
+all: rtl
+
+rtl: $(SEQ_VVP)
+
+$(SEQ_VVP): rtl/romvik_seq.sv benches/cosim/romvik_seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s romvik_seq_cosim $^
+
+# Full sweeps at the typical corner, held amplitudes of each coil
+sweep: rtl
+	signoff sim $(CONFIG) main --corner tt -j $(JOBS)
+
+# The whole sign-off run
+test: rtl
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification, its limits and the plan. Each finding below was worked as a concrete case,
+and the plan was changed before design started. A second reading of the plan later added
+cases C1 to C4. The last column names the bench or run that covers each finding; the
+figures themselves are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With gm tracking 1/R and ends at 20 and 5.5 MHz, code 23 runs at 7.2 MHz at the
+       crossing of fast transistors, -20 C and low passives, over the 7 MHz limit.
+     - high
+     - Source-degenerated integrators (Gm near 1/Rs on res_high_po), ends moved to 19.5 and
+       5.0 MHz at tt with ``23 Cunit = 2.9 (Cref + Cpar)``.
+     - ``osc`` bench at every corner (rows ``sweep_low_end``, ``sweep_high_end``), and the
+       crossing run ``signoff sim signoff/romvik.toml osc --corner ff_hot --at temp=-20``.
+   * - R2
+     - A 25% spread of VOSC left no drive level that met both the 25 mV step and the
+       0.55 V swing with the air load.
+     - high
+     - VOSC is a resistor ratio times vmid_ref, from a limiting negative-conductance OTA
+       against a defined res_high_po loss, held within 10%.
+     - ``osc.vosc_mv`` at every corner, the ``detect`` and ``main`` benches, and ``ripple``
+       with the air load.
+   * - R3
+     - Rd returned about 60 uA of 10 MHz current into vmid_ref, putting 15 to 18 mV on the
+       amplifier's reference and cutting the bridge step from 45 to 38 mV.
+     - high
+     - Rd returns to vmid, the buffer's output. The amplifier, the driver and the amplitude
+       reference take vmid_ref, which feeds gates only.
+     - ``detect`` prints ``vmid_ref_swing_mv`` with the VDD/2 buffer as transistors; ``loop``
+       and ``vmid`` load the buffer with Rd.
+   * - R4
+     - The step budget took 5% for loop gain and nothing for the code grid. A plain NMOS
+       follower keeps about 0.75 of the step, so 34 mV became about 27 mV at ss_cold.
+     - medium
+     - The holder's follower sits in its own p-well with body tied to source, and the budget
+       is worked per corner (36, 30 and 43 mV).
+     - ``detect`` (``delta_mv`` and ``holder_efficiency``) and ``main`` at every corner.
+   * - R5
+     - At 140 MHz the coil's Cp sets the feedback factor near 0.95 with or without Rd, and
+       Rd of 200 Ohm or less deepens the resonance notch until the loop nearly crosses there.
+     - medium
+     - The amplifier gives 55 degrees by itself at f = 0.95 into its real load, and Rd stays
+       at 400 Ohm or more (500 Ohm is used).
+     - ``loop`` prints the margin at every crossing with each coil, and the air load with Rd
+       removed, 250 Ohm and 1000 Ohm.
+   * - R6
+     - A holder reset to VSS needs a fast bleed to settle its REST level within a sweep, and
+       that bleed droops the held peak by 52 to 88 mV.
+     - medium
+     - HOLD_RST presets the hold node from a replica follower on vmid with a matched bleed.
+       The bleed droops 0.1 mV/us or less, and both sweeps are read after DONE.
+     - ``main`` prints ``rest_drift_mv`` over the REST sweep's last 2 us at every corner.
+   * - R7
+     - START with EN low, or just after EN, ran a sweep on an unpowered front end, so the
+       amplitude read near 0 mV and a copy passed as a very conductive finger.
+     - medium
+     - EN is synchronised in the sequencer, START counts only after ten clocks of EN, and EN
+       or RST_N low ends a sweep without DONE.
+     - ``main`` starts every run with EN low. The sequencer's own bench is not built yet and
+       is listed in ``signoff/pending``.
+   * - C1
+     - VPEAK had no stated read window, and an ADC sampler that connects late shares charge
+       with the hold capacitor.
+     - medium
+     - VPEAK is read between 2 and 10 us after DONE, and the ADC's sampler tracks VPEAK from
+       START. The bleed is a constant current, so its droop is common to both readings.
+     - ``main`` takes ``delta_mv`` at the end of the window and prints ``window_droop_mv``.
+   * - C2
+     - Tails that follow 1/R for frequency but VMID/R for amplitude make gm follow mobility,
+       which the judged corners hide because their errors offset.
+     - high
+     - Already handled by R1 and R2: the integrators are degenerated and the amplitude comes
+       from a separate limiting OTA.
+     - The ``osc`` crossing run at fast, cold, low RC and 1.89 V.
+   * - C3
+     - With VOSC 25% high the air load clips, and a resonance midway between codes loses a
+       further part of the step.
+     - high
+     - Already handled by R2 (VOSC within 10%) and R4 (grid loss in the budget). The run with
+       the resonance midway between codes is listed in ``signoff/pending``.
+     - ``ripple`` with the air load, ``osc.vosc_mv`` at every corner.
+   * - C4
+     - Limiting in the integrators adds no damping, so the amplitude settles where the
+       losses balance and halves if the parasitic loss doubles.
+     - high
+     - A defined res_high_po loss on each integrator node, well above the parasitic losses,
+       and a limiting negative-conductance OTA sized against it.
+     - ``osc.vosc_mv`` at every corner and over the codes (``vosc_high_mv``, ``vosc_low_mv``).
