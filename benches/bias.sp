@@ -25,8 +25,10 @@ XMpeak ib_peak ib_peak vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 p
 save i(vsense)
 tran 2n 40u uic
 
-* reference 2 us after the enable edge, final as the mean of the last 10 us
-meas tran iearly find i(vsense) at=3u
+* The fixture's 1 nH rings against the small die capacitance and puts a
+* fast ripple on the ammeter, so both readings are short means.
+* reference 2 us after the enable edge, final over the last 10 us
+meas tran iearly avg i(vsense) from=2.95u to=3.05u
 meas tran ifinal avg i(vsense) from=30u to=40u
 if length(iearly) = 1 and length(ifinal) = 1
   if abs(ifinal) > 1e-9

@@ -1,0 +1,60 @@
+* Romvik passive peak holder
+.subckt romvik_peak VDD VSS IB HOLD_RST IN VMID VPEAK
+
+* bias
+XMdiode IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1:76, about 130 nA
+XMrep_ref nrep IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrep_diode nrep nrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 30 nA
+XMbleed_ref nbleed IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbleed_diode nbleed nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* hold node
+* follower in its own p-well, body on the source, so the held step is not cut by body effect
+* W=1 keeps VTH down, L=0.5 matches the replica
+XMfollow VDD IN VPEAK VPEAK sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 pF beside the 2 pF sampler, small because every current here scales with it
+XChold VPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* bleed from nbleed, about 0.2 nA, for a droop near 0.08 mV/us into 2.6 pF
+* L stays at 8, the longest the models bin
+XMbleed VPEAK nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* replica
+* The hold node rises from VSS to the replica in the last 800 ns of the reset,
+* and lands near a resting hold node when the replica is about 800 times the
+* follower, whatever the replica's own current.
+XMreplica rep_drain VMID rep rep sky130_fd_pr__nfet_01v8 W=800 L=0.5 nf=40 ad=116 as=116 pd=848 ps=848
+* about 65 nA
+XMrep_sink rep nrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak, so the replica's inrush after the discharge stays near 50 uA
+XMrep_supply rep_drain discharge VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset
+* A follower cannot pull the hold node down, so the first 200 ns of the reset
+* discharges it with the replica cut off. The replica then lifts it to the rest level.
+XMreset VPEAK HOLD_RST rep VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdischarge rep discharge VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* discharge pulse on the rising edge of HOLD_RST
+XMinv1p hold_b HOLD_RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinv1n hold_b HOLD_RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 100 kOhm into 2 pF
+XRdelay hold_b slow VSS sky130_fd_pr__res_high_po w=0.35 l=107
+XCdelay slow VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XMinv2p slow_b slow VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinv2n slow_b slow VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv3p slow_q slow_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinv3n slow_q slow_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnandp1 discharge_b HOLD_RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnandp2 discharge_b slow_q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnandn1 discharge_b HOLD_RST nand_mid VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnandn2 nand_mid slow_q VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinv4p discharge discharge_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMinv4n discharge discharge_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimates
+cwire_vpeak VPEAK VSS 20f
+cwire_rep rep VSS 20f
+
+.ends romvik_peak
