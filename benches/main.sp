@@ -31,7 +31,8 @@ cstart start 0 5f
 crest rest 0 5f
 
 * sequencer, co-simulated in Icarus
-.model to_logic adc_bridge(in_low=0.5 in_high=1.3 rise_delay=0.2n fall_delay=0.2n)
+* one threshold: an unknown state between two would give Icarus two rising clock edges
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n)
 .model to_pin dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/romvik_seq.vvp"]
 aseq_in [clk rst_n en start rest] [d_clk d_rst_n d_en d_start d_rest] to_logic
@@ -104,7 +105,7 @@ cadc_live vpeak_live 0 2p
 
 .control
 save v(vpeak_fake) v(vpeak_live) v(done_pin) v(osc_en) i(v.xsupply_fake.vsource)
-tran 1n 85u 0 1n
+tran 2n 85u
 
 * sweep ends
 let t_rest_done = -1
