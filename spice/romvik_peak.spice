@@ -3,30 +3,28 @@
 
 * bias
 XMdiode IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 1:76, about 130 nA
-XMrep_ref nrep IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMrep_diode nrep nrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 30 nA
 XMbleed_ref nbleed IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMbleed_diode nbleed nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * hold node
 * follower in its own p-well, body on the source, so the held step is not cut by body effect
-* W=1 keeps VTH down, L=0.5 matches the replica
-XMfollow VDD IN VPEAK VPEAK sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5 pF beside the 2 pF sampler, small because every current here scales with it
-XChold VPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-* bleed from nbleed, about 0.2 nA, for a droop near 0.08 mV/us into 2.6 pF
+* Wide and short, so the node creeps up from close to the crest within a 1 us code.
+* A narrow follower stays near its preset, where the creep squeezes the fake-to-live step.
+XMfollow VDD IN VPEAK VPEAK sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=5.8 pd=44.6 ps=44.6
+* 1.5 pF beside the 2 pF sampler, against gate coupling when the oscillator stops
+XChold VPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* bleed from nbleed, about 0.2 nA, for a droop near 0.05 mV/us into 3.6 pF
 * L stays at 8, the longest the models bin
 XMbleed VPEAK nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica
-* The hold node rises from VSS to the replica in the last 800 ns of the reset,
-* and lands near a resting hold node when the replica is about 800 times the
-* follower, whatever the replica's own current.
-XMreplica rep_drain VMID rep rep sky130_fd_pr__nfet_01v8 W=800 L=0.5 nf=40 ad=116 as=116 pd=848 ps=848
-* about 65 nA
-XMrep_sink rep nrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The hold node rises from VSS to the replica in the last 800 ns of the reset.
+* It lands some 100 mV under the follower's own rest level, so a REST sweep
+* still creeps up by about 1 mV/us at its end.
+XMreplica rep_drain VMID rep rep sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=40 ad=116 as=116 pd=848 ps=848
+* twenty bleeds for twenty followers, about 4 nA
+XMrep_sink rep nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=8.4 L=8 nf=2 ad=1.22 as=1.22 pd=9.24 ps=9.24
 * weak, so the replica's inrush after the discharge stays near 50 uA
 XMrep_supply rep_drain discharge VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

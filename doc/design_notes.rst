@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a failure met while the first channel was built, with its cause and the fix.
+Figures are schematic, from single-corner runs of ``signoff sim`` unless stated.
+
+Bias
+----
+
+Start-up stuck at ss_cold
+  The first start-up device tied vgp to vgn and held the core near 0.2 uA for about 3 us,
+  a 97% settling error at 2 us. An enable-edge pulse (200 fF MIM) now drives a device that
+  lifts vgn, and a stronger NMOS discharges the pulse node once vgn is up. Start-up takes
+  about 0.2 us and the start-up path carries no current afterwards. Note that it relies on
+  the rising edge of EN, so there is no static start-up path.
+
+Supply ringing on the bias reading
+  The bench supply's 1 nH rings against the small die capacitance and put about 0.5% of
+  fast ripple on the ammeter while the core current was steady. The bench now reads both
+  values as short means.
+
+VDD/2 buffer
+------------
+
+Output impedance
+  A single follower loop gave 217 Ohm at 10 MHz. A larger lead resistor at the fold node,
+  a longer input device and an lvt output device bring it to 86 Ohm at tt. A few Ohm, as
+  the plan asked, is out of reach at 130 uA and 50 pF, so the remaining 5 mV on vmid
+  adds a small gain error that is common to every load.
+
+Offset of the trim amplifier
+  Unequal load drain voltages gave 8 to 14 mV, and longer loads made it worse (19 mV).
+  lvt mirror loads bring it to 5 mV at tt and 11 mV at ss_cold.
+
+Peak holder
+-----------
+
+Follower too weak for its bleed
+  The first follower (W = 1 um) could not keep up. With the droop held to 0.1 mV/us the
+  bleed is about 0.2 nA, so the hold node never reaches equilibrium within a 1 us code and
+  creeps up logarithmically from where it started. A weak follower leaves the node near
+  its preset, where the creep compresses the difference between two crests: the held
+  fake-to-live step was 0.64 of the bridge step in the detect bench. A follower of 40 um
+  creeps from much closer to the crest and keeps 0.77 of the step. A wider one (160 um)
+  lost again, because its gate capacitance couples the collapse of the last crests onto
+  the hold node when the oscillator stops. The hold capacitor went from 0.5 to 1.5 pF for
+  the same reason.
+
+Bleed devices outside the model bins
+  The peak bench stopped at ss_cold with "timestep too small": bleed devices of L = 20 lie
+  outside the model bins. They are now L = 8.
+
+Oscillator
+----------
+
+No input headroom at ss_cold
+  A gate at vmid - 0.25 V (0.62 V) leaves about 50 mV for a tail, for NMOS and PMOS lvt
+  alike. The integrator inputs are AC-coupled (1.85 pF and 800 kOhm) to a bias from a
+  replica device, which puts the input sources near 0.4 V. The driver was made inverting
+  so that its inputs sit at vmid_ref.
+
+Node latched instead of oscillating
+  With AC-coupled integrators there is no restoring force at DC, so a DC-coupled limiter
+  and the loss resistor latched the node. The limiter's sense input is AC-coupled too.
+
+Offset at the integrator nodes
+  Drain mismatch in the integrator mirrors and DIBL in the input pairs put 50 mV on the
+  nodes. Cascoded PMOS mirrors and L = 0.5 inputs bring it to 15 mV. The limiter's mirror
+  got the same cascode.
+
+Limiter reference at ss_cold
+  Body effect on the PMOS that carries the reference current, with too little headroom,
+  left the limiter current 5% low. That PMOS is now wide with its well on its source, and
+  its diode is lvt. A 21 mV offset from the reference amplifier's short input pair was
+  fixed with L = 2.
+
+Frequency targeting
+  The small-signal peak of an integrator loop this lossy reads high (17.3 MHz against 15 MHz
+  in a transient), so Cref and Rs were set from transient runs.
+
+Rref driver
+-----------
+
+Low loop gain
+  The first driver had a DC loop gain of 7.8 because its input pair and loads were short.
+  L = 0.5 brought it to about 27, which still leaves a gain error of -0.9 to -2.5% over the
+  corners.
+
+Bridge amplifier
+----------------
+
+Regular PMOS too slow for the bias
+  pfet_01v8 at L = 0.5 needed about 1.1 V of Vsg for 1.5 uA/um at tt, which leaves no
+  headroom for a PMOS tail at 1.71 V. The bias mirror, tail, input pair and output source
+  are lvt.
+
+GBW half of gm1 / (2 pi Cc)
+  The bridge presents 250 to 370 Ohm at the crossover, so the output stage's gain is only
+  about 2. The first cut gave 78 MHz and a resonance notch gain of 1.44. With a smaller Cc
+  the GBW was partly set by the parasitics at the first stage's output, so the input pair
+  went from 40 to 120 um and the tail from 80 to 100 uA, and Cc came back up to 0.36 pF.
+
+Benches
+-------
+
+Oscillator stopped in the middle of the scan
+  The detect bench's first scan showed the bridge swing collapse after code 4. The bench
+  itself turned OSC_EN off at 4 us, the end of the three-code runs, during the 15 us scan.
+  The turn-off time is now a parameter of the deck.
+
+Measures lost between analyses
+  Every tran opens a new plot, so vectors made after one run are gone after the next. The
+  decks carry readings across runs in shell variables.
+
+Maximum time step
+  A forced maximum step of 1 ns made the detect bench take about 3.7 minutes of CPU a run.
+  The whole-chip benches now take a maximum step of 2 ns and leave the rest to the
+  truncation-error control, which brought the same bench to about one minute.
