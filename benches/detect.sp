@@ -5,14 +5,14 @@ Romvik detect bench: REST, fake and live over three codes around the resonant co
 .include $ROOT/benches/fixture/supply.sp
 .include $ROOT/benches/fixture/codes.sp
 .option num_threads=1
-.param rp_load=1.8k kres=9 scan=1 osc_on=1
+.param rp_load=1.8k kres=9 scan=1 osc_off=16u osc_on=1
 
 Xsupply vdd 0 romvik_supply vdc={vdd}
 
 * control pins behind 100 Ohm; EN is high from the start, so each run starts settled
 ven en_src 0 {vdd}
 vtest test_src 0 0
-vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd*osc_on} 4u {vdd*osc_on} 4.0005u 0)
+vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd*osc_on} {osc_off} {vdd*osc_on} {osc_off + 0.5n} 0)
 vhold hold_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1u {vdd} 1.0005u 0)
 ren en_src en 100
 rtest test_src test 100
@@ -28,7 +28,7 @@ cadc vpeak 0 2p
 save v(dut_out) v(vpeak) v(xchip.vmid_ref)
 
 * resonant code: scan every code with the fake coil, 0.6 us a code
-tran 1n 15.4u 0 1n
+tran 2n 15.4u
 let best = -1
 let code_best = -1
 let code = 0
@@ -58,43 +58,58 @@ end
 set code_value = $&code_best
 
 * three codes around it: REST, then fake, then live
+* Each tran opens a new plot, so readings are carried in shell variables.
 alterparam scan=0
+alterparam osc_off=4u
 alterparam kres=$code_value
 alterparam osc_on=0
 reset
-tran 1n 6.1u 0 1n
+tran 2n 6.1u
 let rest = -9
 meas tran rest find v(vpeak) at=6u
+set rest = $&rest
 
 alterparam osc_on=1
 reset
-tran 1n 6.1u 0 1n
-let held_fake = -9
-let bridge_fake = -9
-let vmid_ref_swing = -1
-meas tran held_fake find v(vpeak) at=6u
-meas tran bridge_fake max v(dut_out) from=1u to=4u
+tran 2n 6.1u
+let held = -9
+let bridge = -9
+let vmid_ref_swing = -9
+meas tran held find v(vpeak) at=6u
+meas tran bridge max v(dut_out) from=1u to=4u
 meas tran vmid_ref_swing pp v(xchip.vmid_ref) from=2.5u to=3u
+set held_fake = $&held
+set bridge_fake = $&bridge
+set vmid_ref_swing = $&vmid_ref_swing
 
 alterparam rp_load=1.62k
 reset
-tran 1n 6.1u 0 1n
-let held_live = -9
-let bridge_live = -9
-meas tran held_live find v(vpeak) at=6u
-meas tran bridge_live max v(dut_out) from=1u to=4u
+tran 2n 6.1u
+let held = -9
+let bridge = -9
+meas tran held find v(vpeak) at=6u
+meas tran bridge max v(dut_out) from=1u to=4u
+set held_live = $&held
+set bridge_live = $&bridge
 
-if rest < -8 or held_fake < -8 or held_live < -8 or bridge_fake < -8 or bridge_live < -8 or vmid_ref_swing < 0
+let readings = vector(6)
+let readings[0] = $rest
+let readings[1] = $held_fake
+let readings[2] = $bridge_fake
+let readings[3] = $held_live
+let readings[4] = $bridge_live
+let readings[5] = $vmid_ref_swing
+if vecmin(readings) < -8
   echo "detect: a measure did not run"
   quit 1
 end
 
-let amp_fake = 1000 * (held_fake - rest)
-let amp_live = 1000 * (held_live - rest)
+let amp_fake = 1000 * (readings[1] - readings[0])
+let amp_live = 1000 * (readings[3] - readings[0])
 let delta = amp_fake - amp_live
-let efficiency = (held_fake - held_live) / (bridge_fake - bridge_live)
-let swing_mv = 500 * vmid_ref_swing
-echo "resonant_code = $&code_best"
+let efficiency = (readings[1] - readings[3]) / (readings[2] - readings[4])
+let swing_mv = 500 * readings[5]
+echo "resonant_code = $code_value"
 echo "amp_fake_mv = $&amp_fake"
 echo "amp_live_mv = $&amp_live"
 echo "delta_mv = $&delta"

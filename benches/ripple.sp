@@ -5,14 +5,14 @@ Romvik ripple bench: held peak with and without 20 mV of supply ripple at 24 MHz
 .include $ROOT/benches/fixture/supply.sp
 .include $ROOT/benches/fixture/codes.sp
 .option num_threads=1
-.param rp_load=2k kres=9 scan=1 ripple_amp=0
+.param rp_load=2k kres=9 scan=1 osc_off=16u ripple_amp=0
 
 Xsupply vdd 0 romvik_supply vdc={vdd} ripple={ripple_amp}
 
 * control pins behind 100 Ohm; EN is high from the start, so each run starts settled
 ven en_src 0 {vdd}
 vtest test_src 0 0
-vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 4u {vdd} 4.0005u 0)
+vosc osc_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} {osc_off} {vdd} {osc_off + 0.5n} 0)
 vhold hold_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1u {vdd} 1.0005u 0)
 ren en_src en 100
 rtest test_src test 100
@@ -25,10 +25,10 @@ Xcoil dut_in dut_out 0 romvik_coil rp={rp_load}
 cadc vpeak 0 2p
 
 .control
-save v(dut_out) v(vpeak)
+save v(dut_out) v(vpeak) v(vdd) v(xchip.vmid_ref)
 
 * resonant code: scan every code with the air coil, 0.6 us a code
-tran 1n 15.4u 0 1n
+tran 2n 15.4u
 let best = -1
 let code_best = -1
 let code = 0
@@ -57,37 +57,87 @@ if code_best > 22
 end
 set code_value = $&code_best
 alterparam scan=0
+alterparam osc_off=4u
 alterparam kres=$code_value
 
 * air, then live, each with ripple off and on
-let held = vector(4)
-let index = 0
-foreach load 2k 1.62k
-  foreach amplitude 0 20m
-    alterparam rp_load=$load
-    alterparam ripple_amp=$amplitude
-    reset
-    tran 1n 6.1u 0 1n
-    let reading = -9
-    meas tran reading find v(vpeak) at=6u
-    if reading < -8
-      echo "ripple: the held peak was not measured"
-      quit 1
-    end
-    let held[index] = reading
-    let index = index + 1
-  end
+alterparam rp_load=2k
+alterparam ripple_amp=0
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set air_off = $&reading
+let crest = -9
+let trough = 9
+let centre = -9
+meas tran crest max v(dut_out) from=1u to=4u
+meas tran trough min v(dut_out) from=1u to=4u
+meas tran centre find v(xchip.vmid_ref) at=0.5u
+set crest = $&crest
+set trough = $&trough
+set centre = $&centre
+
+alterparam rp_load=2k
+alterparam ripple_amp=20m
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set air_on = $&reading
+
+alterparam rp_load=1.62k
+alterparam ripple_amp=0
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set live_off = $&reading
+
+alterparam rp_load=1.62k
+alterparam ripple_amp=20m
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set live_on = $&reading
+
+let readings = vector(7)
+let readings[0] = $air_off
+let readings[1] = $air_on
+let readings[2] = $live_off
+let readings[3] = $live_on
+let readings[4] = $crest
+let readings[5] = 9 - $trough
+let readings[6] = $centre
+if vecmin(readings) < -8
+  echo "ripple: a measure did not run"
+  quit 1
 end
 
-let shift_air = 1000 * abs(held[1] - held[0])
-let shift_live = 1000 * abs(held[3] - held[2])
+* held peak moves
+let shift_air = 1000 * abs(readings[1] - readings[0])
+let shift_live = 1000 * abs(readings[3] - readings[2])
 let shift = shift_air
 if shift_live > shift_air
   let shift = shift_live
 end
-echo "resonant_code = $&code_best"
+
+* air-load swing against the output range: vmid +-0.55 V at 1.71 V, +-0.6 V at 1.89 V
+let swing_up = readings[4] - readings[6]
+let swing_down = readings[6] - (9 - readings[5])
+let swing = swing_up
+if swing_down > swing_up
+  let swing = swing_down
+end
+let allowed = 0.55 + (v(vdd)[0] - 1.71) * 0.05 / 0.18
+let swing_mv = 1000 * swing
+let margin_mv = 1000 * (allowed - swing)
+echo "resonant_code = $code_value"
 echo "shift_air_mv = $&shift_air"
 echo "shift_live_mv = $&shift_live"
 echo "shift_mv = $&shift"
+echo "air_swing_mv = $&swing_mv"
+echo "swing_margin_mv = $&margin_mv"
 .endc
 .end

@@ -31,27 +31,50 @@ cadc vpeak 0 2p
 save v(vpeak)
 
 * REST level and held peak with each load: 2.0 kOhm, then 1.6 kOhm
-let held = vector(4)
-let index = 0
-foreach select 0 1
-  foreach running 0 1
-    alterparam tsel_on=$select
-    alterparam osc_on=$running
-    reset
-    tran 1n 6.1u 0 1n
-    let reading = -9
-    meas tran reading find v(vpeak) at=6u
-    if reading < -8
-      echo "testmode: the held peak was not measured"
-      quit 1
-    end
-    let held[index] = reading
-    let index = index + 1
-  end
+alterparam tsel_on=0
+alterparam osc_on=0
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set rest_high = $&reading
+
+alterparam tsel_on=0
+alterparam osc_on=1
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set held_high = $&reading
+
+alterparam tsel_on=1
+alterparam osc_on=0
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set rest_low = $&reading
+
+alterparam tsel_on=1
+alterparam osc_on=1
+reset
+tran 2n 6.1u
+let reading = -9
+meas tran reading find v(vpeak) at=6u
+set held_low = $&reading
+
+let readings = vector(4)
+let readings[0] = $rest_high
+let readings[1] = $held_high
+let readings[2] = $rest_low
+let readings[3] = $held_low
+if vecmin(readings) < -8
+  echo "testmode: a held peak was not measured"
+  quit 1
 end
 
-let amp_high = 1000 * (held[1] - held[0])
-let amp_low = 1000 * (held[3] - held[2])
+let amp_high = 1000 * (readings[1] - readings[0])
+let amp_low = 1000 * (readings[3] - readings[2])
 if amp_low < 1
   echo "testmode: no amplitude with the 1.6 kOhm load"
   quit 1
