@@ -15,7 +15,7 @@ $(SEQ_VVP): rtl/romvik_seq.sv benches/cosim/romvik_seq_cosim.sv
 
 # Full sweeps at the typical corner, held amplitudes of each coil
 sweep: rtl
-	signoff sim $(CONFIG) main --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) main sweep_air --corner tt -j $(JOBS)
 
 # The whole sign-off run
 test: rtl

@@ -101,8 +101,11 @@ tran 2n 6.1u
 let reading = -9
 meas tran reading find v(vpeak) at=6u
 set live_on = $&reading
+let supply_swing = -9
+meas tran supply_swing pp v(vdd) from=1u to=4u
+set supply_swing = $&supply_swing
 
-let readings = vector(7)
+let readings = vector(8)
 let readings[0] = $air_off
 let readings[1] = $air_on
 let readings[2] = $live_off
@@ -110,6 +113,7 @@ let readings[3] = $live_on
 let readings[4] = $crest
 let readings[5] = 9 - $trough
 let readings[6] = $centre
+let readings[7] = $supply_swing
 if vecmin(readings) < -8
   echo "ripple: a measure did not run"
   quit 1
@@ -137,6 +141,8 @@ echo "resonant_code = $code_value"
 echo "shift_air_mv = $&shift_air"
 echo "shift_live_mv = $&shift_live"
 echo "shift_mv = $&shift"
+let ripple_mv = 500 * readings[7]
+echo "vdd_ripple_mv = $&ripple_mv"
 echo "air_swing_mv = $&swing_mv"
 echo "swing_margin_mv = $&margin_mv"
 .endc

@@ -137,8 +137,8 @@ cwirei OUTI VSS 50f
 cwireq OUTQ VSS 50f
 
 * defined loss; OUTQ also carries the match of the driver input resistor
-xrli OUTI VMID VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
+xrli OUTI VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
+xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrdq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=172.5
 
 * Limiter tail reference: (VDD - VMID_REF) forced across Rt, i.e. vmid_ref / Rt
