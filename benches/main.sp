@@ -112,5 +112,8 @@ echo "rest_drift_mv = $&drift"
 echo "window_droop_mv = $&droop"
 echo "rest_level_v = $&rest_fake"
 echo "idd_ma = $&idd"
+
+* held peaks over the run, for the datasheet's plot
+wrdata sweep.txt v(vpeak_fake) v(vpeak_live) v(done_pin)
 .endc
 .end
