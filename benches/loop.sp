@@ -3,88 +3,105 @@ Romvik bridge loop gain with each coil load
 
 .include $ROOT/benches/fixture/coil.sp
 .include $ROOT/benches/fixture/supply.sp
+.include $ROOT/benches/fixture/codes.sp
 
-.param rp_load=2k rd_length=3.13 rd_link=1m drive=0
+.param code=8
 
-* Tian's method at the amplifier's inverting input. The loop is broken between
-* DUT_IN and the INN gate, and each injection gets its own copy of the bridge,
-* so one AC run gives both the voltage and the current ratio.
-.subckt loop_bridge vac=0 iac=0
 xsupply vdd 0 romvik_supply vdc={vdd}
+vlevel vdd_level 0 dc {vdd}
 
-* stand-in for the bias block's 10 uA sink
-iamp ib 0 dc 10u
+* logic pins behind 100 Ohm
+* OSC_EN is low for the operating point of the AC runs and rises at 50 ns in
+* the swing runs
+ven en_src 0 dc {vdd}
+ren en_src en 100
+vosc osc_src 0 dc 0 pulse(0 {vdd} 50n 0.5n 0.5n 1 2)
+rosc osc_src osc_en 100
+vhold hold_src 0 dc 0
+rhold hold_src hold_rst 100
+vtest test_src 0 dc 0
+rtest test_src test 100
+vtsel tsel_src 0 dc 0
+rtsel tsel_src tsel 100
+* capacitor code, set 10 ns into a swing run
+xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 0 romvik_codes vhigh={vdd} kres={code+1} tstart=1
 
-* stand-in for the filtered divider, gates only
-vreference vmid_ref 0 dc {vdd/2}
+* references, oscillator and Rref driver
+xbias vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
+xvmid vdd 0 en ib_vmid vmid_ref vmid romvik_vmid
+xosc vdd 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref osci oscq romvik_osc
+xdrive vdd 0 ib_drv osci vmid vmid_ref drv romvik_drive
+cwire_drv drv 0 50f
+cwire_vmid_ref vmid_ref 0 30f
 
-* stand-in for the VDD/2 buffer output
-vbuffer vmid_source 0 dc {vdd/2}
-rbuffer vmid_source vmid 5
-xdecouple vmid 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=125
-
-* stand-in for the Rref driver output, 10 MHz tone for the swing check
-vdriver drive_source 0 dc {vdd/2} sin({vdd/2} {drive} 10meg)
-rdriver drive_source drv 20
-
-* bridge
-xrref drv dut_in 0 sky130_fd_pr__res_high_po w=2.85 l=7.51
-xrd rd_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l={rd_length}
-* bench link, opened to take Rd out
-rlink dut_in rd_top {rd_link}
-xcoil dut_in dut_out 0 romvik_coil rp={rp_load}
-xamp vdd 0 ib vmid_ref amp_inn dut_out romvik_amp
-
-* estimated loads
-* amplifier pin, Rref, Rd and the test switches
+* Core built here with Tian's break between DUT_IN and the amplifier's INN gate
+xamp vdd 0 ib_amp vmid_ref amp_inn dut_out romvik_amp
+vbreak amp_inn dut_in dc 0 ac 0
+iinject 0 dut_in dc 0 ac 0
+* Rref current, for the linear bridge gain of the swing check
+vmeter drv rref_top dc 0
+xrref rref_top dut_in 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
+xrd rd_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=3.13
+* Bench links: Rd, or the 250 Ohm and 1 kOhm variants, or none. The variants
+* sit beside Rd so that a case needs no reset.
+rlink dut_in rd_top 1m
+xrd250 rd250_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=0.94
+rlink250 dut_in rd250_top 1t
+xrd1000 rd1000_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
+rlink1000 dut_in rd1000_top 1t
+xpeak vdd 0 ib_peak hold_rst dut_out vmid vpeak romvik_peak
+xtest vdd 0 test tsel dut_in dut_out romvik_testload
 cwire_in dut_in 0 40f
-* holder gate (30 fF), test switches and wire
 cwire_out dut_out 0 60f
 
-* injection
-vbreak amp_inn dut_in dc 0 ac {vac}
-iinject 0 dut_in dc 0 ac {iac}
-.ends loop_bridge
+* coil and the ADC's sampler
+xcoil dut_in dut_out 0 romvik_coil rp=2k
+cadc vpeak 0 2p
 
-xvolt loop_bridge vac=1 iac=0
-xcurrent loop_bridge vac=0 iac=1
-vlevel vdd_level 0 dc {vdd}
+* EN is high from the start, so the bias must start in the operating point
+.nodeset v(xbias.vgn)=0.75
 
 .control
 set units=degrees
-save v(xvolt.dut_in) v(xvolt.amp_inn) v(xvolt.dut_out) i(v.xcurrent.vbreak) v(vdd_level)
+save v(dut_in) v(amp_inn) v(dut_out) v(drv) i(vbreak) i(vmeter) v(vdd_level)
 
 * loads, then Rd open, 250 Ohm and 1 kOhm with air
 foreach case 1 2 3 4 5 6
   set load = air
-  alterparam rp_load=2k
-  alterparam rd_length=3.13
-  alterparam rd_link=1m
   if $case = 2
     set load = fake
-    alterparam rp_load=1.8k
+    alter @r.xcoil.rcoil[resistance] = 1.8k
   end
   if $case = 3
     set load = live
-    alterparam rp_load=1.62k
+    alter @r.xcoil.rcoil[resistance] = 1.62k
   end
   if $case = 4
     set load = air_rd_open
-    alterparam rd_link=1t
+    alter @r.xcoil.rcoil[resistance] = 2k
+    alter @rlink[resistance] = 1t
   end
   if $case = 5
     set load = air_rd250
-    alterparam rd_length=0.94
+    alter @rlink250[resistance] = 1m
   end
   if $case = 6
     set load = air_rd1000
-    alterparam rd_length=7.51
+    alter @rlink250[resistance] = 1t
+    alter @rlink1000[resistance] = 1m
   end
-  reset
+
+  * voltage injection, then current injection
+  alter @vbreak[acmag] = 1
+  alter @iinject[acmag] = 0
+  ac dec 100 10k 5g
+  set plot_v = $curplot
+  alter @vbreak[acmag] = 0
+  alter @iinject[acmag] = 1
   ac dec 100 10k 5g
 
-  let tv = -v(xvolt.dut_in)/v(xvolt.amp_inn)
-  let ti = 1 + 1/i(v.xcurrent.vbreak)
+  let tv = -{$plot_v}.v(dut_in)/{$plot_v}.v(amp_inn)
+  let ti = 1 + 1/i(vbreak)
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let mag = db(loop)
   let margin = 180 - abs(ph(loop))
@@ -126,7 +143,7 @@ foreach case 1 2 3 4 5 6
       let notch_gain = 10^(notch/20)
       echo "notch_gain_air = $&notch_gain"
     end
-    let gain = db(v(xvolt.dut_out)/v(xvolt.amp_inn))
+    let gain = db({$plot_v}.v(dut_out)/{$plot_v}.v(amp_inn))
     let k = n - 1
     let unity = 0
     while k > 0
@@ -142,58 +159,131 @@ foreach case 1 2 3 4 5 6
   end
 end
 
-* swing at 10 MHz with air: a small tone gives the bridge gain, then the
-* drive is raised in two steps until the output crest is the one the supply
-* must allow
-alterparam rp_load=2k
-alterparam rd_length=3.13
-alterparam rd_link=1m
-alterparam drive=0.05
-reset
-tran 0.5n 2u 1.5u
-let out = v(xvolt.dut_out)
-let supply = mean(v(vdd_level))
-let bridge_gain = 0
-if length(out) > 100
-  let bridge_gain = (vecmax(out) - vecmin(out))/2/0.05
+* Swing with air at 10 MHz. The oscillator sets the drive level, so the coil's
+* Rp is the knob that brings the output crest to the one the supply must
+* allow. A short run at code 8 finds the code nearest 10 MHz (one code adds
+* about 0.128 of the code-0 period).
+alter @rlink1000[resistance] = 1t
+alter @rlink[resistance] = 1m
+tran 1n 1u 0.3u 1n
+let level = mean(v(drv))
+let swing = v(drv) - level
+let ta = -1
+let tb = -1
+meas tran ta when swing=0 rise=1 td=0.5u
+meas tran tb when swing=0 rise=4 td=0.5u
+set swing_done = 0
+if (ta > 0) and (tb > ta)
+  let fosc = 3/(tb - ta)
+  let target = floor(15.8*fosc/10e6 - 7.8 + 0.5)
+  if target < 0
+    let target = 0
+  end
+  if target > 22
+    let target = 22
+  end
+  set code_value = "$&target"
+  set swing_done = 1
 end
-if bridge_gain > 0.5
-  let crest = 0.55 + (supply - 1.71)*0.05/0.18
-  let full = crest/bridge_gain
-  set crest_value = "$&crest"
-  set supply_value = "$&supply"
-  set gain_value = "$&bridge_gain"
-  set drive_value = "$&full"
-  set step = 1
-  repeat 2
-    alterparam drive=$drive_value
-    reset
-    tran 0.5n 2u 1.5u
-    let out = v(xvolt.dut_out)
-    let crest = $crest_value
-    let supply = $supply_value
-    let bridge_gain = $gain_value
-    let full = $drive_value
-    let reached = 0
-    if length(out) > 100
-      let reached = (vecmax(out) - vecmin(out))/2
+
+* run with Rp 2 kOhm, then the last run at the Rp that reaches the crest
+set rp_value = 2000
+set run_value = 0
+repeat 2
+  if $swing_done = 1
+    if $run_value = 0
+      if $code_value <> 8
+        alterparam code=$code_value
+        reset
+      end
+    else
+      alter @r.xcoil.rcoil[resistance] = $rp_value
     end
-    if ($step = 2) and (reached > 0)
+    tran 1n 2u 1u 1n
+    let out = v(dut_out)
+    let supply = mean(v(vdd_level))
+    let crest = 0.55 + (supply - 1.71)*0.05/0.18
+    let level = mean(v(drv))
+    let swing = v(drv) - level
+    let ta = -1
+    let tb = -1
+    meas tran ta when swing=0 rise=1 td=1.1u
+    meas tran tb when swing=0 rise=6 td=1.1u
+    set swing_done = 0
+    if (ta > 0) and (tb > ta) and (length(out) > 100)
+      let fosc = 5/(tb - ta)
+      let reached = (vecmax(out) - vecmin(out))/2
       let swing_up_mv = 1000*(vecmax(out) - supply/2)
       let swing_down_mv = 1000*(supply/2 - vecmin(out))
-      let compression_pct = 100*(1 - reached/(bridge_gain*full))
-      let required = 1000*crest
-      echo "swing_required_mv = $&required"
-      echo "swing_up_mv = $&swing_up_mv"
-      echo "swing_down_mv = $&swing_down_mv"
-      echo "swing_compression_pct = $&compression_pct"
+      let periods = floor((2e-6 - ta)*fosc)
+      let tend = ta + periods/fosc
+      set f_value = "$&fosc"
+      set crest_value = "$&crest"
+      set reached_value = "$&reached"
+      set up_value = "$&swing_up_mv"
+      set down_value = "$&swing_down_mv"
+      set ta_value = "$&ta"
+      set tend_value = "$&tend"
+      set swing_done = 1
     end
-    if reached > 0
-      let full = full*crest/reached
-      set drive_value = "$&full"
-    end
-    set step = 2
   end
+
+  * fundamentals over whole periods
+  if $swing_done = 1
+    linearize v(dut_out) v(drv)
+    let t = time
+    let window = (t ge $ta_value)*(t lt $tend_value)
+    * angles in degrees, as units=degrees is set
+    let angle = 360*$f_value*t
+    let out_fund = mean(window*v(dut_out)*cos(angle)) - j(mean(window*v(dut_out)*sin(angle)))
+    let drv_fund = mean(window*v(drv)*cos(angle)) - j(mean(window*v(drv)*sin(angle)))
+    let ratio = mag(out_fund)/mag(drv_fund)
+    set ratio_value = "$&ratio"
+  end
+
+  * Linear bridge gain from DRV at this load and frequency, oscillator
+  * stopped. Current injected at DUT_IN stands for the Rref branch, corrected
+  * for the driver's own response at DRV.
+  if $swing_done = 1
+    alter @vbreak[acmag] = 0
+    alter @iinject[acmag] = 1
+    ac lin 1 $f_value $f_value
+    let rref = (v(drv) - v(dut_in))/i(vmeter)
+    let linear = mag(v(dut_out)/(1 + v(drv)/rref)/rref)
+    set linear_value = "$&linear"
+  end
+
+  * Rp for the last run: the crest scales with the linear gain, which is
+  * taken again at the first guess
+  if ($swing_done = 1) and ($run_value = 0)
+    let guess = 2000*$crest_value/$reached_value
+    set guess_value = "$&guess"
+    alter @r.xcoil.rcoil[resistance] = $guess_value
+    ac lin 1 $f_value $f_value
+    let rref = (v(drv) - v(dut_in))/i(vmeter)
+    let linear_guess = mag(v(dut_out)/(1 + v(drv)/rref)/rref)
+    let slope = ($reached_value*linear_guess/$linear_value - $reached_value)/($guess_value - 2000)
+    let rp_next = $guess_value
+    if slope > 0
+      let rp_next = 2000 + ($crest_value - $reached_value)/slope
+    end
+    if rp_next > 20000
+      let rp_next = 20000
+    end
+    set rp_value = "$&rp_next"
+  end
+  set run_value = 1
+end
+
+if $swing_done = 1
+  let required = 1000*$crest_value
+  let swing_up_mv = $up_value
+  let swing_down_mv = $down_value
+  let compression_pct = 100*(1 - $ratio_value/$linear_value)
+  echo "swing_required_mv = $&required"
+  echo "swing_up_mv = $&swing_up_mv"
+  echo "swing_down_mv = $&swing_down_mv"
+  echo "swing_compression_pct = $&compression_pct"
 end
 .endc
 .end

@@ -1,27 +1,26 @@
-Oscillator with its driver and the bridge input as load
+Oscillator with its driver and the bridge as load
 .option num_threads=1
 
-xsupply vdd 0 romvik_supply vdc={vdd}
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/benches/fixture/coil.sp
 .include $ROOT/benches/fixture/supply.sp
+
+xsupply vdd 0 romvik_supply vdc={vdd}
 vmeter_osc vdd vdd_osc 0
 vmeter_drv vdd vdd_drv 0
 vlevel level 0 {vdd}
 
-* vmid buffer output with its decoupling, filtered divider for vmid_ref
-vvmid vmid_src 0 {vdd/2}
-rvmid vmid_src vmid 50
-cvmid vmid 0 50p
-vvref vref_src 0 {vdd/2}
-rvref vref_src vmid_ref 50k
-cvref vmid_ref 0 20p
-
-* bias sinks
-ibosc ib_osc 0 10u
-ibdrv ib_drv 0 10u
-
 * controls behind 1 kOhm, enable edge of 0.5 ns at 50 ns
-ven en_src 0 pulse(0 {vdd} 50n 0.5n 0.5n 10u 20u)
-ren en_src osc_en 1k
+ven chip_src 0 dc {vdd}
+ren chip_src en 1k
+vosc en_src 0 pulse(0 {vdd} 50n 0.5n 0.5n 10u 20u)
+ren_osc en_src osc_en 1k
+vhold hold_src 0 dc 0
+rhold hold_src hold_rst 1k
+vtest test_src 0 dc 0
+rtest test_src test 1k
+vtsel tsel_src 0 dc 0
+rtsel tsel_src tsel 1k
 vsw0 sw0_src 0 dc 0
 rsw0 sw0_src sw0 1k
 vsw1 sw1_src 0 dc 0
@@ -69,13 +68,23 @@ rsw21 sw21_src sw21 1k
 vsw22 sw22_src 0 dc 0
 rsw22 sw22_src sw22 1k
 
+* references
+xbias vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
+xvmid vdd 0 en ib_vmid vmid_ref vmid romvik_vmid
+
+* oscillator and Rref driver
 xosc vdd_osc 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref outi outq romvik_osc
 xdrv vdd_drv 0 ib_drv outi vmid vmid_ref drv romvik_drive
+cwire_drv drv 0 50f
+cwire_vmid_ref vmid_ref 0 30f
 
-* Rref into the bridge input: pad capacitance and Rd to vmid
-xrref drv dut_in 0 sky130_fd_pr__res_high_po w=1.41 l=3.135
-cdut dut_in 0 2p
-xrd dut_in vmid 0 sky130_fd_pr__res_high_po w=1.41 l=0.96
+* bridge with the air coil and the ADC's sampler
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst test tsel vpeak romvik_core
+xcoil dut_in dut_out 0 romvik_coil rp=2k
+cadc vpeak 0 2p
+
+* EN is high from the start, so the bias must start in the operating point
+.nodeset v(xbias.vgn)=0.75
 
 .save v(outi) v(outq) v(vmid) v(level) i(vmeter_osc) i(vmeter_drv)
 .control

@@ -1,92 +1,86 @@
 Romvik VDD/2 buffer: loop gain, output impedance, ripple and start-up
 .option num_threads=1
 
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/spice/romvik_vmid.spice
+.include $ROOT/benches/fixture/coil.sp
 .include $ROOT/benches/fixture/supply.sp
+.include $ROOT/benches/fixture/codes.sp
 
-* loads on vmid: Rd into the bridge input pad, the oscillator's loss resistors
-.subckt vmid_loads VMID VSS
-XRd VMID dut_in VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-cpad dut_in VSS 2p
-Vosc_cm osc_cm VSS {vdd/2}
-XRloss_i VMID osc_cm VSS sky130_fd_pr__res_high_po w=0.69 l=7.38
-XRloss_q VMID osc_cm VSS sky130_fd_pr__res_high_po w=0.69 l=7.38
-.ends vmid_loads
+* supply with the ripple injection
+xsupply vdd_raw 0 romvik_supply vdc={vdd}
+vripple vdd_raw vdd dc 0 ac 0
 
-* gate loads on vmid_ref: bridge amplifier, Rref driver, oscillator
-.subckt ref_loads REF VSS
-XMamp drain_a REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMdrive drain_d REF VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMosc drain_o REF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Rdrain_a drain_a VSS 1meg
-Rdrain_d drain_d VSS 1meg
-Rdrain_o drain_o VSS 1meg
-.ends ref_loads
+* logic pins behind 200 Ohm
+* EN is high for the operating point of the AC runs and rises at 1 us in the
+* start-up run
+ven en_src 0 dc {vdd} pulse(0 {vdd} 1u 0.5n 0.5n 100u 200u)
+ren en_src en 200
+vosc osc_src 0 dc 0
+rosc osc_src osc_en 200
+vhold hold_src 0 dc 0
+rhold hold_src hold_rst 200
+vtest test_src 0 dc 0
+rtest test_src test 200
+vtsel tsel_src 0 dc 0
+rtsel tsel_src tsel 200
+* every capacitor code low
+xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 0 romvik_codes vhigh={vdd} kres=0 tstart=1
 
-* bias sink with the other outputs returned to VDD
-.subckt bias_for_vmid VDD VSS EN IB
-Xbias VDD VSS EN spare_osc spare_drv spare_amp IB spare_peak romvik_bias
-Rspare_osc VDD spare_osc 1k
-Rspare_drv VDD spare_drv 1k
-Rspare_amp VDD spare_amp 1k
-Rspare_peak VDD spare_peak 1k
-.ends bias_for_vmid
+xbias vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
 
-* loop gain, both loops broken at the output (Tian)
-Xsupply_loop vdd_loop 0 romvik_supply vdc={vdd}
-Xbias_loop vdd_loop 0 vdd_loop ib_loop bias_for_vmid
-Xdivider_loop vdd_loop 0 vdd_loop 0 ref_loop romvik_vmid_divider
-Xbuffer_loop vdd_loop 0 0 ib_loop ref_loop sense_loop out_loop romvik_vmid_buffer
-Vprobe sense_loop out_loop dc 0 ac 0
-Iprobe 0 sense_loop dc 0 ac 0
-Xloads_loop out_loop 0 vmid_loads
-Xref_loads_loop ref_loop 0 ref_loads
+* The VDD/2 block is built from its own inverter, divider and buffer, with both
+* loops broken at the output for Tian's method. The probes are zero outside
+* the AC runs that drive them.
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn en_b en 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdivider vdd 0 en en_b vmid_ref romvik_vmid_divider
+xbuffer vdd 0 en_b ib_vmid vmid_ref sense vmid romvik_vmid_buffer
+vprobe sense vmid dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+itest 0 vmid dc 0 ac 0
 
-* output impedance
-Xsupply_zout vdd_zout 0 romvik_supply vdc={vdd}
-Xbias_zout vdd_zout 0 vdd_zout ib_zout bias_for_vmid
-Xvmid_zout vdd_zout 0 vdd_zout ib_zout ref_zout vmid_zout romvik_vmid
-Itest 0 vmid_zout dc 0 ac 0
-Xloads_zout vmid_zout 0 vmid_loads
-Xref_loads_zout ref_zout 0 ref_loads
+* loads: oscillator (stopped), Rref driver and core
+xosc vdd 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref osci oscq romvik_osc
+xdrive vdd 0 ib_drv osci vmid vmid_ref drv romvik_drive
+cwire_drv drv 0 50f
+cwire_vmid_ref vmid_ref 0 30f
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst test tsel vpeak romvik_core
+xcoil dut_in dut_out 0 romvik_coil rp=2k
+cadc vpeak 0 2p
 
-* supply ripple to vmid_ref
-Xsupply_ripple vdd_raw 0 romvik_supply vdc={vdd}
-Vripple vdd_raw vdd_ripple dc 0 ac 0
-Xbias_ripple vdd_ripple 0 vdd_ripple ib_ripple bias_for_vmid
-Xvmid_ripple vdd_ripple 0 vdd_ripple ib_ripple ref_ripple vmid_ripple romvik_vmid
-Xloads_ripple vmid_ripple 0 vmid_loads
-Xref_loads_ripple ref_ripple 0 ref_loads
-
-* start-up from EN
-Xsupply_start vdd_start 0 romvik_supply vdc={vdd}
-Ven en_source 0 pulse(0 {vdd} 1u 0.5n 0.5n 100u 200u)
-Ren en_source en_start 200
-Xbias_start vdd_start 0 en_start ib_start bias_for_vmid
-Xvmid_start vdd_start 0 en_start ib_start ref_start vmid_start romvik_vmid
-Xloads_start vmid_start 0 vmid_loads
-Xref_loads_start ref_start 0 ref_loads
-
-* the operating point must find the bias running where EN is tied high
-.nodeset v(xbias_loop.xbias.vgn)=0.75 v(xbias_zout.xbias.vgn)=0.75 v(xbias_ripple.xbias.vgn)=0.75
+* the operating point must find the bias running with EN high
+.nodeset v(xbias.vgn)=0.75
 
 .control
-save v(sense_loop) i(vprobe) v(vmid_zout) v(ref_ripple) v(ref_start) v(vmid_start)
+save v(sense) i(vprobe) v(vmid) v(vmid_ref)
 
-* pass 1: probe voltage, test current and ripple; pass 2: probe current
+* probe voltage, probe current, test current, ripple
 alter @vprobe[acmag]=1
-alter @itest[acmag]=1
-alter @vripple[acmag]=1
 ac dec 40 1k 2g
+set plot_v = $curplot
 alter @vprobe[acmag]=0
-alter @itest[acmag]=0
-alter @vripple[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 40 1k 2g
+set plot_i = $curplot
+alter @iprobe[acmag]=0
+alter @itest[acmag]=1
+ac dec 40 1k 2g
+set plot_z = $curplot
+alter @itest[acmag]=0
+alter @vripple[acmag]=1
+ac dec 40 1k 2g
+set plot_r = $curplot
 
-let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(sense_loop)-ac1.v(sense_loop)*ac2.i(vprobe))+ac1.v(sense_loop)+ac2.i(vprobe)))
+setplot $plot_i
+let vs1 = {$plot_v}.v(sense)
+let ip1 = {$plot_v}.i(vprobe)
+let vs2 = v(sense)
+let ip2 = i(vprobe)
+let loop = -1/(1-1/(2*(ip1*vs2-vs1*ip2)+vs1+ip2))
 let loop_mag = abs(loop)
 let loop_phase = 180/pi*cph(loop)
-let frequency = real(ac1.frequency)
+let frequency = real(frequency)
 
 * worst margin over every unity crossing
 let points = length(loop_mag)
@@ -120,15 +114,17 @@ if crossings > 0
   echo "loop_dc = $&dc_gain"
 end
 
-setplot ac1
-let zout_mag = mag(v(vmid_zout))
-let ripple_mag = mag(v(ref_ripple))
+setplot $plot_z
+let zout_mag = mag(v(vmid))
 meas ac zout find zout_mag at=10e6
-meas ac ref_ripple find ripple_mag at=24e6
 if length(zout) = 1
   let zout_10mhz_ohm = zout
   echo "zout_10mhz_ohm = $&zout_10mhz_ohm"
 end
+
+setplot $plot_r
+let ripple_mag = mag(v(vmid_ref))
+meas ac ref_ripple find ripple_mag at=24e6
 if length(ref_ripple) = 1
   if ref_ripple > 0
     let ripple_atten = 1 / ref_ripple
@@ -138,9 +134,9 @@ end
 
 * start-up: EN rises at 1 us, settled level taken over the last 5 us
 tran 5n 40u 0 20n
-meas tran ref_10us find v(ref_start) at=11u
-meas tran ref_final avg v(ref_start) from=35u to=40u
-let offset_wave = v(vmid_start) - v(ref_start)
+meas tran ref_10us find v(vmid_ref) at=11u
+meas tran ref_final avg v(vmid_ref) from=35u to=40u
+let offset_wave = v(vmid) - v(vmid_ref)
 meas tran offset avg offset_wave from=35u to=40u
 if length(ref_10us) = 1 and length(ref_final) = 1
   let settle_mv = abs(ref_10us - ref_final) * 1e3
