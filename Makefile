@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl sweep test clean
+.PHONY: all rtl sweep test plots clean
 
 all: rtl
 
@@ -23,3 +23,7 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# Datasheet plot from the last make sweep (needs matplotlib)
+plots:
+	python3 doc/plots.py
