@@ -100,8 +100,34 @@ GBW half of gm1 / (2 pi Cc)
   the GBW was partly set by the parasitics at the first stage's output, so the input pair
   went from 40 to 120 um and the tail from 80 to 100 uA, and Cc came back up to 0.36 pF.
 
+Whole channel
+-------------
+
+Sweeps half as long as planned
+  The first main run ended each sweep after 12 us instead of 25. The bench fed the
+  co-simulated sequencer through an adc_bridge with two thresholds, and between them the
+  clock was unknown, which Icarus takes as a second rising edge. The bridge now has one
+  threshold at VDD/2. The sequencer needs no change, because a real clock pin never
+  carries an unknown level.
+
+Fake-to-live step short at ss_cold
+  With the oscillator at 250 mV, the main bench held 24.7 mV at ss_cold and the detect bench
+  21.8 mV, against 25 mV. The holder's efficiency is near its limit (0.88 with ideal scaled
+  sines at every corner, from a scratch deck outside the project), so the drive went up
+  instead: the oscillator's loss resistors went from 8.0 to 8.9 kOhm, which raises VOSC by
+  about 9% at every corner. The air load's swing at resonance was then checked against the
+  output range (the ``air_swing_margin`` row of the ripple bench).
+
 Benches
 -------
+
+Ideal stand-ins in the block benches
+  The first loop, osc, drive and vmid decks fed their block from ideal sources in place of
+  the bias, the VDD/2 buffer and the Rref driver. They now use the real blocks. This moved
+  several records: the bridge amplifier's GBW at ss_cold fell from 147 to 115 MHz with the
+  real bias current (its margin rose to 79 degrees), the buffer's 24 MHz attenuation fell
+  from about 350 to about 110 with its real loads, and the planted small-Miller fault is now
+  caught at ff_hot too, where the old deck missed it.
 
 Oscillator stopped in the middle of the scan
   The detect bench's first scan showed the bridge swing collapse after code 4. The bench

@@ -22,9 +22,9 @@ module romvik_seq (
     localparam int unsigned LastCode   = 23;
 
     typedef enum logic [1:0] {
-        Idle,
-        Preset,
-        Step
+        Idle   = 2'd0,
+        Preset = 2'd1,
+        Step   = 2'd2
     } state_t;
 
     state_t     state;
@@ -50,20 +50,11 @@ module romvik_seq (
 
     // Sweep
     always_ff @(posedge clk or negedge rst_n) begin
+        // Idle encodes as zero, so one clear serves reset and abort
         if (!rst_n) begin
-            state    <= Idle;
-            code     <= '0;
-            sw       <= '0;
-            osc_en   <= 1'b0;
-            hold_rst <= 1'b0;
-            done     <= 1'b0;
+            {state, code, sw, osc_en, hold_rst, done} <= '0;
         end else if (!en_sync[1]) begin
-            state    <= Idle;
-            code     <= '0;
-            sw       <= '0;
-            osc_en   <= 1'b0;
-            hold_rst <= 1'b0;
-            done     <= 1'b0;
+            {state, code, sw, osc_en, hold_rst, done} <= '0;
         end else begin
             case (state)
                 Idle: begin
