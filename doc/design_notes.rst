@@ -142,3 +142,31 @@ Maximum time step
   A forced maximum step of 1 ns made the detect bench take about 3.7 minutes of CPU a run.
   The whole-chip benches now take a maximum step of 2 ns and leave the rest to the
   truncation-error control, which brought the same bench to about one minute.
+
+What Rd does here
+-----------------
+
+The loop bench's records from the CI run (schematic) show Rd's share of the bridge margin
+with the air coil. Without Rd the worst margin is 63.7 degrees at tt, 67.4 at ss_cold and
+61.8 at ff_hot. With the 500 Ohm Rd it is 75.0, 78.9 and 73.0, so Rd adds about 11
+degrees at every corner, more than the 3 to 5 degrees that the plan expected. 250 Ohm
+would give 83 degrees at tt and 1 kOhm 70. The loop gain at resonance stays at 3.2 (tt),
+2.7 (ss_cold) and 3.2 (ff_hot), above the 1.4 that keeps the notch from crossing. Every
+load has one crossing only.
+
+Known weaknesses
+----------------
+
+REST level creep
+  The replica preset lands about 100 mV under the follower's own rest level, and the
+  0.2 nA bleed pulls the node up slowly, so the REST level still rises by 1.4 to 1.8 mV over
+  the last 2 us of a REST sweep. The normal sweep is far above its rest level and does not
+  creep, so both readings must be taken at the same delay after DONE. A preset that lands
+  on the rest level would need a replica far wider than 800 um.
+
+Bias start-up needs an edge
+  The bias has no static start-up path. It starts from the rising edge of EN, or from the
+  supply ramp through the pulse capacitor. The detect, ripple and test-mode benches hold
+  EN high from the start and rely on the operating point. Where Newton, gmin and source
+  stepping all fail, ngspice falls back to a transient operating point, and sign-off notes
+  this for loop (in its swing records, not its margins), detect and ripple.
