@@ -61,7 +61,7 @@ make sweep    # full sweeps at tt: held amplitudes of the air, fake and live loa
 make test     # the tests: signoff run signoff/romvik.toml, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. Each takes about 12 minutes on one core. `make test` runs every bench at tt, ss_cold and ff_hot, the mismatch samples and the planted fault, in about 16 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each, and took about 12 minutes here. `make test` runs every bench at tt, ss_cold and ff_hot, the mismatch samples and the planted fault. It took about 17 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation and then runs `make test`.
 
 ## Results
 
