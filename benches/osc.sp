@@ -117,7 +117,12 @@ foreach code 0 9 23
     end
     let k = k + 1
   end
-  tran 0.2n 2.4u 0 0.5n
+  * five periods of the slowest code need up to 3 us at a slow, hot corner
+  let stop_time = 2.4u
+  if $code > 20
+    let stop_time = 3.4u
+  end
+  tran 0.2n $&stop_time 0 0.5n
 
   let vd = v(outi) - v(vmid)
 

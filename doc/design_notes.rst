@@ -121,6 +121,11 @@ Fake-to-live step short at ss_cold
 Benches
 -------
 
+Oscillator low end out of the bench's window
+  At the crossing of ss transistors, 85 C and 1.71 V, code 23 runs at 3.87 MHz, and the
+  osc bench's five-period measure did not fit in its 2.4 us transient, so the run gave no
+  figure. The slowest code now runs for 3.4 us.
+
 Ideal stand-ins in the block benches
   The first loop, osc, drive and vmid decks fed their block from ideal sources in place of
   the bias, the VDD/2 buffer and the Rref driver. They now use the real blocks. This moved
