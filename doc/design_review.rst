@@ -85,7 +85,8 @@ figures themselves are in the README's results table.
      - high
      - Already handled by R1 and R2: the integrators are degenerated and the amplitude comes
        from a separate limiting OTA.
-     - The ``osc`` crossing run at fast, cold, low RC and 1.89 V.
+     - The ``osc`` crossing run at fast, cold, low RC and 1.89 V (6.79 MHz at code 23, in
+       ``doc/crossings.rst``).
    * - C3
      - With VOSC 25% high the air load clips, and a resonance midway between codes loses a
        further part of the step.

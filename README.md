@@ -49,7 +49,7 @@ START is ignored until EN has been high for ten clocks and while a sweep runs. E
 | `rtl/romvik_seq.sv` | the sequencer |
 | `benches/` | ngspice decks, one per bench, and the fixtures they share (coil, supply, board and sequence, code source) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | datasheet, design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, the crossing record and the plot generator |
 | `tests/faults/` | planted faults, applied to a copy by the sign-off run |
 
 ## Commands
