@@ -40,11 +40,10 @@ vbreak amp_inn dut_in dc 0 ac 0
 iinject 0 dut_in dc 0 ac 0
 * Rref current, for the linear bridge gain of the swing check
 vmeter drv rref_top dc 0
-xrref rref_top dut_in 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
-xrd rd_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=3.13
+xres rref_top dut_in rd_return 0 romvik_resistors
 * Bench links: Rd, or the 250 Ohm and 1 kOhm variants, or none. The variants
 * sit beside Rd so that a case needs no reset.
-rlink dut_in rd_top 1m
+rlink rd_return vmid 1m
 xrd250 rd250_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=0.94
 rlink250 dut_in rd250_top 1t
 xrd1000 rd1000_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=7.52

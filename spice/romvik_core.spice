@@ -6,10 +6,7 @@
 Xamp VDD VSS IB_AMP VMID_REF DUT_IN DUT_OUT romvik_amp
 
 * reference and de-sensitive resistors
-* Rref 1 kOhm, w 2.85 for matching and 250 uA peak
-XRref DRV DUT_IN VSS sky130_fd_pr__res_high_po w=2.85 l=7.52
-* Rd 500 Ohm returns its signal current to the buffered vmid, never to vmid_ref
-XRd DUT_IN VMID VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+Xres DRV DUT_IN VMID VSS romvik_resistors
 
 * peak holder
 Xpeak VDD VSS IB_PEAK HOLD_RST DUT_OUT VMID VPEAK romvik_peak
