@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl sweep test plots clean
+.PHONY: all rtl layout layout-image sweep test plots clean
 
 all: rtl
 
@@ -13,12 +13,20 @@ $(SEQ_VVP): rtl/romvik_seq.sv benches/cosim/romvik_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s romvik_seq_cosim $^
 
+# Drawn leaves of the core, into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+
+# Picture of the drawn leaves
+layout-image: layout
+	klayout -zz -r doc/layout_image.py
+
 # Full sweeps at the typical corner, held amplitudes of each coil
 sweep: rtl
 	signoff sim $(CONFIG) main sweep_air --corner tt -j $(JOBS)
 
 # The whole sign-off run
-test: rtl
+test: rtl layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

@@ -261,6 +261,7 @@ pin INP m1 [expr {$pair_x - 0.5}] [expr {$bottom_gate - 0.115}] [expr {$pair_x +
 pin INN m1 [expr {$pair_x - 0.5}] [expr {$top_gate - 0.115}] [expr {$pair_x + 0.5}] [expr {$top_gate + 0.115}] 5
 pin OUT m3 -6.0 0.75 -5.0 1.25 6
 save romvik_amp
+gds write romvik_amp
 
 # Bridge resistors
 # Five strips of one unit, left to right: dummy, Rref1, Rd, Rref2, dummy. Rd sits
@@ -306,5 +307,6 @@ pin DUT_IN m1 -0.5 [expr {$pad_y - 0.3}] 0.5 [expr {$pad_y + 0.3}] 2
 pin VMID m1 -0.5 [expr {-$pad_y - 0.3}] 0.5 [expr {-$pad_y + 0.3}] 3
 pin VSS m1 [expr {$ring_x - 0.1}] -1 [expr {$ring_x + 0.1}] 1 4
 save romvik_resistors
+gds write romvik_resistors
 
 quit -noprompt
