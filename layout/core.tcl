@@ -43,7 +43,8 @@ proc stack {x y top} {
     }
 }
 
-# tap ring centred on (x, y), sides with metal1, as the generators draw theirs
+# Tap ring centred on (x, y). Metal1 goes on the left and right sides only, because
+# with all four sides strapped the corner contacts come closer than 0.19 um.
 proc ring {x y width height kind} {
     if {$kind eq "n"} {
         set taps {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
@@ -94,7 +95,8 @@ ring 4.84 $row_p 30.28 12.4 n
 set ring_p_left -10.3
 set ring_p_right 19.98
 
-# IB: one strap over the top gate contacts, and the mirror's diode drain up into it
+# IB: one strap over the top gate contacts, and the mirror's diode drain up into it.
+# PMOS gate contacts sit 0.32 um outside the diffusion, NMOS ones 0.275 um.
 set strap_y [expr {$row_p + 5.32}]
 rect m1 -9.315 [expr {$strap_y - 0.115}] 19.005 [expr {$strap_y + 0.115}]
 set diode_x [expr {$mirror_x - 5.5*$pitch_p}]
