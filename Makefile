@@ -25,8 +25,10 @@ layout-image: layout
 sweep: rtl
 	signoff sim $(CONFIG) main sweep_air --corner tt -j $(JOBS)
 
-# The whole sign-off run
+# The whole sign-off run: each drawn leaf, then the channel
 test: rtl layout
+	signoff run signoff/romvik_amp.toml -j $(JOBS)
+	signoff run signoff/romvik_resistors.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
