@@ -148,6 +148,58 @@ Maximum time step
   The whole-chip benches now take a maximum step of 2 ns and leave the rest to the
   truncation-error control, which brought the same bench to about one minute.
 
+Bridge resistors
+----------------
+
+Rref and Rd in a leaf of their own
+  Rref and Rd sat in ``romvik_core``, which can't be listed with its children once they
+  are drawn. They moved into ``romvik_resistors``, built from one 500 Ohm unit of
+  res_high_po (w = 2.85, l = 3.13): Rref is two units in series and Rd one. Two units give
+  999.5 Ohm against 999.8 Ohm for the old single strip of l = 7.52 (tt, ngspice operating
+  point), and the loop bench's margins moved by less than 0.1 degree.
+
+Layout
+------
+
+Guard-ring corners
+  Rings with metal1 on all four sides failed mcon spacing and metal1 width at the corners
+  (KLayout ct.2 and m1.1, Magic mcon.2 and met1.1), because the ring generator runs each
+  side's contacts to its ends. Every ring now has metal1 on its left and right sides only.
+
+Small metal islands
+  The dummies' unused bottom gate contacts were metal1 islands under minimum area (met1.6),
+  and a bare via2 and via3 stack left too little metal3 (met3.6). The contacts are now
+  strapped and the stack gets a 0.5 um metal3 pad.
+
+Output stage shorted to VSS
+  The load mirror's VSS strap crossed the first-stage output on metal2, which LVS found.
+  VSS now leaves the load on the other side.
+
+Offset pair units
+  A unit drawn with only a top or only a bottom gate contact comes out 0.18 um off centre,
+  so the INN and INP units are placed 0.18 um up and down to line up every diffusion.
+
+Stale cells on a rerun
+  A second run of the script reopened the last run's cells ("Can't place a cell on an
+  exact copy of itself"). The script now empties ``build/layout`` first.
+
+Extracted amplifier bandwidth
+  Extraction costs the amplifier 6 to 8% of its unity-gain frequency (131.0 MHz extracted
+  against 139.5 MHz on the schematic at tt, ``signoff run signoff/romvik_amp.toml`` and the
+  same bench with ``--schematic``). Wiring adds about 17 fF from OUT to comp beside the
+  360 fF Miller capacitor and about 30 fF on the first-stage output. The bridge loses
+  0.6 degrees of margin at tt and the held step does not move (32.56 mV extracted, 32.53 mV
+  schematic, ``signoff sim signoff/romvik.toml detect --corner tt --samples 0``). The
+  plan's 120 MHz at ss_cold is not reached (115.1 MHz schematic, 105.1 MHz extracted, from
+  the loop bench), but the margin there is 78.5 degrees and the loop gain at resonance is
+  2.49, above the 1.4 that the notch needs, so the amplifier was left as it is.
+
+Small-Miller fault after drawing
+  Once the amplifier was simulated from its layout, a fault that only edited the schematic
+  no longer reached the benches. The fault now sizes the capacitor in the schematic and the
+  layout script alike, as a designer's sizing slip would, and is rebuilt with
+  ``make layout``.
+
 What Rd does here
 -----------------
 
