@@ -311,4 +311,250 @@ pin VSS m1 [expr {$ring_x - 0.1}] -1 [expr {$ring_x + 0.1}] 1 4
 save romvik_resistors
 gds write romvik_resistors
 
+# Test loads
+# One row of eleven 400 Ohm strips, left to right: dummy, the five 2.0 kOhm units,
+# the four 1.6 kOhm units, dummy. The NMOS switches sit in the ring above the row
+# and the PMOS switches above them, each transmission gate over its own branch, and
+# the select logic to the left. Gate selects run on metal4, branch nodes and A, B
+# rise on metal3.
+set load_w 5.73
+set load_l 5.77
+set load_pitch [expr {$load_w + 0.48}]
+device load_unit res_high_po_5p73 [list w $load_w l $load_l guard 0]
+device load_nsw_lo nfet_01v8_lvt {w 6 l 0.15 nf 4 guard 0}
+device load_nsw_hi nfet_01v8_lvt {w 6 l 0.15 nf 5 guard 0}
+device load_psw_lo pfet_01v8_lvt {w 6 l 0.35 nf 8 guard 0 topc 0 botc 1}
+device load_psw_hi pfet_01v8_lvt {w 6 l 0.35 nf 10 guard 0 topc 0 botc 1}
+device load_pinv pfet_01v8 {w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1}
+device load_pnor pfet_01v8 {w 1.68 l 0.15 nf 1 guard 0 topc 0 botc 1}
+device load_nlogic nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+
+load romvik_testload -silent
+
+# resistor row
+for {set k 0} {$k <= 10} {incr k} {
+    place load_unit [expr {($k - 5)*$load_pitch}] 0
+}
+set load_ring_x [expr {(11*$load_w + 12*0.48 + 0.17)/2}]
+set load_ring_y [expr {($load_l - 0.16 + 2*(1.985 + 0.08 + 0.095) + 2*0.48 + 0.17)/2}]
+ring 0 0 [expr {2*$load_ring_x}] [expr {2*$load_ring_y}] p
+set head_y [expr {($load_l - 0.16)/2 + 1.0775}]
+proc strip_x {k} {
+    return [expr {($k - 5)*$::load_pitch}]
+}
+
+# dummies to the ring at both ends
+foreach y [list $head_y -$head_y] {
+    rect m1 -$load_ring_x [expr {$y - 0.3}] [strip_x 0] [expr {$y + 0.3}]
+    rect m1 [strip_x 10] [expr {$y - 0.3}] $load_ring_x [expr {$y + 0.3}]
+}
+
+# Series links. The 2.0 kOhm string ends on top of strip 1 and under strip 5, the
+# 1.6 kOhm string on top of strips 6 and 9.
+foreach {k y} [list 1 -$head_y 2 $head_y 3 -$head_y 4 $head_y 6 -$head_y 7 $head_y 8 -$head_y] {
+    rect m1 [strip_x $k] [expr {$y - 0.3}] [strip_x [expr {$k + 1}]] [expr {$y + 0.3}]
+}
+
+# switch rows
+set nsw_y 11.5
+set psw_y 24.62
+set nsw_ring_y [expr {$nsw_y}]
+set psw_ring_y [expr {$psw_y + 0.18}]
+ring 0 $nsw_ring_y [expr {2*$load_ring_x}] 8.4 p
+ring 0 $psw_ring_y [expr {2*$load_ring_x}] 8.6 n
+
+# substrate rings joined down both sides
+foreach x [list -$load_ring_x $load_ring_x] {
+    rect m1 [expr {$x - 0.15}] [expr {$load_ring_y - 0.3}] [expr {$x + 0.15}] [expr {$nsw_ring_y - 3.9}]
+}
+
+# gate select tracks on metal4
+set track_y {sel_lo 16.5 sel_hi 17.5 sel_lo_b 18.5 sel_hi_b 19.5}
+set bus_y {A 30.5 B 31.5}
+
+# one transmission gate: centre, fingers, branch node and its strip end, A or B
+proc gate_pair {centre nf_n nf_p branch_x branch_y side_x side sel sel_b} {
+    global nsw_y psw_y track_y bus_y
+    set size [expr {$nf_n == 4 ? "lo" : "hi"}]
+    place load_nsw_$size $centre $nsw_y
+    place load_psw_$size $centre $psw_y
+
+    # NMOS: branch on even columns, A or B on odd ones
+    set low [expr {$nsw_y - 1.5}]
+    set high [expr {$nsw_y + 1.5}]
+    set left [expr {$centre - $nf_n*0.24}]
+    set right [expr {$centre + $nf_n*0.24}]
+    for {set j 0} {$j <= $nf_n} {incr j} {
+        via via1 [expr {$left + $j*0.48}] [expr {$j % 2 ? $high : $low}]
+    }
+    rect m2 [expr {min($left, $branch_x) - 0.2}] [expr {$low - 0.2}] [expr {max($left + ($nf_n/2)*0.96, $branch_x) + 0.2}] [expr {$low + 0.2}]
+    rect m2 [expr {min($left + 0.48, $side_x) - 0.2}] [expr {$high - 0.2}] [expr {max($right - 0.48*(1 - $nf_n % 2), $side_x) + 0.2}] [expr {$high + 0.2}]
+
+    # NMOS gates: contacts alternate top and bottom, joined round the left side
+    set top [expr {$nsw_y + 3.275}]
+    set bottom [expr {$nsw_y - 3.275}]
+    set joiner [expr {$left - 0.5}]
+    rect m1 [expr {$joiner - 0.115}] [expr {$bottom - 0.115}] [expr {$joiner + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {$joiner - 0.115}] [expr {$top - 0.115}] [expr {$right - 0.095}] [expr {$top + 0.115}]
+    rect m1 [expr {$joiner - 0.115}] [expr {$bottom - 0.115}] [expr {$right - 0.095}] [expr {$bottom + 0.115}]
+    set y [dict get $track_y $sel]
+    rect m1 [expr {$centre - 0.115}] $top [expr {$centre + 0.115}] [expr {$y + 0.13}]
+    stack $centre $y 4
+
+    # PMOS: the same split, columns 0.64 apart
+    set mid [expr {$psw_y + 0.18}]
+    set low [expr {$mid - 1.5}]
+    set high [expr {$mid + 1.5}]
+    set left [expr {$centre - $nf_p*0.32}]
+    set right [expr {$centre + $nf_p*0.32}]
+    for {set j 0} {$j <= $nf_p} {incr j} {
+        via via1 [expr {$left + $j*0.64}] [expr {$j % 2 ? $high : $low}]
+    }
+    rect m2 [expr {min($left, $branch_x) - 0.2}] [expr {$low - 0.2}] [expr {max($right, $branch_x) + 0.2}] [expr {$low + 0.2}]
+    rect m2 [expr {min($left + 0.64, $side_x) - 0.2}] [expr {$high - 0.2}] [expr {max($right - 0.64, $side_x) + 0.2}] [expr {$high + 0.2}]
+
+    # PMOS gates: every contact at the bottom
+    set bottom [expr {$psw_y - 3.14}]
+    set first [expr {$centre - ($nf_p - 1)*0.32}]
+    rect m1 [expr {$first - 0.155}] [expr {$bottom - 0.115}] [expr {-$first + 2*$centre + 0.155}] [expr {$bottom + 0.115}]
+    set y [dict get $track_y $sel_b]
+    rect m1 [expr {$centre - 0.115}] [expr {$y - 0.13}] [expr {$centre + 0.115}] $bottom
+    stack $centre $y 4
+
+    # branch node from the strip end, A or B up to its bus
+    set top_y [expr {$mid - 1.5}]
+    stack $branch_x $branch_y 3
+    rect m3 [expr {$branch_x - 0.2}] [expr {$branch_y - 0.2}] [expr {$branch_x + 0.2}] [expr {$top_y + 0.2}]
+    via via2 $branch_x [expr {$nsw_y - 1.5}]
+    via via2 $branch_x $top_y
+    set bus [dict get $bus_y $side]
+    rect m3 [expr {$side_x - 0.2}] [expr {$nsw_y + 1.3}] [expr {$side_x + 0.2}] [expr {$bus + 0.2}]
+    via via2 $side_x [expr {$nsw_y + 1.5}]
+    via via2 $side_x [expr {$mid + 1.5}]
+    via via2 $side_x $bus
+}
+
+gate_pair -22.0 4 8 [strip_x 1] $head_y -19.8 A sel_lo sel_lo_b
+gate_pair -7.0 4 8 [strip_x 5] -$head_y -9.8 B sel_lo sel_lo_b
+gate_pair 9.0 5 10 [strip_x 6] $head_y 12.5 A sel_hi sel_hi_b
+gate_pair 23.5 5 10 [strip_x 9] $head_y 20.0 B sel_hi sel_hi_b
+
+rect m2 -20.0 30.3 12.7 30.7
+rect m2 -10.0 31.3 20.2 31.7
+
+# Select logic: eight columns, each a PMOS over an NMOS with one gate. Columns 1 and 2
+# invert TEST and TSEL, 3 and 4 and 6 and 7 are the two NOR gates, 5 and 8 invert
+# their outputs for the PMOS switches.
+set logic_pitch 1.6
+set logic_x -50.0
+set nlogic_y 14.0
+set plogic_y [expr {$nlogic_y + 6.7}]
+proc column_x {j} {
+    return [expr {$::logic_x + ($j - 1)*$::logic_pitch}]
+}
+set logic_mid [expr {$logic_x + 3.5*$logic_pitch}]
+set logic_width [expr {7*$logic_pitch + 2.4}]
+set logic_left [expr {$logic_mid - $logic_width/2}]
+set logic_right [expr {$logic_mid + $logic_width/2}]
+foreach j {1 2 3 4 5 6 7 8} type {pinv pinv pnor pnor pinv pnor pnor pinv} {
+    place load_$type [column_x $j] $plogic_y
+    place load_nlogic [column_x $j] $nlogic_y
+}
+ring $logic_mid [expr {$plogic_y + 0.85}] $logic_width 5.1 n
+ring $logic_mid [expr {$nlogic_y - 0.9}] $logic_width 3.8 p
+
+# tracks: two above the PMOS row, four between the rows, two under the NMOS row
+set pad_p [expr {$plogic_y + 0.18}]
+set pad_n [expr {$nlogic_y - 0.155}]
+set vdd_y [expr {$plogic_y + 2.6}]
+set mid_y [expr {$plogic_y + 1.8}]
+set vss_y [expr {$nlogic_y - 2.0}]
+set join_y [expr {$nlogic_y - 1.2}]
+set input_y [dict create TEST [expr {$nlogic_y + 4.2}] TSEL [expr {$nlogic_y + 3.4}] test_b [expr {$nlogic_y + 2.6}] tsel_b [expr {$nlogic_y + 1.8}]]
+dict set input_y sel_lo [dict get $input_y TEST]
+dict set input_y sel_hi [dict get $input_y TEST]
+
+# supplies, out to the switch rings
+rect m2 [expr {$logic_left - 0.2}] [expr {$vdd_y - 0.2}] -$load_ring_x [expr {$vdd_y + 0.2}]
+rect m2 [expr {$logic_left - 0.2}] [expr {$vss_y - 0.2}] -$load_ring_x [expr {$vss_y + 0.2}]
+foreach x [list $logic_left $logic_right -$load_ring_x] {
+    via via1 $x $vdd_y
+    via via1 $x $vss_y
+}
+proc stub {x from to} {
+    rect m1 [expr {$x - 0.115}] [expr {min($from, $to) - 0.13}] [expr {$x + 0.115}] [expr {max($from, $to) + 0.13}]
+    via via1 $x $to
+}
+foreach j {1 2 3 5 6 8} {
+    stub [expr {[column_x $j] - 0.22}] $pad_p $vdd_y
+}
+foreach j {1 2 3 4 5 6 7 8} {
+    stub [expr {[column_x $j] - 0.22}] $pad_n $vss_y
+}
+
+# NOR internal nodes above, NOR outputs joined below
+foreach j {3 6} {
+    set x [column_x $j]
+    set next [column_x [expr {$j + 1}]]
+    stub [expr {$x + 0.22}] $pad_p $mid_y
+    stub [expr {$next - 0.22}] $pad_p $mid_y
+    rect m2 [expr {$x + 0.09}] [expr {$mid_y - 0.2}] [expr {$next - 0.09}] [expr {$mid_y + 0.2}]
+    stub [expr {$x + 0.22}] $pad_n $join_y
+    stub [expr {$next + 0.22}] $pad_n $join_y
+    rect m2 [expr {$x + 0.09}] [expr {$join_y - 0.2}] [expr {$next + 0.35}] [expr {$join_y + 0.2}]
+}
+
+# gates down to the NMOS gate contacts, each onto its input track
+foreach j {1 2 3 4 5 6 7 8} net {TEST TSEL test_b TSEL sel_lo test_b tsel_b sel_hi} type {pinv pinv pnor pnor pinv pnor pnor pinv} {
+    set x [column_x $j]
+    set gate_p [expr {$plogic_y - ($type eq "pinv" ? 0.56 : 0.98)}]
+    rect m1 [expr {$x - 0.115}] [expr {$nlogic_y + 0.33}] [expr {$x + 0.115}] $gate_p
+    via via1 $x [dict get $input_y $net]
+}
+
+# outputs on metal3 from PMOS drain to NMOS drain
+foreach j {1 2 4 5 7 8} net {test_b tsel_b sel_lo sel_lo_b sel_hi sel_hi_b} {
+    set x [expr {[column_x $j] + 0.22}]
+    stack $x $pad_p 3
+    stack $x $pad_n 3
+    rect m3 [expr {$x - 0.2}] [expr {$pad_n - 0.2}] [expr {$x + 0.2}] [expr {$pad_p + 0.2}]
+    if {[dict exists $input_y $net]} {
+        via via2 $x [dict get $input_y $net]
+    }
+    if {[dict exists $track_y $net]} {
+        via via3 $x [dict get $track_y $net]
+    }
+}
+
+# input tracks
+set edge [expr {$logic_left - 0.5}]
+set y [dict get $input_y TEST]
+rect m2 $edge [expr {$y - 0.2}] [expr {[column_x 1] + 0.2}] [expr {$y + 0.2}]
+set y [dict get $input_y TSEL]
+rect m2 $edge [expr {$y - 0.2}] [expr {[column_x 4] + 0.2}] [expr {$y + 0.2}]
+set y [dict get $input_y test_b]
+rect m2 [expr {[column_x 1] + 0.02}] [expr {$y - 0.2}] [expr {[column_x 6] + 0.2}] [expr {$y + 0.2}]
+set y [dict get $input_y tsel_b]
+rect m2 [expr {[column_x 2] + 0.02}] [expr {$y - 0.2}] [expr {[column_x 7] + 0.2}] [expr {$y + 0.2}]
+set y [dict get $input_y sel_lo]
+rect m2 [expr {[column_x 4] + 0.02}] [expr {$y - 0.2}] [expr {[column_x 5] + 0.2}] [expr {$y + 0.2}]
+rect m2 [expr {[column_x 7] + 0.02}] [expr {$y - 0.2}] [expr {[column_x 8] + 0.2}] [expr {$y + 0.2}]
+
+# select tracks across to the switches
+foreach {net j end} {sel_lo 4 -7.0 sel_hi 7 23.5 sel_lo_b 5 -7.0 sel_hi_b 8 23.5} {
+    set y [dict get $track_y $net]
+    rect m4 [expr {[column_x $j] + 0.02}] [expr {$y - 0.2}] [expr {$end + 0.25}] [expr {$y + 0.2}]
+}
+
+pin VDD m2 [expr {$logic_left + 0.5}] [expr {$vdd_y - 0.2}] [expr {$logic_left + 1.0}] [expr {$vdd_y + 0.2}] 1
+pin VSS m2 [expr {$logic_left + 0.5}] [expr {$vss_y - 0.2}] [expr {$logic_left + 1.0}] [expr {$vss_y + 0.2}] 2
+set y [dict get $input_y TEST]
+pin TEST m2 $edge [expr {$y - 0.2}] [expr {$edge + 0.5}] [expr {$y + 0.2}] 3
+set y [dict get $input_y TSEL]
+pin TSEL m2 $edge [expr {$y - 0.2}] [expr {$edge + 0.5}] [expr {$y + 0.2}] 4
+pin A m2 -5.0 30.3 -4.0 30.7 5
+pin B m2 -5.0 31.3 -4.0 31.7 6
+save romvik_testload
+gds write romvik_testload
+
 quit -noprompt
