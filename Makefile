@@ -29,6 +29,7 @@ sweep: rtl
 test: rtl layout
 	signoff run signoff/romvik_amp.toml -j $(JOBS)
 	signoff run signoff/romvik_resistors.toml -j $(JOBS)
+	signoff run signoff/romvik_testload.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
