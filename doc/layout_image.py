@@ -7,12 +7,12 @@ pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 output = os.path.join(root, "doc", "core_layout.png")
 merged = os.path.join(root, "build", "layout", "core_leaves.gds")
 
-# both leaves side by side, 5 um apart
+# leaves side by side, 5 um apart
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core_leaves")
 x = 0.0
-for name in ["romvik_amp", "romvik_resistors"]:
+for name in ["romvik_amp", "romvik_resistors", "romvik_testload"]:
     path = os.path.join(root, "build", "layout", name + ".gds")
     if not os.path.exists(path):
         raise SystemExit("layout_image: %s is missing, run make layout first" % path)
