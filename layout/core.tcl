@@ -1,4 +1,4 @@
-# Romvik drawn core: bridge amplifier and bridge resistors from the kit's generators
+# Romvik drawn core: bridge amplifier, bridge resistors and test loads from the kit's generators
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 # start from an empty folder, since load would reopen last run's cells
@@ -358,24 +358,25 @@ foreach {k y} [list 1 -$head_y 2 $head_y 3 -$head_y 4 $head_y 6 -$head_y 7 $head
 # switch rows
 set nsw_y 11.5
 set psw_y 24.62
-set nsw_ring_y [expr {$nsw_y}]
-set psw_ring_y [expr {$psw_y + 0.18}]
-ring 0 $nsw_ring_y [expr {2*$load_ring_x}] 8.4 p
-ring 0 $psw_ring_y [expr {2*$load_ring_x}] 8.6 n
+ring 0 $nsw_y [expr {2*$load_ring_x}] 8.4 p
+ring 0 [expr {$psw_y + 0.18}] [expr {2*$load_ring_x}] 8.6 n
 
 # substrate rings joined down both sides
 foreach x [list -$load_ring_x $load_ring_x] {
-    rect m1 [expr {$x - 0.15}] [expr {$load_ring_y - 0.3}] [expr {$x + 0.15}] [expr {$nsw_ring_y - 3.9}]
+    rect m1 [expr {$x - 0.15}] [expr {$load_ring_y - 0.3}] [expr {$x + 0.15}] [expr {$nsw_y - 3.9}]
 }
 
 # gate select tracks on metal4
 set track_y {sel_lo 16.5 sel_hi 17.5 sel_lo_b 18.5 sel_hi_b 19.5}
 set bus_y {A 30.5 B 31.5}
 
-# one transmission gate: centre, fingers, branch node and its strip end, A or B
-proc gate_pair {centre nf_n nf_p branch_x branch_y side_x side sel sel_b} {
+# One transmission gate of a branch (lo or hi), with the strip end of its branch
+# node and the column that takes A or B up to its bus
+proc gate_pair {size centre branch_x branch_y side_x side} {
     global nsw_y psw_y track_y bus_y
-    set size [expr {$nf_n == 4 ? "lo" : "hi"}]
+    lassign [dict get {lo {4 8} hi {5 10}} $size] nf_n nf_p
+    set sel sel_$size
+    set sel_b sel_${size}_b
     place load_nsw_$size $centre $nsw_y
     place load_psw_$size $centre $psw_y
 
@@ -434,10 +435,10 @@ proc gate_pair {centre nf_n nf_p branch_x branch_y side_x side sel sel_b} {
     via via2 $side_x $bus
 }
 
-gate_pair -22.0 4 8 [strip_x 1] $head_y -19.8 A sel_lo sel_lo_b
-gate_pair -7.0 4 8 [strip_x 5] -$head_y -9.8 B sel_lo sel_lo_b
-gate_pair 9.0 5 10 [strip_x 6] $head_y 12.5 A sel_hi sel_hi_b
-gate_pair 23.5 5 10 [strip_x 9] $head_y 20.0 B sel_hi sel_hi_b
+gate_pair lo -22.0 [strip_x 1] $head_y -19.8 A
+gate_pair lo -7.0 [strip_x 5] -$head_y -9.8 B
+gate_pair hi 9.0 [strip_x 6] $head_y 12.5 A
+gate_pair hi 23.5 [strip_x 9] $head_y 20.0 B
 
 rect m2 -20.0 30.3 12.7 30.7
 rect m2 -10.0 31.3 20.2 31.7
