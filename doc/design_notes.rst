@@ -183,6 +183,13 @@ Stale cells on a rerun
   A second run of the script reopened the last run's cells ("Can't place a cell on an
   exact copy of itself"). The script now empties ``build/layout`` first.
 
+Test-load switch gates
+  On nfet_01v8_lvt fingers of 0.15 um the generator alternates the gate contacts, odd
+  fingers on top and even ones at the bottom, even when asked for bottom contacts only. A
+  single gate strap would leave half the fingers floating, so both rows are strapped and
+  joined round the side of each device. The lvt PMOS at 0.35 um takes every contact at the
+  bottom, so one strap serves there.
+
 Extracted amplifier bandwidth
   Extraction costs the amplifier 6 to 8% of its unity-gain frequency (131.0 MHz extracted
   against 139.5 MHz on the schematic at tt, ``signoff run signoff/romvik_amp.toml`` and the
