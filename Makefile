@@ -30,6 +30,7 @@ test: rtl layout
 	signoff run signoff/romvik_amp.toml -j $(JOBS)
 	signoff run signoff/romvik_resistors.toml -j $(JOBS)
 	signoff run signoff/romvik_testload.toml -j $(JOBS)
+	signoff run signoff/romvik_peak.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

@@ -1,4 +1,4 @@
-# Romvik drawn core: bridge amplifier, bridge resistors and test loads from the kit's generators
+# Romvik drawn core: bridge amplifier, bridge resistors, test loads and peak holder from the kit's generators
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 # start from an empty folder, since load would reopen last run's cells
@@ -557,5 +557,583 @@ pin A m2 -5.0 30.3 -4.0 30.7 5
 pin B m2 -5.0 31.3 -4.0 31.7 6
 save romvik_testload
 gds write romvik_testload
+
+# Peak holder
+# Sizes follow spice/romvik_peak.spice. MOSFETs are type, W per finger, L and fingers,
+# so W here is W/nf there. The five replica clamp sinks are one device of five fingers,
+# and the delay resistor is a row of equal strips in series.
+set peak_mos {
+    clamp          {nfet_01v8_lvt 20   0.15 1}
+    follow         {nfet_01v8_lvt 10   0.15 4}
+    rep_clamp      {nfet_01v8_lvt 20   0.15 5}
+    replica        {nfet_01v8_lvt 20   0.15 40}
+    clamp_diode    {nfet_01v8     1    4    1}
+    clamp_sink     {nfet_01v8     1    4    1}
+    bleed          {nfet_01v8     0.42 8    1}
+    discharge      {nfet_01v8     2    1    1}
+    reset          {nfet_01v8     1    0.15 1}
+    rep_clamp_sink {nfet_01v8     1    4    5}
+    rep_sink       {nfet_01v8     4.2  8    2}
+    bleed_diode    {nfet_01v8     12   1    8}
+    diode          {pfet_01v8     4    1    4}
+    clamp_ref      {pfet_01v8     0.84 2    1}
+    bleed_ref      {pfet_01v8     0.42 8    1}
+}
+set peak_mim {couple 31.6 hold 27.4 rep 22.4 delay 31.6}
+set delay_w 0.35
+set delay_l 107.0
+set delay_strips 4
+set logic_wp 0.84
+set logic_wn 0.42
+set nand_wn 0.84
+
+# bounding box of a saved cell, in um
+proc extent {cell} {
+    load $cell -silent
+    select top cell
+    set bounds [lmap value [box values] {magic::i2u $value}]
+    select clear
+    return $bounds
+}
+
+proc finger_pitch {l} {
+    expr {$l < 0.2 ? 0.48 : $l + 0.29}
+}
+
+# Devices: one-sided gates wherever the fingers allow it, since the alternating
+# contacts of short multi-finger devices cannot be moved to one side
+dict for {name size} $peak_mos {
+    lassign $size type w l nf
+    set params [list w $w l $l nf $nf guard 1 viagl 100 viagr 100]
+    if {$nf == 1 || $l > 0.15} {
+        lappend params topc 1 botc 0
+    }
+    device peak_$name $type $params
+    set peak_extent($name) [extent peak_$name]
+}
+foreach {name size} $peak_mim {
+    device peak_c$name cap_mim_m3_1 [list w $size l $size]
+    set peak_extent(c$name) [extent peak_c$name]
+}
+set strip_l [expr {$delay_l/$delay_strips}]
+device peak_strip res_high_po_0p35 [list w $delay_w l $strip_l guard 0]
+device peak_pinv pfet_01v8 [list w $logic_wp l 0.15 nf 1 guard 0 topc 0 botc 1]
+device peak_ninv nfet_01v8 [list w $logic_wn l 0.15 nf 1 guard 0 topc 1 botc 0]
+device peak_nnand nfet_01v8 [list w $nand_wn l 0.15 nf 1 guard 0 topc 1 botc 0]
+
+load romvik_peak -silent
+
+# Place a device of the table centred on (x, y) and keep its geometry:
+# contact columns, diffusion, gate contacts and the sides of its tap ring.
+proc mos {name x y} {
+    global peak_mos peak_extent geo
+    lassign [dict get $peak_mos $name] type w l nf
+    lassign $peak_extent($name) x1 y1 x2 y2
+    place peak_$name $x $y
+    set pitch [finger_pitch $l]
+    set columns {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend columns [expr {$x + ($j - $nf/2.0)*$pitch}]
+    }
+    set fingers {}
+    for {set k 1} {$k <= $nf} {incr k} {
+        lappend fingers [expr {$x + ($k - 0.5 - $nf/2.0)*$pitch}]
+    }
+    set p [string match pfet* $type]
+    if {$nf == 1 || $l > 0.15} {
+        set shift [expr {$p ? 0.18 : 0.155}]
+        set bottom [expr {$y - $w/2.0 - $shift}]
+        set top [expr {$y + $w/2.0 - $shift}]
+        set gate [expr {$top + ($p ? 0.32 : 0.275)}]
+        set top_gates $fingers
+        set bottom_gates {}
+    } else {
+        set bottom [expr {$y - $w/2.0}]
+        set top [expr {$y + $w/2.0}]
+        set gate [expr {$top + 0.275}]
+        set top_gates {}
+        set bottom_gates {}
+        foreach finger $fingers k [lsearch -all $fingers *] {
+            if {$k % 2} {
+                lappend top_gates $finger
+            } else {
+                lappend bottom_gates $finger
+            }
+        }
+    }
+    set side [expr {$x2 - ($p ? 0.265 : 0.21)}]
+    dict set geo $name [dict create x $x y $y w $w nf $nf columns $columns \
+        bottom $bottom top $top gate $gate gate_low [expr {2*$y - $gate}] \
+        top_gates $top_gates bottom_gates $bottom_gates \
+        left [expr {$x - $side}] right [expr {$x + $side}] \
+        ring_low [expr {$y + $y1 + ($p ? 0.29 : 0.235)}] \
+        extent [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
+}
+
+proc g {name key} {
+    dict get $::geo $name $key
+}
+
+# columns of one parity, 0 for even and 1 for odd
+proc columns {name parity} {
+    set picked {}
+    foreach column [g $name columns] k [lsearch -all [g $name columns] *] {
+        if {$k % 2 == $parity} {
+            lappend picked $column
+        }
+    }
+    return $picked
+}
+
+# metal2 track across a device, with via1 on the given columns
+proc track {y x1 x2 columns} {
+    rect m2 [expr {$x1 - 0.13}] [expr {$y - 0.2}] [expr {$x2 + 0.13}] [expr {$y + 0.2}]
+    foreach x $columns {
+        via via1 $x $y
+    }
+}
+
+# gate strap along the contacts of one side
+proc strap {gates y} {
+    rect m1 [expr {[lindex $gates 0] - 0.145}] [expr {$y - 0.115}] [expr {[lindex $gates end] + 0.145}] [expr {$y + 0.115}]
+}
+
+# Vertical metal3, noted so that two of them never share a place
+set verticals {}
+proc riser {x y1 y2} {
+    global verticals
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    foreach other $verticals {
+        lassign $other ox olow ohigh
+        if {abs($ox - $x) < 0.8 && $low < $ohigh + 0.5 && $high > $olow - 0.5} {
+            puts stderr "romvik_peak: metal3 at $x ($low to $high) meets $other"
+        }
+    }
+    lappend verticals [list $x $low $high]
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+}
+
+# Lanes: one metal2 track per net between the DNW row and the device row
+set lane_nets {VSS x xrep rep VPEAK connect discharge nbleed nclamp IB VDD}
+set lane_top -13.6
+foreach net $lane_nets {
+    set lane_y($net) [expr {$lane_top - 0.8*[lsearch $lane_nets $net]}]
+    set lane_x($net) {}
+}
+proc lane {net x} {
+    global lane_y lane_x
+    via via2 $x $lane_y($net)
+    lappend lane_x($net) $x
+    return $lane_y($net)
+}
+proc gate_to_lane {net x y} {
+    global lane_y lane_x
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$lane_y($net) + 0.13}]
+    via via1 $x $lane_y($net)
+    lappend lane_x($net) $x
+}
+
+# DNW row
+# Every device sits in its own p-well inside a deep n-well, with its tap ring and
+# body on the source track at y = 2. Drains meet on one VDD track at y = -2, which
+# also takes the n-well rings. Deep n-wells stay 6.3 um apart (dnwell.3).
+set well_margin 1.53
+proc island {name x} {
+    mos $name $x 0
+    lassign [g $name extent] x1 y1 x2 y2
+    set m $::well_margin
+    box values [expr {$x1 - $m}]um [expr {$y1 - $m}]um [expr {$x2 + $m}]um [expr {$y2 + $m}]um
+    sky130::deep_nwell_draw
+    rect pwell [expr {$x1 - $m + 1.03}] [expr {$y1 - $m + 1.03}] [expr {$x2 + $m - 1.03}] [expr {$y2 + $m - 1.03}]
+    foreach side [list [expr {$x1 - $m - 0.03}] [expr {$x2 + $m + 0.03}]] {
+        box values [expr {$side - 0.085}]um [expr {$y1 - $m + 0.5}]um [expr {$side + 0.085}]um [expr {$y2 + $m - 0.5}]um
+        sky130::mcon_draw
+        via via1 $side -2
+    }
+    dict set ::geo $name well [list [expr {$x1 - $m - 0.03}] [expr {$x2 + $m + 0.03}]]
+    track 2 [g $name left] [g $name right] [concat [columns $name 0] [g $name left] [g $name right]]
+    foreach column [columns $name 1] {
+        via via1 $column -2
+    }
+    if {[g $name nf] > 1} {
+        strap [g $name top_gates] [g $name gate]
+        strap [g $name bottom_gates] [g $name gate_low]
+    }
+}
+
+# join the two gate straps with metal3 at x
+proc gate_join {name x} {
+    stack $x [g $name gate] 3
+    stack $x [g $name gate_low] 3
+    rect m3 [expr {$x - 0.2}] [g $name gate_low] [expr {$x + 0.2}] [g $name gate]
+}
+
+proc island_x {previous name} {
+    lassign [g $previous extent] x1 y1 x2 y2
+    lassign $::peak_extent($name) e1 f1 e2 f2
+    expr {$x2 + 2*$::well_margin + 6.3 - $e1}
+}
+
+island clamp 0
+island follow [island_x clamp follow]
+island rep_clamp [island_x follow rep_clamp]
+island replica [island_x rep_clamp replica]
+
+set vdd_left [lindex [g clamp well] 0]
+set vdd_right [lindex [g replica well] 1]
+rect m2 $vdd_left -2.2 $vdd_right -1.8
+
+# x: clamp source to the follower's gate, over the clamp's drain
+set x_column [lindex [columns clamp 0] 0]
+set follow_join [lindex [g follow bottom_gates] end]
+via via1 $x_column [g follow gate]
+rect m2 [expr {$x_column - 0.13}] [expr {[g follow gate] - 0.2}] [expr {$follow_join + 0.13}] [expr {[g follow gate] + 0.2}]
+gate_join follow $follow_join
+
+# xrep: replica clamp source to the replica's top gates
+set xrep_column [lindex [columns rep_clamp 0] end]
+set replica_top [lindex [g replica top_gates] 0]
+set xrep_y [expr {[g rep_clamp top] - 1.0}]
+via via1 $xrep_column $xrep_y
+rect m2 [expr {$xrep_column - 0.13}] [expr {$xrep_y - 0.2}] [expr {$replica_top + 0.13}] [expr {$xrep_y + 0.2}]
+rect m2 [expr {$replica_top - 0.13}] [expr {$xrep_y - 0.2}] [expr {$replica_top + 0.13}] [g replica gate]
+via via1 $replica_top [g replica gate]
+gate_join replica [lindex [g replica top_gates] [expr {[llength [g replica top_gates]]/2}]]
+gate_join rep_clamp [lindex [g rep_clamp top_gates] 0]
+
+# VMID above the row, to the clamp and its replica
+set vmid_y [expr {[lindex [g replica extent] 3] + $well_margin + 1.5}]
+set clamp_gate [lindex [g clamp top_gates] 0]
+set rep_clamp_gate [lindex [g rep_clamp top_gates] end]
+foreach {x y} [list $clamp_gate [g clamp gate] $rep_clamp_gate [g rep_clamp gate]] {
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$vmid_y + 0.13}]
+    via via1 $x $vmid_y
+}
+rect m2 [expr {$clamp_gate - 0.13}] [expr {$vmid_y - 0.2}] [expr {$rep_clamp_gate + 0.13}] [expr {$vmid_y + 0.2}]
+
+# sources down to their lanes, VDD down left of the row
+foreach {name net pick} {follow VPEAK end rep_clamp xrep 0 replica rep 0} {
+    set x [lindex [columns $name 0] $pick]
+    via via2 $x 2
+    riser $x 2 [lane $net $x]
+}
+set vdd_x [expr {$vdd_left - 1.0}]
+rect m2 [expr {$vdd_x - 0.2}] -2.2 $vdd_left -1.8
+via via2 $vdd_x -2
+riser $vdd_x -2 [lane VDD $vdd_x]
+
+# Device row
+# Ring bottoms line up, so one rail under the row takes every ring: VSS under the
+# NMOS and VDD under the PMOS. Gates rise on metal1 to their lanes and drains on
+# metal3. Lanes end 0.6 um above the tallest ring.
+set row_bottom -36.385
+set rail_y [expr {$row_bottom + 0.3}]
+proc row_device {name x {source ""}} {
+    global peak_mos peak_extent row_bottom rail_y
+    lassign [dict get $peak_mos $name] type w l nf
+    lassign $peak_extent($name) x1 y1 x2 y2
+    mos $name [expr {$x - $x1}] [expr {$row_bottom - $y1}]
+    set sources [columns $name 0]
+    set drains [columns $name 1]
+    set low [expr {[g $name bottom] + 0.2}]
+    set high [expr {[g $name top] - 0.2}]
+    if {$nf == 1 && $source eq ""} {
+        set low [expr {([g $name bottom] + [g $name top])/2}]
+        set high $low
+    }
+    dict set ::geo $name drain_y $high
+
+    # source and ring to the rail; a source on a lane leaves sideways past the ring
+    foreach side [list [g $name left] [g $name right]] {
+        via via1 $side $rail_y
+    }
+    if {$source ne ""} {
+        set column [lindex $sources 0]
+        set aside [expr {[g $name left] - 0.6}]
+        via via1 $column $low
+        rect m2 [expr {$aside - 0.14}] [expr {$low - 0.2}] [expr {$column + 0.13}] [expr {$low + 0.2}]
+        via via2 $aside $low
+        riser $aside $low [lane $source $aside]
+    } elseif {$nf == 1} {
+        rect m1 [expr {[g $name left] - 0.115}] [expr {$low - 0.115}] [expr {[lindex $sources 0] + 0.115}] [expr {$low + 0.115}]
+    } else {
+        track $low [g $name left] [g $name right] [concat $sources [g $name left] [g $name right]]
+    }
+
+    # gates strapped along the top
+    strap [g $name top_gates] [g $name gate]
+}
+
+proc drain_to_lane {name net} {
+    set drains [columns $name 1]
+    set y [g $name drain_y]
+    if {[llength $drains] > 1} {
+        track $y [lindex $drains 0] [lindex $drains end] $drains
+    } else {
+        via via1 [lindex $drains 0] $y
+    }
+    via via2 [lindex $drains 0] $y
+    riser [lindex $drains 0] $y [lane $net [lindex $drains 0]]
+}
+
+# one device of the row: name, drain lane, gate lane, source lane if not a rail
+set row_x -14.0
+set row_devices {
+    clamp_diode    nclamp  nclamp    {}
+    clamp_sink     x       nclamp    {}
+    rep_clamp_sink xrep    nclamp    {}
+    bleed          VPEAK   nbleed    {}
+    discharge      VPEAK   discharge {}
+    reset          VPEAK   connect   rep
+    rep_sink       rep     nbleed    {}
+    bleed_diode    nbleed  nbleed    {}
+    diode          IB      IB        {}
+    clamp_ref      nclamp  IB        {}
+    bleed_ref      nbleed  IB        {}
+}
+foreach {name drain gate source} $row_devices {
+    if {[string match pfet* [lindex [dict get $peak_mos $name] 0]] && ![info exists pmos_left]} {
+        set row_x [expr {$row_x + 0.5}]
+        set pmos_left $row_x
+        set vss_right [expr {$row_x - 1.0}]
+    }
+    row_device $name $row_x $source
+    drain_to_lane $name $drain
+    gate_to_lane $gate [lindex [g $name top_gates] 0] [g $name gate]
+    set row_x [expr {[lindex [g $name extent] 2] + ([info exists pmos_left] ? 1.5 : 1.0)}]
+}
+set row_right [expr {$row_x - 1.5}]
+
+# Select logic
+# Nine columns, each a PMOS over an NMOS with one gate, as in the test loads. Columns
+# 1 and 2 and 4 and 5 are the two NAND gates, whose PMOS outputs meet above the row
+# and whose NMOS series nodes meet below it. Column 9 drives the delay resistor.
+set logic_pitch 1.6
+set logic_last -19.42
+set nlogic_y [expr {$rail_y + 2.0}]
+set plogic_y [expr {$nlogic_y + 6.7}]
+proc logic_x {j} {
+    expr {$::logic_last - (9 - $j)*$::logic_pitch}
+}
+set logic_mid [expr {([logic_x 1] + [logic_x 9])/2}]
+set logic_width [expr {8*$logic_pitch + 2.4}]
+set logic_left [expr {$logic_mid - $logic_width/2}]
+set logic_right [expr {$logic_mid + $logic_width/2}]
+set logic_columns {
+    1 nnand HOLD_RST   connect_b
+    2 nnand slow_b     {}
+    3 ninv  connect_b  connect
+    4 nnand HOLD_RST   discharge_b
+    5 nnand slow_q     {}
+    6 ninv  discharge_b discharge
+    7 ninv  slow_b     slow_q
+    8 ninv  slow       slow_b
+    9 ninv  HOLD_RST   hold_b
+}
+foreach {j type in out} $logic_columns {
+    place peak_pinv [logic_x $j] $plogic_y
+    place peak_$type [logic_x $j] $nlogic_y
+}
+ring $logic_mid [expr {$plogic_y + 0.85}] $logic_width 5.1 n
+ring $logic_mid [expr {$nlogic_y - 0.9}] $logic_width 3.8 p
+
+set pad_p [expr {$plogic_y + 0.18}]
+set pad_n [expr {$nlogic_y - 0.155}]
+set vdd_y [expr {$plogic_y + 2.6}]
+set mid_y [expr {$plogic_y + 1.8}]
+set join_y [expr {$nlogic_y - 1.2}]
+set input_y [dict create HOLD_RST [expr {$nlogic_y + 4.2}] slow_b [expr {$nlogic_y + 3.4}] \
+    connect_b [expr {$nlogic_y + 2.6}] discharge_b [expr {$nlogic_y + 2.6}] \
+    slow_q [expr {$nlogic_y + 1.8}] slow [expr {$nlogic_y + 1.8}]]
+
+# supplies
+rect m2 [expr {$logic_left - 0.2}] [expr {$vdd_y - 0.2}] [expr {$logic_right + 0.2}] [expr {$vdd_y + 0.2}]
+rect m2 [expr {$logic_left - 0.2}] [expr {$rail_y - 0.2}] [expr {$vss_right + 0.2}] [expr {$rail_y + 0.2}]
+rect m2 [expr {$pmos_left - 0.2}] [expr {$rail_y - 0.2}] [expr {$row_right + 0.2}] [expr {$rail_y + 0.2}]
+foreach x [list $logic_left $logic_right] {
+    via via1 $x $vdd_y
+    via via1 $x $rail_y
+}
+proc stub {x from to} {
+    rect m1 [expr {$x - 0.115}] [expr {min($from, $to) - 0.13}] [expr {$x + 0.115}] [expr {max($from, $to) + 0.13}]
+    via via1 $x $to
+}
+
+foreach {j type in out} $logic_columns {
+    set x [logic_x $j]
+    set w [expr {$type eq "nnand" ? $nand_wn : $logic_wn}]
+    rect m1 [expr {$x - 0.115}] [expr {$nlogic_y + $w/2 + 0.12 - 0.115}] [expr {$x + 0.115}] [expr {$plogic_y - 0.56}]
+    via via1 $x [dict get $input_y $in]
+}
+
+# inverters: sources on the left, outputs on the right
+foreach j {3 6 7 8 9} {
+    stub [expr {[logic_x $j] - 0.22}] $pad_p $vdd_y
+    stub [expr {[logic_x $j] - 0.22}] $pad_n $rail_y
+}
+
+# NAND gates: PMOS in parallel, NMOS in series through the node below the row
+foreach j {1 4} {
+    set a [logic_x $j]
+    set b [logic_x [expr {$j + 1}]]
+    stub [expr {$a - 0.22}] $pad_p $vdd_y
+    stub [expr {$b + 0.22}] $pad_p $vdd_y
+    stub [expr {$a + 0.22}] $pad_p $mid_y
+    stub [expr {$b - 0.22}] $pad_p $mid_y
+    rect m2 [expr {$a + 0.09}] [expr {$mid_y - 0.2}] [expr {$b - 0.09}] [expr {$mid_y + 0.2}]
+    stub [expr {$a - 0.22}] $pad_n $join_y
+    stub [expr {$b + 0.22}] $pad_n $join_y
+    rect m2 [expr {$a - 0.35}] [expr {$join_y - 0.2}] [expr {$b + 0.35}] [expr {$join_y + 0.2}]
+    stub [expr {$b - 0.22}] $pad_n $rail_y
+}
+
+# outputs on metal3 from PMOS drain to NMOS drain
+foreach {j type in out} $logic_columns {
+    if {$out eq ""} {
+        continue
+    }
+    set x [expr {[logic_x $j] + 0.22}]
+    stack $x $pad_p 3
+    stack $x $pad_n 3
+    rect m3 [expr {$x - 0.2}] [expr {$pad_n - 0.2}] [expr {$x + 0.2}] [expr {$pad_p + 0.2}]
+    if {[dict exists $input_y $out]} {
+        via via2 $x [dict get $input_y $out]
+    }
+}
+
+# input tracks
+proc input {net x1 x2} {
+    set y [dict get $::input_y $net]
+    rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+set hold_left [expr {$logic_left - 0.5}]
+input HOLD_RST $hold_left [logic_x 9]
+input slow_b [logic_x 2] [expr {[logic_x 8] + 0.22}]
+input connect_b [expr {[logic_x 1] + 0.22}] [logic_x 3]
+input discharge_b [expr {[logic_x 4] + 0.22}] [logic_x 6]
+input slow_q [logic_x 5] [expr {[logic_x 7] + 0.22}]
+
+# connect and discharge up to their lanes, VDD to its lane
+riser [expr {[logic_x 3] + 0.22}] $pad_p [lane connect [expr {[logic_x 3] + 0.22}]]
+riser [expr {[logic_x 6] + 0.22}] $pad_p [lane discharge [expr {[logic_x 6] + 0.22}]]
+via via2 $logic_left $vdd_y
+riser $logic_left $vdd_y [lane VDD $logic_left]
+
+# VSS lane down to the rail, left of the device row
+set vss_x [expr {-14.0 - 1.0}]
+via via2 $vss_x $rail_y
+riser $vss_x $rail_y [lane VSS $vss_x]
+
+# VDD rail of the PMOS up to its lane
+via via2 [g diode left] $rail_y
+riser [g diode left] $rail_y [lane VDD [g diode left]]
+
+# Capacitors and delay resistor
+# Plates: the coupling capacitor's bottom plate drops straight onto the clamp's source
+# column, the others' top plates come down on metal4 and their bottom plates drop to
+# the VSS lane through the gaps between the wells.
+set mim_y [expr {$vmid_y + 3.0}]
+set route_y [expr {$vmid_y + 1.2}]
+proc mim {name x} {
+    global peak_extent mim_y
+    lassign $peak_extent(c$name) x1 y1 x2 y2
+    place peak_c$name [expr {$x - $x1}] [expr {$mim_y - $y1}]
+    dict set ::geo c$name [list [expr {$x}] $mim_y [expr {$x + $x2 - $x1}] [expr {$mim_y + $y2 - $y1}]]
+}
+proc plate_drop {name x} {
+    global route_y
+    lassign [dict get $::geo c$name] x1 y1 x2 y2
+    rect m4 [expr {$x - 0.3}] [expr {$route_y - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 1.0}]
+}
+
+# coupling capacitor over the clamp
+lassign $peak_extent(ccouple) x1 y1 x2 y2
+set couple_x [expr {$x_column - ($x2 - $x1)/2 + 2.3}]
+mim couple $couple_x
+via via2 $x_column 2
+riser $x_column [expr {$mim_y + 1.0}] [lane x $x_column]
+set couple_right [lindex [dict get $geo ccouple] 2]
+
+# hold capacitor to the follower's source track
+mim hold [expr {$couple_right + 2.0}]
+set hold_cap_left [lindex [dict get $geo chold] 0]
+set hold_drop [expr {$hold_cap_left + 1.5}]
+set follow_stack [lindex [columns follow 0] 0]
+plate_drop hold $hold_drop
+rect m4 [expr {$follow_stack - 0.3}] [expr {$route_y - 0.3}] [expr {$hold_drop + 0.3}] [expr {$route_y + 0.3}]
+rect m4 [expr {$follow_stack - 0.3}] 2.0 [expr {$follow_stack + 0.3}] $route_y
+stack $follow_stack 2 4
+set hold_vss [expr {([lindex [g follow well] 1] + [lindex [g rep_clamp well] 0])/2}]
+if {$hold_vss < $hold_cap_left + 0.4} {
+    set hold_vss [expr {$hold_cap_left + 0.4}]
+}
+riser $hold_vss [expr {$mim_y + 1.0}] [lane VSS $hold_vss]
+
+# replica's capacitor to the replica clamp's source track
+mim rep [expr {[lindex [dict get $geo chold] 2] + 2.0}]
+set rep_left [lindex [dict get $geo crep] 0]
+set rep_drop [expr {$rep_left + 1.5}]
+plate_drop rep $rep_drop
+rect m4 [expr {$xrep_column - 0.3}] [expr {$route_y - 0.3}] [expr {$rep_drop + 0.3}] [expr {$route_y + 0.3}]
+rect m4 [expr {$xrep_column - 0.3}] 2.0 [expr {$xrep_column + 0.3}] $route_y
+stack $xrep_column 2 4
+set rep_vss [expr {[lindex [g replica well] 1] + 2.0}]
+riser $rep_vss [expr {$mim_y + 1.0}] [lane VSS $rep_vss]
+
+# delay resistor strips left of the coupling capacitor, then the delay capacitor
+set strip_pitch 1.0
+set strip_x0 [logic_x 9]
+set strip_x0 [expr {$strip_x0 + 0.22}]
+set head_y [expr {($strip_l - 0.16)/2 + 1.0775}]
+set strip_y [expr {$mim_y + 0.5 + $head_y + 1.3}]
+for {set k 0} {$k < $delay_strips} {incr k} {
+    place peak_strip [expr {$strip_x0 + $k*$strip_pitch}] $strip_y
+}
+for {set k 0} {$k < $delay_strips - 1} {incr k} {
+    set y [expr {$k % 2 ? $strip_y - $head_y : $strip_y + $head_y}]
+    rect m1 [expr {$strip_x0 + $k*$strip_pitch}] [expr {$y - 0.3}] [expr {$strip_x0 + ($k + 1)*$strip_pitch}] [expr {$y + 0.3}]
+}
+set strip_last [expr {$strip_x0 + ($delay_strips - 1)*$strip_pitch}]
+set strip_foot [expr {$strip_y - $head_y}]
+stack $strip_x0 $strip_foot 3
+stack $strip_last $strip_foot 3
+riser $strip_x0 $strip_foot $pad_p
+set slow_y [dict get $input_y slow]
+riser $strip_last $strip_foot $slow_y
+via via2 $strip_last $slow_y
+input slow [logic_x 8] $strip_last
+
+lassign $peak_extent(cdelay) x1 y1 x2 y2
+mim delay [expr {$strip_x0 - 0.8 - ($x2 - $x1)}]
+set delay_drop [expr {[lindex [dict get $geo cdelay] 0] + 1.5}]
+plate_drop delay $delay_drop
+rect m4 [expr {$delay_drop - 0.3}] [expr {$route_y - 0.3}] [expr {$strip_last + 0.3}] [expr {$route_y + 0.3}]
+via via3 $strip_last $route_y
+set delay_vss [expr {[lindex [dict get $geo cdelay] 2] - 0.6}]
+riser $delay_vss [expr {$mim_y + 1.0}] [lane VSS $delay_vss]
+
+# lanes
+foreach net $lane_nets {
+    set xs [lsort -real $lane_x($net)]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$lane_y($net) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$lane_y($net) + 0.2}]
+}
+
+proc lane_pin {net index} {
+    set xs [lsort -real $::lane_x($net)]
+    set x [lindex $xs 0]
+    pin $net m2 $x [expr {$::lane_y($net) - 0.2}] [expr {$x + 0.4}] [expr {$::lane_y($net) + 0.2}] $index
+}
+lane_pin VDD 1
+lane_pin VSS 2
+lane_pin IB 3
+set y [dict get $input_y HOLD_RST]
+pin HOLD_RST m2 $hold_left [expr {$y - 0.2}] [expr {$hold_left + 0.4}] [expr {$y + 0.2}] 4
+lassign [dict get $geo ccouple] x1 y1 x2 y2
+pin IN m4 [expr {($x1 + $x2)/2 - 0.5}] [expr {($y1 + $y2)/2 - 0.5}] [expr {($x1 + $x2)/2 + 0.5}] [expr {($y1 + $y2)/2 + 0.5}] 5
+pin VMID m2 [expr {$clamp_gate + 1.0}] [expr {$vmid_y - 0.2}] [expr {$clamp_gate + 2.0}] [expr {$vmid_y + 0.2}] 6
+lane_pin VPEAK 7
+save romvik_peak
+gds write romvik_peak
 
 quit -noprompt

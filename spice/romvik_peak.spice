@@ -73,9 +73,4 @@ XMconnn2 conn_mid slow_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 a
 XMinv5p connect connect_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMinv5n connect connect_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-cwire_vpeak VPEAK VSS 20f
-cwire_x x VSS 20f
-cwire_rep rep VSS 20f
-
 .ends romvik_peak
