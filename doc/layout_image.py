@@ -12,7 +12,7 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core_leaves")
 x = 0.0
-for name in ["romvik_amp", "romvik_resistors", "romvik_testload"]:
+for name in ["romvik_amp", "romvik_resistors", "romvik_testload", "romvik_peak"]:
     path = os.path.join(root, "build", "layout", name + ".gds")
     if not os.path.exists(path):
         raise SystemExit("layout_image: %s is missing, run make layout first" % path)
