@@ -826,7 +826,7 @@ riser $vdd_x -2 [lane VDD $vdd_x]
 # Device row
 # Ring bottoms line up, so one rail under the row takes every ring: VSS under the
 # NMOS and VDD under the PMOS. Gates rise on metal1 to their lanes and drains on
-# metal3. Lanes end 0.6 um above the tallest ring.
+# metal3.
 set row_bottom -36.385
 set rail_y [expr {$row_bottom + 0.3}]
 proc row_device {name x {source ""}} {
