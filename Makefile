@@ -22,8 +22,8 @@ layout-image: layout
 	klayout -zz -r doc/layout_image.py
 
 # Full sweeps at the typical corner, held amplitudes of each coil
-sweep: rtl
-	signoff sim $(CONFIG) main sweep_air --corner tt -j $(JOBS)
+sweep: rtl layout
+	signoff sim benches/records.toml main sweep_air --corner tt -j $(JOBS)
 
 # The whole sign-off run: each drawn leaf, then the channel
 test: rtl layout
