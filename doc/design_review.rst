@@ -102,3 +102,57 @@ figures themselves are in the README's results table.
      - A defined res_high_po loss on each integrator node, well above the parasitic losses,
        and a limiting negative-conductance OTA sized against it.
      - ``osc.vosc_mv`` at every corner and over the codes (``vosc_high_mv``, ``vosc_low_mv``).
+
+Review of the first channel
+---------------------------
+
+The first channel was later read block by block and its CI run repeated in a fresh clone,
+with VPEAK plotted at every corner, the short benches rerun at the crossings and the bias
+simulated from its zero-current state. Its five findings and what covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The bias started only on a rising edge of EN. With EN already high and the beta
+       multiplier at zero current it stayed dead (2.7 pA at tt), through a supply dip too,
+       and a mismatch sample of the detect bench started there.
+     - high
+     - A start-up path that acts whenever EN is high and carries no current once the core
+       runs.
+     - The bias bench's three runs from the zero-current state: the EN step (rows
+       ``bias_settle``, ``bias_startup``), EN high from the start (``bias_en_high``) and a
+       supply dip with EN high (``bias_dip``), at every corner.
+   * - F2
+     - The holder kept 0.68 to 0.83 of the bridge step in the detect bench and 0.49 to 0.71
+       in a full sweep, so the main bench held 19.6 mV at ss_hot.
+     - high
+     - HOLDER_FIX
+     - ``detect.holder_efficiency`` (row ``holder_efficiency``), ``sweep_delta`` and
+       ``fake_live_delta`` at every corner, ``fake_live_delta_samples`` over every
+       mismatch sample, ``midway_delta`` with the resonance between two codes.
+   * - F3
+     - The preset landed about 100 mV under the follower's rest level, so the REST reading
+       crept by about 1 mV/us through the read window.
+     - medium
+     - PRESET_FIX
+     - ``main.rest_window_drift_mv`` (row ``rest_window_drift``) at every corner; ``main``
+       also prints the amplitude at both ends of the read window.
+   * - F4
+     - The smallest step (ss transistors, 85 C, 1.71 V, high passives) and the largest air
+       swing (ff, -20 C, 1.89 V, low passives) lay outside the three judged corners.
+     - medium
+     - The lock judges five corners, adding ss_hot and ff_cold.
+     - Every row of ``signoff/romvik.toml`` at all five corners in CI.
+   * - F5
+     - A START held high ran a second sweep at once, which presets the holder while the CPU
+       may be reading VPEAK.
+     - low
+     - A sweep starts on a rising edge of START. Not built yet.
+     - Not covered yet. The sequencer's own bench is listed in ``signoff/pending``.

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-RUN = Path("build/signoff/romvik.sim.main+sweep_air/spec/main/tt/sweep.txt")
+RUN = Path("build/signoff/records.sim.main+sweep_air/spec/main/tt/sweep.txt")
 
 
 def main():
