@@ -11,8 +11,29 @@ Start-up stuck at ss_cold
   The first start-up device tied vgp to vgn and held the core near 0.2 uA for about 3 us,
   a 97% settling error at 2 us. An enable-edge pulse (200 fF MIM) now drives a device that
   lifts vgn, and a stronger NMOS discharges the pulse node once vgn is up. Start-up takes
-  about 0.2 us and the start-up path carries no current afterwards. Note that it relies on
-  the rising edge of EN, so there is no static start-up path.
+  about 0.2 us and the start-up path carries no current afterwards. It relied on the
+  rising edge of EN; the next entry replaces it.
+
+No start-up with EN already high
+  With EN already high and the core at zero current the bias stayed dead (2.7 pA at tt,
+  1.2 pA at ss_cold) for as long as it was simulated, and a 10 us supply dip to 0.9 V did
+  not revive it. The operating point could land there too: a detect mismatch sample at tt
+  started with vgn at 0.217 V. The only start-up was the pulse coupled from the rising edge
+  of EN, and leakage holds the zero-current state. The pulse capacitor and its two devices
+  are gone. One lvt NMOS (W = 10, L = 0.5) has its gate on vgp, its source on vgn and its
+  drain on en_i. With the core dead, the whole supply lies across vgp - vgn, so it lifts
+  vgn whenever EN is high. No edge is needed. Once the core runs, vgp sits 0.14 V (ff_hot)
+  to 0.38 V (ss_cold) below vgn, so the device is held off with a negative Vgs and carries
+  1.7 to 6.5 pA, under 1 ppm of the reference. With EN low its drain has no supply, and
+  the disabled bias draws what it drew before. The reference is unchanged to five digits.
+  The bias bench now also starts from the zero-current state with EN high from t = 0, and
+  with EN high through a 10 us dip to 0.9 V. Both end at the reference at all five corners.
+  A first cut with a regular nfet (W = 1, L = 0.5) released the core near 1 nA at ss_cold.
+  There the PMOS threshold is 1.13 V, so vgp - vgn is still 0.4 to 0.5 V at that current,
+  and a core at 1 nA takes microseconds to regenerate. The operating points of detect and
+  loop at ss_cold fell back to a transient that stopped there (vgn 0.39 V). Detect then gave
+  delta_mv = -245, and the loop swing measure found nothing. The lvt device at ten times
+  the width releases the core at a higher current, and those runs now converge.
 
 Supply ringing on the bias reading
   The bench supply's 1 nH rings against the small die capacitance and put about 0.5% of
@@ -169,9 +190,20 @@ REST level creep
   creep, so both readings must be taken at the same delay after DONE. A preset that lands
   on the rest level would need a replica far wider than 800 um.
 
-Bias start-up needs an edge
-  The bias has no static start-up path. It starts from the rising edge of EN, or from the
-  supply ramp through the pulse capacitor. The detect, ripple and test-mode benches hold
-  EN high from the start and rely on the operating point. Where Newton, gmin and source
-  stepping all fail, ngspice falls back to a transient operating point, and sign-off notes
-  this for loop (in its swing records, not its margins), detect and ripple.
+Operating-point fallbacks at ss_cold
+  Where Newton, gmin and source stepping all fail, ngspice falls back to a short transient
+  operating point. The bias now has no zero-current solution, and in every fallback seen
+  it lands on its running point. But the fallback leaves nodes that only leakage defines
+  away from their DC values. The oscillator's unit-capacitor plates sit at 0.82 V instead
+  of 0, and the peak holder's replica, vpeak and the test load's off nodes also move. In
+  detect at ss_cold, 3 of the 10 mismatch samples still fall back. Before the start-up
+  change it was 4 of 10, the nominal run and 1 of 10 at tt. Their holder efficiency (1.16,
+  0.85 and 0.69, against 0.74 to 0.79 for the rest) is an outlier. Reruns of the same
+  samples with a nodeset of 0 on the plates fell back elsewhere and moved delta_mv by
+  -15.7, +0.1 and +4.3 mV. Figures from a run that fell back cannot be trusted. The nominal
+  runs of detect, loop, ripple and test mode converge at tt and ss_cold.
+
+Slow supply ramp at ss_cold
+  On a supply ramp from 0 to 1.71 V in 100 us with EN tied to the supply, the core at ss_cold
+  reaches half its current at 1.61 V, where the DC solution gives half at about 1.35 V. It is
+  within 1% before the ramp ends.

@@ -22,16 +22,18 @@ XM4 vgn vgp VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=
 XMoffn vgn en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMoffp vgp EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* start-up kick
-* The rising enable couples a pulse onto kick, which lifts vgn above its final
-* level until vgn discharges kick. Afterwards kick sits at VSS, so no current flows.
-* Tying vgp to vgn instead held the core near 0.2 uA for 3 us at ss_cold.
-* 200 fF against about 10 fF on kick, so the pulse is over 1.5 V
-XCkick en_i kick sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMkickrst kick en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMstart VDD kick vgn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* strong, so kick is gone within tens of ns once vgn is up
-XMkickdis kick vgn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up
+* Static: it acts whenever EN is high, with no edge of EN or of the supply.
+* Its gate is vgp and its source vgn, so it conducts while vgp - vgn is above
+* its threshold. With the core dead vgp sits at VDD and vgn at VSS, and the
+* device lifts vgn. Once the core runs, vgp lies 0.14 to 0.38 V below vgn over
+* the corners, so the device is held off with a negative Vgs and carries
+* leakage alone. Its drain is en_i, so with EN low it has no supply and cannot
+* fight the disable devices.
+* lvt and wide: at ss_cold the regular device let go with the core near 1 nA,
+* where the core regenerates over microseconds, and the operating point of the
+* detect and loop benches fell back to a transient that stopped there.
+XMstart en_i vgp vgn VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output sinks, one per block
 * same W/L as M1, so 10 uA each
