@@ -99,6 +99,12 @@ let drift = drift_fake
 if drift_live > drift_fake
   let drift = drift_live
 end
+let amp_fake_read = 1000 * (peak_fake - rest_fake)
+let amp_live_read = 1000 * (peak_live - rest_live)
+let window_drift = 1000 * abs(rest_fake_end - rest_fake)
+if 1000 * abs(rest_live_end - rest_live) > window_drift
+  let window_drift = 1000 * abs(rest_live_end - rest_live)
+end
 let droop = 1000 * (peak_fake - peak_fake_end)
 if 1000 * (peak_live - peak_live_end) > droop
   let droop = 1000 * (peak_live - peak_live_end)
@@ -106,8 +112,11 @@ end
 let idd = -1000 * idd_avg
 echo "amp_fake_mv = $&amp_fake"
 echo "amp_live_mv = $&amp_live"
+echo "amp_fake_at_2us_mv = $&amp_fake_read"
+echo "amp_live_at_2us_mv = $&amp_live_read"
 echo "delta_mv = $&delta"
 echo "delta_at_2us_mv = $&delta_read"
+echo "rest_window_drift_mv = $&window_drift"
 echo "rest_drift_mv = $&drift"
 echo "window_droop_mv = $&droop"
 echo "rest_level_v = $&rest_fake"
