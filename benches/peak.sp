@@ -45,7 +45,7 @@ csample_top vpeak_top 0 2p
 csample_low vpeak_low 0 2p
 
 .control
-save v(vpeak_top) v(vpeak_low) @m.xpeak_top.xmbleed.msky130_fd_pr__nfet_01v8[id] @m.xpeak_top.xmreset.msky130_fd_pr__nfet_01v8[id]
+save v(vpeak_top) v(vpeak_low) @m.xpeak_top.xmbleed.msky130_fd_pr__nfet_01v8[id] @m.xpeak_top.xmreset.msky130_fd_pr__nfet_01v8[id] @m.xpeak_top.xmdischarge.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 20u 0 1n
 
 * rest level after the reset
@@ -77,9 +77,10 @@ end
 * bleed against the off reset switch while holding
 meas tran bleed avg @m.xpeak_top.xmbleed.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
 meas tran leak avg @m.xpeak_top.xmreset.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
-if length(bleed) = 1 and length(leak) = 1
-  if abs(leak) > 0
-    let leak_ratio = abs(bleed) / abs(leak)
+meas tran leak_discharge avg @m.xpeak_top.xmdischarge.msky130_fd_pr__nfet_01v8[id] from=15u to=20u
+if length(bleed) = 1 and length(leak) = 1 and length(leak_discharge) = 1
+  if abs(leak) + abs(leak_discharge) > 0
+    let leak_ratio = abs(bleed) / (abs(leak) + abs(leak_discharge))
     let bleed_na = abs(bleed) * 1e9
     echo "leak_ratio = $&leak_ratio"
     echo "bleed_na = $&bleed_na"
