@@ -12,7 +12,7 @@ XMclamp_diode nclamp nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0
 
 * clamp
 * The troughs of IN are clamped near vmid minus a Vgs, so the follower's gate swings by twice
-* the bridge amplitude and the held step is about 1.6 times the bridge step.
+* the bridge amplitude and the held step is about 1.5 times the bridge step.
 * 2 pF against some 80 fF on x; 200 nA lets x follow a falling amplitude by 0.1 V/us.
 XCc IN x sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XMclamp VDD VMID x x sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=44.6 ps=44.6
@@ -20,7 +20,7 @@ XMclamp_sink x nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd
 
 * hold node
 * follower in its own p-well, body on the source, so the held step is not cut by body effect
-* lvt keeps the rest level near 0.2 V at ss_cold
+* lvt keeps the REST reading at 0.17 V or more at ss_cold
 XMfollow VDD x VPEAK VPEAK sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=5.8 pd=44.6 ps=44.6
 * 1.5 pF beside the 2 pF sampler
 XChold VPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
@@ -38,7 +38,10 @@ XMrep_clamp_sink4 xrep nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as
 XMrep_clamp_sink5 xrep nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCxrep xrep VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * The hold node rises from VSS to the replica in the last 800 ns of the reset.
-* It lands some 100 mV under the follower's own rest level and creeps up from there.
+* It lands well under the follower's own rest level (0.17 V under at tt) and creeps
+* up by about 0.8 mV/us at the read. Landing on that level would make the REST reading
+* still, but it widens the dead zone of the held amplitude so far that the test-mode ratio
+* fails.
 XMreplica VDD xrep rep rep sky130_fd_pr__nfet_01v8_lvt W=800 L=0.15 nf=40 ad=116 as=116 pd=848 ps=848
 * twenty bleeds, about 4 nA
 XMrep_sink rep nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=8.4 L=8 nf=2 ad=1.22 as=1.22 pd=9.24 ps=9.24
