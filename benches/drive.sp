@@ -20,6 +20,8 @@ vosc osc_src 0 dc 0 pulse(0 {vdd} 50n 0.5n 0.5n 1 2)
 rosc osc_src osc_en 100
 vhold hold_src 0 dc 0
 rhold hold_src hold_rst 100
+vfreeze freeze_src 0 dc 0
+rfreeze freeze_src freeze 100
 vtest test_src 0 dc 0
 rtest test_src test 100
 vtsel tsel_src 0 dc 0
@@ -43,7 +45,7 @@ xnet osci sum y 0 romvik_drive_net
 
 * Rref into the bridge, on the amplifier side of the break
 cwire_drv x 0 50f
-xcore vdd 0 ib_amp ib_peak vmid vmid_ref x dut_in dut_out hold_rst test tsel vpeak romvik_core
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref x dut_in dut_out hold_rst freeze test tsel vpeak romvik_core
 xcoil dut_in dut_out 0 romvik_coil rp=2k
 cadc vpeak 0 2p
 

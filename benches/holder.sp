@@ -16,13 +16,15 @@ Rmid vmid_source vmid 50
 * reset high from 0.1 us to 1.1 us
 Vhold hold_source 0 pwl(0 0 0.1u 0 0.1005u {vdd} 1.1u {vdd} 1.1005u 0)
 Rhold hold_source hold_rst 100
+Vfreeze freeze_source 0 0
+Rfreeze freeze_source freeze 100
 
 * 0.30 V peak about vmid from 1.2 us, 0.33 V from 4.2 us, each from a whole period
 Vlow in_low 0 sin({vdd/2} 0.30 10meg 1.2u)
 Vstep in_step in_low sin(0 0.03 10meg 4.2u)
 Rin in_step in 100
 
-Xpeak vdd 0 ib_peak hold_rst in vmid vpeak romvik_peak
+Xpeak vdd 0 ib_peak hold_rst freeze in vmid vpeak romvik_peak
 
 * ADC sampler
 cadc vpeak 0 2p

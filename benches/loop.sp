@@ -19,6 +19,8 @@ vosc osc_src 0 dc 0 pulse(0 {vdd} 50n 0.5n 0.5n 1 2)
 rosc osc_src osc_en 100
 vhold hold_src 0 dc 0
 rhold hold_src hold_rst 100
+vfreeze freeze_src 0 dc 0
+rfreeze freeze_src freeze 100
 vtest test_src 0 dc 0
 rtest test_src test 100
 vtsel tsel_src 0 dc 0
@@ -48,7 +50,7 @@ xrd250 rd250_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=0.94
 rlink250 dut_in rd250_top 1t
 xrd1000 rd1000_top vmid 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
 rlink1000 dut_in rd1000_top 1t
-xpeak vdd 0 ib_peak hold_rst dut_out vmid vpeak romvik_peak
+xpeak vdd 0 ib_peak hold_rst freeze dut_out vmid vpeak romvik_peak
 xtest vdd 0 test tsel dut_in dut_out romvik_testload
 cwire_in dut_in 0 40f
 cwire_out dut_out 0 60f

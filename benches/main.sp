@@ -13,8 +13,8 @@ Romvik main bench: REST and normal sweeps under the sequencer, fake and live coi
 aseq [d_clk d_rst_n d_en d_start d_rest] [d_osc_en d_hold_rst d_sw0 d_sw1 d_sw2 d_sw3 d_sw4 d_sw5 d_sw6 d_sw7 d_sw8 d_sw9 d_sw10 d_sw11 d_sw12 d_sw13 d_sw14 d_sw15 d_sw16 d_sw17 d_sw18 d_sw19 d_sw20 d_sw21 d_sw22 d_done] sequencer
 
 * front ends
-Xfake en test osc_en hold_rst sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vpeak_fake 0 romvik_board rp=1.8k
-Xlive en test osc_en hold_rst sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vpeak_live 0 romvik_board rp=1.62k
+Xfake en test osc_en hold_rst done sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vpeak_fake 0 romvik_board rp=1.8k
+Xlive en test osc_en hold_rst done sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vpeak_live 0 romvik_board rp=1.62k
 
 .control
 save v(vpeak_fake) v(vpeak_live) v(done_pin) v(osc_en) i(v.xfake.xsupply.vsource)

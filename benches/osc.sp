@@ -17,6 +17,8 @@ vosc en_src 0 pulse(0 {vdd} 50n 0.5n 0.5n 10u 20u)
 ren_osc en_src osc_en 1k
 vhold hold_src 0 dc 0
 rhold hold_src hold_rst 1k
+vfreeze freeze_src 0 dc 0
+rfreeze freeze_src freeze 1k
 vtest test_src 0 dc 0
 rtest test_src test 1k
 vtsel tsel_src 0 dc 0
@@ -79,7 +81,7 @@ cwire_drv drv 0 50f
 cwire_vmid_ref vmid_ref 0 30f
 
 * bridge with the air coil and the ADC's sampler
-xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst test tsel vpeak romvik_core
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst freeze test tsel vpeak romvik_core
 xcoil dut_in dut_out 0 romvik_coil rp=2k
 cadc vpeak 0 2p
 

@@ -19,6 +19,8 @@ Rmid vmid_source vmid 50
 * reset: high from 1 us to 2 us
 Vhold hold_source 0 pulse(0 {vdd} 1u 0.5n 0.5n 1u 100u)
 Rhold hold_source hold_rst 200
+Vfreeze freeze_source 0 0
+Rfreeze freeze_source freeze 100
 
 * Input steps of 1 us at 10 MHz from 4 us: 0.30, 0.40, top, 0.40, then off.
 * Each step adds a sine that starts on a whole period, so the phase runs on.
@@ -37,8 +39,8 @@ Vin4_low in_low3 in_low2 sin(0 -0.005 {f} 7u)
 Vin5_low in_low4 in_low3 sin(0 -0.40 {f} 8u)
 Rin_low in_low4 in_low 50
 
-Xpeak_top vdd 0 ib_top hold_rst in_top vmid vpeak_top romvik_peak
-Xpeak_low vdd 0 ib_low hold_rst in_low vmid vpeak_low romvik_peak
+Xpeak_top vdd 0 ib_top hold_rst freeze in_top vmid vpeak_top romvik_peak
+Xpeak_low vdd 0 ib_low hold_rst freeze in_low vmid vpeak_low romvik_peak
 
 * ADC sampler
 csample_top vpeak_top 0 2p

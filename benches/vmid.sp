@@ -20,6 +20,8 @@ vosc osc_src 0 dc 0
 rosc osc_src osc_en 200
 vhold hold_src 0 dc 0
 rhold hold_src hold_rst 200
+vfreeze freeze_src 0 dc 0
+rfreeze freeze_src freeze 200
 vtest test_src 0 dc 0
 rtest test_src test 200
 vtsel tsel_src 0 dc 0
@@ -45,7 +47,7 @@ xosc vdd 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 
 xdrive vdd 0 ib_drv osci vmid vmid_ref drv romvik_drive
 cwire_drv drv 0 50f
 cwire_vmid_ref vmid_ref 0 30f
-xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst test tsel vpeak romvik_core
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out hold_rst freeze test tsel vpeak romvik_core
 xcoil dut_in dut_out 0 romvik_coil rp=2k
 cadc vpeak 0 2p
 

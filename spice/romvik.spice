@@ -1,5 +1,5 @@
 * Romvik analog top: bias, VDD/2 buffer, oscillator, Rref driver and core
-.subckt romvik VDD VSS EN TEST TSEL OSC_EN HOLD_RST SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 DUT_IN DUT_OUT VPEAK
+.subckt romvik VDD VSS EN TEST TSEL OSC_EN HOLD_RST DONE SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 DUT_IN DUT_OUT VPEAK
 
 * logic inputs
 Xbuf_en EN en_buf VDD VSS romvik_dbuf
@@ -7,6 +7,7 @@ Xbuf_test TEST test_buf VDD VSS romvik_dbuf
 Xbuf_tsel TSEL tsel_buf VDD VSS romvik_dbuf
 Xbuf_osc OSC_EN osc_en_buf VDD VSS romvik_dbuf
 Xbuf_hold HOLD_RST hold_rst_buf VDD VSS romvik_dbuf
+Xbuf_done DONE done_buf VDD VSS romvik_dbuf
 Xbuf_sw0 SW0 sw_buf0 VDD VSS romvik_dbuf
 Xbuf_sw1 SW1 sw_buf1 VDD VSS romvik_dbuf
 Xbuf_sw2 SW2 sw_buf2 VDD VSS romvik_dbuf
@@ -40,7 +41,7 @@ Xosc VDD VSS ib_osc osc_en_buf sw_buf0 sw_buf1 sw_buf2 sw_buf3 sw_buf4 sw_buf5 s
 Xdrive VDD VSS ib_drv osci vmid vmid_ref drv romvik_drive
 
 * core
-Xcore VDD VSS ib_amp ib_peak vmid vmid_ref drv DUT_IN DUT_OUT hold_rst_buf test_buf tsel_buf VPEAK romvik_core
+Xcore VDD VSS ib_amp ib_peak vmid vmid_ref drv DUT_IN DUT_OUT hold_rst_buf done_buf test_buf tsel_buf VPEAK romvik_core
 
 * wire estimates
 cwire_drv drv VSS 50f

@@ -1,5 +1,5 @@
 * Romvik passive peak holder
-.subckt romvik_peak VDD VSS IB HOLD_RST IN VMID VPEAK
+.subckt romvik_peak VDD VSS IB HOLD_RST FREEZE IN VMID VPEAK
 
 * bias
 XMdiode IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -15,8 +15,16 @@ XMclamp_diode nclamp nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0
 * the bridge amplitude and the held step is about 1.5 times the bridge step.
 * 2 pF against some 80 fF on x; 200 nA lets x follow a falling amplitude by 0.1 V/us.
 XCc IN x sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XMclamp VDD VMID x x sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=44.6 ps=44.6
+XMclamp clamp_top VMID x x sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=44.6 ps=44.6
 XMclamp_sink x nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* freeze
+* FREEZE follows DONE. Cutting the clamp's supply and pulling x to VSS turns the
+* follower off, so between sweeps both readings droop by the bleed alone instead of
+* the REST reading creeping up by about 0.8 mV/us. The clamp is cut first so that the
+* pull-down never fights it.
+XMfreeze_top clamp_top FREEZE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfreeze_pull x FREEZE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold node
 * follower in its own p-well, body on the source, so the held step is not cut by body effect
@@ -75,10 +83,5 @@ XMconnn1 connect_b HOLD_RST conn_mid VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 a
 XMconnn2 conn_mid slow_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMinv5p connect connect_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMinv5n connect connect_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire estimates
-cwire_vpeak VPEAK VSS 20f
-cwire_x x VSS 20f
-cwire_rep rep VSS 20f
 
 .ends romvik_peak
