@@ -572,12 +572,14 @@ set peak_mos {
     bleed          {nfet_01v8     0.42 8    1}
     discharge      {nfet_01v8     2    1    1}
     reset          {nfet_01v8     1    0.15 1}
+    freeze_pull    {nfet_01v8     1    0.15 1}
     rep_clamp_sink {nfet_01v8     1    4    5}
     rep_sink       {nfet_01v8     4.2  8    2}
     bleed_diode    {nfet_01v8     12   1    8}
     diode          {pfet_01v8     4    1    4}
     clamp_ref      {pfet_01v8     0.84 2    1}
     bleed_ref      {pfet_01v8     0.42 8    1}
+    freeze_top     {pfet_01v8     4    0.15 1}
 }
 set peak_mim {couple 31.6 hold 27.4 rep 22.4 delay 31.6}
 set delay_w 0.35
@@ -714,9 +716,11 @@ proc riser {x y1 y2} {
     rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
 }
 
-# Lanes: one metal2 track per net between the DNW row and the device row
-set lane_nets {VSS x xrep rep VPEAK connect discharge nbleed nclamp IB VDD}
-set lane_top -13.6
+# Lanes: one metal2 track per net between the DNW row and the device row.
+# The lowest lane must stay above the bleed diode's drain track, so the top lane
+# starts just under the DNW row's p-wells.
+set lane_nets {VSS x clamp_top xrep rep VPEAK connect discharge FREEZE nbleed nclamp IB VDD}
+set lane_top -12.0
 foreach net $lane_nets {
     set lane_y($net) [expr {$lane_top - 0.8*[lsearch $lane_nets $net]}]
     set lane_x($net) {}
@@ -737,9 +741,10 @@ proc gate_to_lane {net x y} {
 # DNW row
 # Every device sits in its own p-well inside a deep n-well, with its tap ring and
 # body on the source track at y = 2. Drains meet on one VDD track at y = -2, which
-# also takes the n-well rings. Deep n-wells stay 6.3 um apart (dnwell.3).
+# also takes the n-well rings, except the clamp's drain, which is on clamp_top.
+# Deep n-wells stay 6.3 um apart (dnwell.3).
 set well_margin 1.53
-proc island {name x} {
+proc island {name x {drain_on_vdd 1}} {
     mos $name $x 0
     lassign [g $name extent] x1 y1 x2 y2
     set m $::well_margin
@@ -753,8 +758,10 @@ proc island {name x} {
     }
     dict set ::geo $name well [list [expr {$x1 - $m - 0.03}] [expr {$x2 + $m + 0.03}]]
     track 2 [g $name left] [g $name right] [concat [columns $name 0] [g $name left] [g $name right]]
-    foreach column [columns $name 1] {
-        via via1 $column -2
+    if {$drain_on_vdd} {
+        foreach column [columns $name 1] {
+            via via1 $column -2
+        }
     }
     if {[g $name nf] > 1} {
         strap [g $name top_gates] [g $name gate]
@@ -775,7 +782,7 @@ proc island_x {previous name} {
     expr {$x2 + 2*$::well_margin + 6.3 - $e1}
 }
 
-island clamp 0
+island clamp 0 0
 island follow [island_x clamp follow]
 island rep_clamp [island_x follow rep_clamp]
 island replica [island_x rep_clamp replica]
@@ -801,6 +808,15 @@ rect m2 [expr {$replica_top - 0.13}] [expr {$xrep_y - 0.2}] [expr {$replica_top 
 via via1 $replica_top [g replica gate]
 gate_join replica [lindex [g replica top_gates] [expr {[llength [g replica top_gates]]/2}]]
 gate_join rep_clamp [lindex [g rep_clamp top_gates] 0]
+
+# clamp_top: clamp drain sideways to the well edge, then down to its lane
+set clamp_drain [lindex [columns clamp 1] 0]
+set clamp_top_x [lindex [g clamp well] 1]
+set clamp_top_y -6.0
+via via1 $clamp_drain $clamp_top_y
+rect m2 [expr {$clamp_drain - 0.13}] [expr {$clamp_top_y - 0.2}] [expr {$clamp_top_x + 0.13}] [expr {$clamp_top_y + 0.2}]
+via via2 $clamp_top_x $clamp_top_y
+riser $clamp_top_x $clamp_top_y [lane clamp_top $clamp_top_x]
 
 # VMID above the row, to the clamp and its replica
 set vmid_y [expr {[lindex [g replica extent] 3] + $well_margin + 1.5}]
@@ -882,6 +898,7 @@ set row_x -14.0
 set row_devices {
     clamp_diode    nclamp  nclamp    {}
     clamp_sink     x       nclamp    {}
+    freeze_pull    x       FREEZE    {}
     rep_clamp_sink xrep    nclamp    {}
     bleed          VPEAK   nbleed    {}
     discharge      VPEAK   discharge {}
@@ -891,6 +908,7 @@ set row_devices {
     diode          IB      IB        {}
     clamp_ref      nclamp  IB        {}
     bleed_ref      nbleed  IB        {}
+    freeze_top     clamp_top FREEZE  {}
 }
 foreach {name drain gate source} $row_devices {
     if {[string match pfet* [lindex [dict get $peak_mos $name] 0]] && ![info exists pmos_left]} {
@@ -1113,7 +1131,8 @@ via via3 $strip_last $route_y
 set delay_vss [expr {[lindex [dict get $geo cdelay] 2] - 0.6}]
 riser $delay_vss [expr {$mim_y + 1.0}] [lane VSS $delay_vss]
 
-# lanes
+# lanes, FREEZE out to the left edge beside HOLD_RST
+lappend lane_x(FREEZE) $hold_left
 foreach net $lane_nets {
     set xs [lsort -real $lane_x($net)]
     rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$lane_y($net) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$lane_y($net) + 0.2}]
@@ -1129,10 +1148,11 @@ lane_pin VSS 2
 lane_pin IB 3
 set y [dict get $input_y HOLD_RST]
 pin HOLD_RST m2 $hold_left [expr {$y - 0.2}] [expr {$hold_left + 0.4}] [expr {$y + 0.2}] 4
+lane_pin FREEZE 5
 lassign [dict get $geo ccouple] x1 y1 x2 y2
-pin IN m4 [expr {($x1 + $x2)/2 - 0.5}] [expr {($y1 + $y2)/2 - 0.5}] [expr {($x1 + $x2)/2 + 0.5}] [expr {($y1 + $y2)/2 + 0.5}] 5
-pin VMID m2 [expr {$clamp_gate + 1.0}] [expr {$vmid_y - 0.2}] [expr {$clamp_gate + 2.0}] [expr {$vmid_y + 0.2}] 6
-lane_pin VPEAK 7
+pin IN m4 [expr {($x1 + $x2)/2 - 0.5}] [expr {($y1 + $y2)/2 - 0.5}] [expr {($x1 + $x2)/2 + 0.5}] [expr {($y1 + $y2)/2 + 0.5}] 6
+pin VMID m2 [expr {$clamp_gate + 1.0}] [expr {$vmid_y - 0.2}] [expr {$clamp_gate + 2.0}] [expr {$vmid_y + 0.2}] 7
+lane_pin VPEAK 8
 save romvik_peak
 gds write romvik_peak
 
