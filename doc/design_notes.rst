@@ -71,6 +71,51 @@ Bleed devices outside the model bins
   The peak bench stopped at ss_cold with "timestep too small": bleed devices of L = 20 lie
   outside the model bins. They are now L = 8.
 
+Where the step went
+  A follower whose mean current is the 0.2 nA bleed charges the hold node in weak
+  inversion, so exp(V/nVt) grows with the integral of exp(crest/nVt). The held level is a
+  soft maximum of the crests with a temperature of nVt, and codes beside resonance still
+  weigh in. In the detect bench at ss_hot the bridge crests were 1.1849 V (fake) and
+  1.1544 V (live), a bridge step of 30.5 mV, and the held step grew as the node crept
+  (20.8 mV at the end of HOLD_RST, 25.5 mV after 3 us) and ended at 24.4 mV, 0.80 of the
+  bridge step. In the main bench at ss_hot the preset and codes 0 to 3 had already lifted
+  the node to 0.695 V before resonance, only 2.4 nVt under its final level, so the two
+  resonant codes (4 and 5) left a held step of 22.7 mV. Codes 6 to 23 have nearly equal
+  crests for both loads and lifted the live node more than the fake one, which took
+  another 2.6 mV (19.75 mV at the end of the read window, 0.62 of the bridge step). Main's
+  amplitudes were far below detect's (109 and 89 mV against 164 and 140 mV) because its
+  REST reading comes 26 to 34 us after the preset and had crept from 0.6335 to 0.687 V.
+  The oscillator's start and stop and the read timing played no part. At tt resonance
+  falls at code 8 and main and detect agreed (31.7 and 32.4 mV). These figures are from
+  scratch copies of the detect and main benches with the old holder, schematic.
+
+Clamp ahead of the follower
+  A 2 pF MIM couples the bridge output to node x, and an lvt clamp from VDD with its gate
+  on vmid holds the troughs of x, so x swings by twice the bridge amplitude above its rest
+  level. A 200 nA sink lets x follow a falling amplitude at about 0.1 V/us. Crest
+  differences between neighbouring codes double against nVt, so codes beside resonance
+  barely weigh in, and the held step is 1.44 to 1.66 times the bridge step over every
+  corner and mismatch sample of the detect bench. The follower became lvt so that the REST
+  reading stays at 0.17 V or more at ss_cold. The clamp and the follower, and their
+  replicas, each sit in a p-well of their own in a deep n-well with the body on the source.
+
+Preset on the rest level against the test-mode ratio
+  A REST reading that moves less than 1 mV in 8 us leaves the follower carrying at most
+  about C 0.125 mV/us at the read, while the normal sweep ends a code with a peak current
+  near C nVt/(g T). The amplitude then has a dead zone of about nVt ln(nVt 8 us/(g T 1 mV)),
+  some 6.7 nVt (0.2 to 0.27 V) at the test-mode timing, which stretches the ratio of the
+  2.0 and 1.6 kOhm amplitudes. An ideal preset onto the rest level gave a flat REST reading
+  and a test-mode ratio of 1.368 at tt. A real replica that lands on the rest level (W = 4
+  follower, W = 2000 replica) gave a drift of 0.2 to 0.8 mV in 10 us but ratios of 1.392
+  (tt), 1.361 (ss_cold) and 1.485 (ff_hot), over the 1.375 limit. The preset was therefore
+  left well under the rest level (0.17 V under at tt), and the REST reading crept by 4.9
+  to 7.7 mV across the read window at the five corners. A switch at the follower's drain,
+  opened by DONE, still left 2.52 mV at ss_hot because the drain node kept feeding the
+  hold node. These runs were scratch copies of the holder, test-mode and main benches.
+
+Freeze between sweeps
+  FREEZE_TEXT
+
 Oscillator
 ----------
 
@@ -227,6 +272,61 @@ Small-Miller fault after drawing
   no longer reached the benches. The fault now sizes the capacitor in the schematic and the
   layout script alike, as a designer's sizing slip would, and is rebuilt with
   ``make layout``.
+
+Spread of the live amplitude
+----------------------------
+
+The stretch row ``live_amp_sigma`` asks for a mismatch sigma of the live-load amplitude
+under 1% of its value. Before the holder's clamp it read 1.21% at tt (``signoff sim
+signoff/romvik.toml detect --corner tt -j 2``, 10 samples, amplitudes 221.1 to 230.2 mV)
+and 5.4% at ss_hot, where the samples split between resonant codes 4 and 5. The amplitude
+is VOSC |Z| / Rref times the holder's gain, so the table takes each device's sigma from the
+kit's mismatch coefficients (sw_mm_vth0 over the root of W L for transistors, 2.06% over
+the root of W L for a res_high_po body and 6.3% over the root of W for its head) and its
+share of the amplitude by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Device sigma
+     - Share of the amplitude
+   * - Rref, two res_high_po units
+     - w 2.85, l 3.13 each
+     - 1.0% a unit, mostly the heads
+     - 0.7%
+   * - limiter tail mirror (xnl, xt), nfet_01v8_lvt
+     - 60/3 and 120/3
+     - 0.5 mV in Vth
+     - 0.75 to 1.5% of It, so of VOSC
+   * - limiter reference pair (xpa, xpb), pfet_01v8_lvt
+     - 16/2
+     - 2.7 mV on 0.9 V
+     - 0.3%
+   * - oscillator loss resistors (xrli, xrlq)
+     - w 1.41, l 37.5
+     - 0.3%
+     - 0.3%
+   * - integrator mirrors (xpd, xpo), pfet_01v8_lvt
+     - 32/0.5
+     - 3.9 mV in Vth, about 2% of Gm
+     - through the frequency and the code grid, small at tt and large at ss_hot
+
+The oscillator bench with 10 samples at tt gives VOSC 274.2 to 288.9 mV (sigma 1.6%) and
+9.06 to 9.28 MHz at code 9 (sigma 0.7%), so VOSC carries most of the spread at tt and the
+code grid most of it at ss_hot.
+
+One sized attempt
+  Rref was built from w = 5.73 units (l = 7.54, hand estimate 0.29% against 0.71%) and the
+  limiter tail mirror was given four times its area (120/6 and 240/6). The detect bench at
+  tt then read 1.82% (amplitudes 220.6 to 233.7 mV), worse than the 1.21% it started from,
+  so neither change was kept. Ten samples give the sigma only within about 25%, and the
+  hand table does not name what moved it. An earlier try with four times the area in the
+  limiter's PMOS mirror (20/1.4) cost 6% of the top frequency (19.94 to 18.79 MHz) and one
+  of ten oscillator samples did not start, so it was dropped as well. The clamp that later
+  went ahead of the follower doubles every crest difference, including those that the
+  code grid makes, and the row now reads LIVE_SIGMA_TEXT.
 
 What Rd does here
 -----------------
