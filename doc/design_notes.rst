@@ -114,7 +114,15 @@ Preset on the rest level against the test-mode ratio
   hold node. These runs were scratch copies of the holder, test-mode and main benches.
 
 Freeze between sweeps
-  FREEZE_TEXT
+  DONE now reaches the holder as FREEZE. It cuts the clamp's drain from VDD with a PMOS
+  and pulls x to VSS with a small NMOS, so the follower turns off and both readings droop
+  by the bleed alone between sweeps. Cutting the clamp first keeps the pull-down from
+  fighting it, so no current flows while DONE is high. The preset stays where it was, so
+  the test-mode ratio is untouched. In the main bench (schematic, ``signoff sim
+  signoff/romvik.toml main --corner C --schematic``) the REST reading now moves by 0.40 mV
+  at tt and 0.22 mV at ss_hot across the read window, against 6.56 and 7.12 mV before, and
+  the amplitudes at 2 and 10 us after DONE agree within 0.03 mV. The held steps are
+  62.8 mV (tt) and 46.2 mV (ss_hot).
 
 Oscillator
 ----------

@@ -133,7 +133,9 @@ simulated from its zero-current state. Its five findings and what covers each ar
      - The holder kept 0.68 to 0.83 of the bridge step in the detect bench and 0.49 to 0.71
        in a full sweep, so the main bench held 19.6 mV at ss_hot.
      - high
-     - HOLDER_FIX
+     - A clamp ahead of the follower, so the follower sees twice the bridge swing and
+       codes beside resonance barely weigh in. The held step is 1.4 to 1.7 times the
+       bridge step, and each leaf of the holder is drawn and simulated extracted.
      - ``detect.holder_efficiency`` (row ``holder_efficiency``), ``sweep_delta`` and
        ``fake_live_delta`` at every corner, ``fake_live_delta_samples`` over every
        mismatch sample, ``midway_delta`` with the resonance between two codes.
@@ -141,7 +143,9 @@ simulated from its zero-current state. Its five findings and what covers each ar
      - The preset landed about 100 mV under the follower's rest level, so the REST reading
        crept by about 1 mV/us through the read window.
      - medium
-     - PRESET_FIX
+     - DONE reaches the holder as FREEZE and turns the follower off between sweeps, so
+       both readings droop by the bleed alone. The preset stays under the rest level,
+       because a preset onto it stretched the test-mode ratio past 1.375.
      - ``main.rest_window_drift_mv`` (row ``rest_window_drift``) at every corner; ``main``
        also prints the amplitude at both ends of the read window.
    * - F4
