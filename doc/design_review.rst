@@ -61,9 +61,9 @@ figures themselves are in the README's results table.
      - medium
      - HOLD_RST presets the hold node from a replica follower on vmid with a matched bleed.
        The bleed droops 0.1 mV/us or less, and both sweeps are read after DONE.
-     - ``main`` prints ``rest_drift_mv`` over the REST sweep's last 2 us at every corner. The
-       preset lands below the rest level, so the drift is 1.4 to 1.8 mV (see the design
-       notes), and both readings are taken at the same delay after DONE.
+     - ``main`` at every corner: ``rest_window_drift_mv`` (row ``rest_window_drift``) and
+       the amplitudes at both ends of the read window. FREEZE from DONE (finding F3 below)
+       stops the REST reading's creep.
    * - R7
      - START with EN low, or just after EN, ran a sweep on an unpowered front end, so the
        amplitude read near 0 mV and a copy passed as a very conductive finger.
@@ -91,8 +91,9 @@ figures themselves are in the README's results table.
      - With VOSC 25% high the air load clips, and a resonance midway between codes loses a
        further part of the step.
      - high
-     - Already handled by R2 (VOSC within 10%) and R4 (grid loss in the budget). The run with
-       the resonance midway between codes is listed in ``signoff/pending``.
+     - Already handled by R2 (VOSC within 10%) and R4 (grid loss in the budget). The
+       ``detect_midway`` bench retunes the coil so that resonance falls midway between the
+       two codes around 10 MHz (row ``midway_delta``).
      - The project's own row ``air_swing_margin`` (``ripple.swing_margin_mv``) checks the air
        load against the output range at every corner; ``osc.vosc_mv`` at every corner.
    * - C4
