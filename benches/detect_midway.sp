@@ -31,23 +31,31 @@ save v(dut_out) v(vpeak) v(xchip.osci) v(xchip.vmid)
 
 * scan every code with the fake coil, 0.6 us a code
 tran 2n 15.4u
+* Frequencies are taken only down to 8 MHz, because two periods of the slowest
+* codes at a slow corner do not fit in what is left of their window.
 let vd = v(xchip.osci) - v(xchip.vmid)
 let freq = vector(24)
 let swing = vector(24)
 let code = 0
+let slow = 0
 while code < 24
   let window_start = 1u + code * 0.6u + 0.25u
   let window_end = 1u + (code + 1) * 0.6u
-  let ta = -1
-  let tb = -1
   let pp = -1
-  meas tran ta when vd=0 rise=1 td=$&window_start
-  meas tran tb when vd=0 rise=2 td=$&window_start
   meas tran pp pp v(dut_out) from=$&window_start to=$&window_end
-  if ta > 0 and tb > ta
-    let freq[code] = 1 / (tb - ta)
-  end
   let swing[code] = pp
+  if slow = 0
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 td=$&window_start
+    meas tran tb when vd=0 rise=2 td=$&window_start
+    if ta > 0 and tb > ta
+      let freq[code] = 1 / (tb - ta)
+    end
+    if freq[code] < 8e6
+      let slow = 1
+    end
+  end
   let code = code + 1
 end
 
