@@ -1,15 +1,17 @@
 Corner crossings
 ================
 
-The judged corners pair slow transistors and high passives with low supply and cold, and
-fast transistors and low passives with high supply and heat. The specification's ranges
-allow the other pairings too, so each block's shortest bench was run once at each of them,
-outside CI. Every run is ``signoff sim`` on one bench at one corner. The first four
-crossings move the supply or the temperature of a judged corner with ``--at``. The process
-and the passives can't be moved that way, so the last two come from a private
-configuration, written ``CROSSINGS`` in the commands below. It has the kind, kit and
-``[models]`` of ``signoff/romvik.limits.toml``, the cells and benches of
-``signoff/romvik.toml``, and these two corners of its own in place of the locked ones:
+The five judged corners pair slow transistors and high passives with low supply, and fast
+transistors and low passives with high supply, each at both ends of the temperature range.
+The specification's ranges allow other pairings too, so each bench was run once at each of
+them, outside CI, after the holder, the bias and the drawn leaves changed. Every run is
+``signoff sim`` on one bench at one corner with ``--schematic --samples 0``, so every
+figure here is from the schematic and the mismatch rows are left out. The first two
+crossings move the supply of a judged corner with ``--at``. The process and the passives
+can't be moved that way, so the last two come from a private configuration, written
+``CROSSINGS`` in the commands below. It has the kind, kit and ``[models]`` of
+``signoff/romvik.limits.toml``, the cells, benches, options and own rows of
+``signoff/romvik.toml``, and these two corners in place of the locked ones:
 
 .. code-block:: toml
 
@@ -29,10 +31,10 @@ configuration, written ``CROSSINGS`` in the commands below. It has the kind, kit
    res = "low"
    cap = "low"
 
-It doesn't include the limits file, so the rows of those two crossings were judged by hand
-against it. ``detect`` ran with ``--samples 0``, which leaves the mismatch row out.
-``main`` and ``sweep_air`` were not run, so ``sweep_delta`` has no crossing figure yet.
-Every figure is from the schematic.
+It doesn't include the limits file, so the locked rows of those two crossings were judged
+against it by reading each run's figures. The crossings of slow transistors with heat and of
+fast transistors with cold at their own supply are now the judged corners ss_hot and
+ff_cold, so they are in CI and no longer here.
 
 .. list-table::
    :header-rows: 1
@@ -49,18 +51,6 @@ Every figure is from the schematic.
      - 85
      - low
      - ``signoff sim signoff/romvik.toml BENCH --corner ff_hot --at vdd=1.71``
-   * - ff_cold
-     - ff
-     - 1.89
-     - -20
-     - low
-     - ``signoff sim signoff/romvik.toml BENCH --corner ff_hot --at temp=-20``
-   * - ss_hot
-     - ss
-     - 1.71
-     - 85
-     - high
-     - ``signoff sim signoff/romvik.toml BENCH --corner ss_cold --at temp=85``
    * - ss_cold_1v89
      - ss
      - 1.89
@@ -83,8 +73,7 @@ Every figure is from the schematic.
 Results
 -------
 
-The benches ran shortest first: bias, vmid, drive, osc, loop, testmode, detect and ripple.
-``air_swing_margin`` is the project's own row in ``signoff/romvik.toml``.
+Supply current is bounded at tt only, so its figures are in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +82,6 @@ The benches ran shortest first: bias, vmid, drive, osc, loop, testmode, detect a
      - Figure
      - Limit
      - ff_hot_1v71
-     - ff_cold
-     - ss_hot
      - ss_cold_1v89
      - ff_rc_high
      - ss_rc_low
@@ -102,44 +89,48 @@ The benches ran shortest first: bias, vmid, drive, osc, loop, testmode, detect a
      - ``bias.iref_ua``
      - 5 to 200 uA
      - 13.70 met
-     - 10.78 met
-     - 9.39 met
      - 7.52 met
      - 7.82 met
      - 13.22 met
    * - ``bias_settle``
      - ``bias.settle_error_pct``
      - at most 1 %
-     - < 0.001 met
-     - < 0.001 met
-     - < 0.001 met
-     - < 0.001 met
-     - < 0.001 met
-     - < 0.001 met
+     - < 0.01 met
+     - < 0.01 met
+     - < 0.01 met
+     - < 0.01 met
+   * - ``bias_en_high``
+     - ``bias.iref_en_high_ua``
+     - 5 to 200 uA
+     - 13.70 met
+     - 7.52 met
+     - 7.82 met
+     - 13.22 met
+   * - ``bias_dip``
+     - ``bias.iref_dip_ua``
+     - 5 to 200 uA
+     - 13.70 met
+     - 7.52 met
+     - 7.82 met
+     - 13.22 met
    * - ``vmid_pm``
      - ``vmid.pm_deg``
      - at least 50 deg
-     - 72.4 met
-     - 71.8 met
-     - 81.2 met
-     - 77.6 met
-     - 76.8 met
-     - 76.2 met
+     - 72.3 met
+     - no figure
+     - 76.6 met
+     - 76.1 met
    * - ``drive_pm``
      - ``drive.pm_deg``
      - at least 50 deg
      - 73.3 met
-     - 73.7 met
-     - 77.4 met
-     - 78.8 met
-     - 77.6 met
+     - 78.7 met
+     - 77.7 met
      - 73.4 met
    * - ``sweep_low_end``
      - ``osc.f_low_mhz``
      - at most 7 MHz
      - 6.45 met
-     - 6.79 met
-     - 3.87 met (after the bench fix)
      - 4.05 met
      - 3.93 met
      - 6.77 met
@@ -147,8 +138,6 @@ The benches ran shortest first: bias, vmid, drive, osc, loop, testmode, detect a
      - ``osc.f_high_mhz``
      - at least 14 MHz
      - 24.09 met
-     - 26.00 met
-     - 15.57 met (after the bench fix)
      - 16.52 met
      - 16.18 met
      - 25.30 met
@@ -156,88 +145,104 @@ The benches ran shortest first: bias, vmid, drive, osc, loop, testmode, detect a
      - ``loop.pm_air_deg``
      - at least 50 deg
      - 74.9 met
-     - 74.5 met
-     - 75.8 met
-     - 77.6 met
-     - 80.7 met
+     - 77.5 met
+     - 80.6 met
      - 69.3 met
    * - ``bridge_pm_fake``
      - ``loop.pm_fake_deg``
      - at least 50 deg
      - 74.9 met
-     - 74.5 met
-     - 75.8 met
-     - 78.0 met
+     - 77.5 met
      - 80.6 met
      - 69.3 met
    * - ``bridge_pm_live``
      - ``loop.pm_live_deg``
      - at least 50 deg
-     - 74.9 met
-     - 74.5 met
-     - 75.8 met
-     - 77.6 met
+     - 74.8 met
+     - 77.5 met
      - 80.6 met
      - 69.3 met
    * - ``test_ratio``
      - ``testmode.ratio``
      - 1.125 to 1.375
-     - 1.305 met
-     - 1.289 met
      - 1.331 met
-     - 1.288 met
-     - 1.299 met
-     - 1.310 met
+     - 1.302 met
+     - 1.303 met
+     - 1.298 met
    * - ``fake_live_delta``
      - ``detect.delta_mv``
      - at least 25 mV
-     - 27.6 met
-     - 42.0 met
-     - 24.2 missed
-     - 33.1 met
-     - 26.7 met
-     - 39.7 met
+     - 49.2 met
+     - 69.1 met
+     - 49.2 met
+     - 76.7 met
+   * - ``holder_efficiency``
+     - ``detect.holder_efficiency``
+     - at least 0.9
+     - 1.42 met
+     - 1.59 met
+     - 1.44 met
+     - 1.60 met
+   * - ``midway_delta``
+     - ``detect_midway.delta_mv``
+     - at least 25 mV
+     - 48.6 met
+     - 65.0 met
+     - 49.0 met
+     - 76.7 met
    * - ``ripple_shift``
      - ``ripple.shift_mv``
      - at most 10 mV
-     - 0.057 met
-     - 0.010 met
-     - 0.027 met
-     - 0.050 met
-     - 0.027 met
-     - 0.037 met
+     - 0.070 met
+     - 0.193 met
+     - 0.126 met
+     - 0.160 met
    * - ``air_swing_margin``
      - ``ripple.swing_margin_mv``
      - at least 0 mV
-     - 126.6 met
-     - 21.4 met
-     - 183.3 met
-     - 121.4 met
-     - 170.3 met
-     - 17.0 met
+     - 126.3 met
+     - 121.8 met
+     - 169.9 met
+     - 18.9 met
+   * - ``sweep_delta``
+     - ``main.delta_mv``
+     - at least 25 mV
+     - 46.9 met
+     - 69.2 met
+     - 49.7 met
+     - 76.2 met
+   * - ``rest_window_drift``
+     - ``main.rest_window_drift_mv``
+     - at most 1 mV
+     - 0.56 met
+     - 0.31 met
+     - 0.44 met
+     - 0.37 met
+   * - ``supply_current``
+     - ``main.idd_ma``
+     - at most 3 mA at tt
+     - (2.25)
+     - (1.29)
+     - (1.34)
+     - (2.17)
 
-Of the 48 runs, 46 met every row. The smallest margins left are the air swing at ff_cold
-(21.4 mV) and ss_rc_low (17.0 mV), where the air load swings furthest (578 and 558 mV
-peak).
+Of the 40 bench runs, 39 gave every figure, and every figure given meets its row. The
+smallest margins left are the air swing at ss_rc_low (18.9 mV) and the test-mode ratio at
+ff_hot_1v71 (1.331 against 1.375).
 
 Failures
 --------
 
-Both failures were at ss_hot.
+VDD/2 buffer margin not measured at ss_cold_1v89 (open)
+  The ``vmid`` bench gave no ``pm_deg``. The operating point of its first AC run fell back
+  to a transient operating point after gmin and source stepping failed, while the second
+  converged by source stepping. Tian's method combines the two runs, so the loop gain came
+  out with no unity crossing. The buffer itself is unchanged, and a lone operating point of
+  the same netlist converges by gmin stepping. This case is listed in ``signoff/pending``.
+  Reproduce with ``signoff sim signoff/romvik.toml vmid --corner ss_cold --at vdd=1.89``.
 
-Oscillator low end not measured (mended)
-  The ``osc`` bench took the frequency over five periods, from the first rising crossing
-  after 1.0 us to the sixth, and its transient stopped at 2.4 us. With all 23 unit
-  capacitors in, the sixth crossing never came, so the measure failed and the run gave no
-  figure for ``sweep_low_end`` or ``sweep_high_end``, although the oscillator ran (250 mV
-  peak at code 23). The bench now runs the slowest code for 3.4 us, which reads down to
-  about 3 MHz, and gives 3.87 and 15.57 MHz here. Reproduce with
-  ``signoff sim signoff/romvik.toml osc --corner ss_cold --at temp=85``.
-
-Fake-to-live step missed (open)
-  ``detect.delta_mv`` is 24.2 mV against at least 25 mV. The held amplitudes are 163.1 mV
-  (fake) and 138.9 mV (live) at resonant code 5, with a holder efficiency of 0.80. The
-  same bench gives 28.9 mV at ss_cold, which differs only in being at -20 C. The drive
-  cannot simply go up, because the air swing has only 17 to 21 mV of margin at ff_cold and
-  ss_rc_low. This case is listed in ``signoff/pending``. Reproduce with
-  ``signoff sim signoff/romvik.toml detect --corner ss_cold --at temp=85 --samples 0``.
+Midway run without its frequencies (mended)
+  At ss_cold_1v89 and ff_rc_high the ``detect_midway`` bench measured two periods of every
+  code in its scan, and the slowest codes did not fit their window, so a measure failed and
+  the run gave no figure. It now measures frequencies only down to 8 MHz and gives 65.0 and
+  49.0 mV there.
