@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices under
 
 The sequencer runs a sweep on a START pulse from the CPU. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
 
-An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The bleed of the holder is a constant current, so its droop is the same in both readings and cancels. For example, the main bench at tt holds 223.5 mV with the fake load and 191.8 mV with the live load (schematic, see the results below).
+An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. For example, the main bench at tt holds EXAMPLE_AMPS.
 
 | port | direction | function |
 |---|---|---|
@@ -45,20 +45,23 @@ START is ignored until EN has been high for ten clocks and while a sweep runs. E
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit per block: `romvik_bias`, `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
+| `spice/` | one subcircuit per block: `romvik_bias`, `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
+| `layout/core.tcl` | Magic script that draws the four leaves of the core (`romvik_amp`, `romvik_resistors`, `romvik_peak`, `romvik_testload`) from the kit's device generators into `build/layout` |
 | `rtl/romvik_seq.sv` | the sequencer |
 | `benches/` | ngspice decks, one per bench, and the fixtures they share (coil, supply, board and sequence, code source) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | datasheet, design review table, design notes, the crossing record and the plot generator |
+| `signoff/` | the sign-off configurations (`romvik.toml` for the channel, one of kind analog for each drawn leaf), the copy of the locked limits and the list of open items |
+| `doc/` | datasheet, design review table, design notes, the crossing record, the plot and layout-picture generators, and `results.tcl`, which makes the results table below from a run's `values.csv` |
 | `tests/faults/` | planted faults, applied to a copy by the sign-off run |
 
 ## Commands
 
-The project needs `signoff`, the project's sign-off tool, together with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows are open, a run ends in `SIGNOFF OPEN` and the open rows are listed in `signoff/pending`.
+The project needs `signoff`, the project's sign-off tool, together with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows are open, a run ends in `SIGNOFF OPEN` and the open rows are listed in `signoff/pending`.
 
 ```
-make sweep    # full sweeps at tt: held amplitudes of the air, fake and live loads
-make test     # the tests: signoff run signoff/romvik.toml, whole
+make layout        # draw the core's leaves into build/layout
+make layout-image  # doc/core_layout.png from the drawn leaves
+make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
+make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
 `make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each, and took about 12 minutes here. `make test` runs every bench at tt, ss_cold and ff_hot, the mismatch samples and the planted fault. It took about 17 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation and then runs `make test`.
