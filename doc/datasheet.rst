@@ -7,8 +7,10 @@ measures the coil's impedance in a type-II auto-balancing bridge stabilised by a
 de-sensitive resistor Rd, and holds the largest swing. A live finger lowers the coil's
 parallel resistance Rp and so the held peak.
 
-Every figure on this page comes from the schematic with estimated wire loads. Nothing has
-been drawn or extracted yet. The run that made each figure is named beside it.
+The four leaves of the core (bridge amplifier, Rref and Rd, peak holder, test loads) are
+drawn, and every bench that holds them simulates their extracted netlists. The bias, the
+VDD/2 buffer, the oscillator, the Rref driver and the logic buffers are still schematic
+with estimated wire loads. The run that made each figure is named beside it.
 
 Operation
 ---------
@@ -21,8 +23,9 @@ A sweep takes 25 clocks. The ADC's sampler tracks VPEAK from START and samples i
 
 A reading is the held peak after a normal sweep minus the held peak after a sweep with
 REST high. The REST sweep runs the same sequence with the oscillator stopped, so its reading
-is the holder's rest level. Both readings must be taken at the same time after DONE,
-because the rest level still creeps up by about 1 mV/us (see below).
+is the holder's rest level. The holder is frozen while DONE is high, so both readings droop
+only by its constant bleed, and an amplitude moves by well under 1 mV across the read
+window.
 
 .. image:: sweep_tt.png
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first channel was built, with its cause and the fix.
+Each entry is a failure met while the channel was built and drawn, with its cause and the fix.
 Figures are schematic, from single-corner runs of ``signoff sim`` unless stated.
 
 Bias
@@ -222,6 +222,24 @@ Maximum time step
   The whole-chip benches now take a maximum step of 2 ns and leave the rest to the
   truncation-error control, which brought the same bench to about one minute.
 
+Midway run without its frequencies
+  The ``detect_midway`` bench scans every code and first measured two periods of each. At
+  slow corners the slowest codes did not fit in their window, the measure failed and the
+  run gave no figure (seen at the ss_cold_1v89 and ff_rc_high crossings). Only the codes
+  down to 8 MHz are needed, so the scan now stops measuring frequency there.
+
+Retuning the coil for the midway run
+  Finite loop gain pulls the bridge's peak below the coil's own resonance (9.70 against
+  10.0 MHz at tt), so a coil tuned to the midpoint of two codes would not resonate there as
+  seen by the holder. The bench takes the seen peak from the scan, where 1/swing^2 is close
+  to a parabola in ln(f) about the peak, and retunes L by the ratio of the seen peak to the
+  coil's own.
+
+Main bench over its time-out
+  A ``make sweep`` run at tt while the machine was shared with a CI run and crossing runs
+  stopped at the bench's 25 minute time-out. The main bench takes about 15 minutes a corner
+  on one thread when it has a core to itself, so its time-out is now 45 minutes.
+
 Bridge resistors
 ----------------
 
@@ -334,7 +352,7 @@ One sized attempt
   limiter's PMOS mirror (20/1.4) cost 6% of the top frequency (19.94 to 18.79 MHz) and one
   of ten oscillator samples did not start, so it was dropped as well. The clamp that later
   went ahead of the follower doubles every crest difference, including those that the
-  code grid makes, and the row now reads LIVE_SIGMA_TEXT.
+  code grid makes, so the row is read again in the sign-off run (see the README's table).
 
 What Rd does here
 -----------------
@@ -349,13 +367,6 @@ load has one crossing only.
 
 Known weaknesses
 ----------------
-
-REST level creep
-  The replica preset lands about 100 mV under the follower's own rest level, and the
-  0.2 nA bleed pulls the node up slowly, so the REST level still rises by 1.4 to 1.8 mV over
-  the last 2 us of a REST sweep. The normal sweep is far above its rest level and does not
-  creep, so both readings must be taken at the same delay after DONE. A preset that lands
-  on the rest level would need a replica far wider than 800 um.
 
 Operating-point fallbacks at ss_cold
   Where Newton, gmin and source stepping all fail, ngspice falls back to a short transient

@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices under
 
 The sequencer runs a sweep on a START pulse from the CPU. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
 
-An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. For example, the main bench at tt holds EXAMPLE_AMPS.
+An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels.
 
 | port | direction | function |
 |---|---|---|
