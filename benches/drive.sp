@@ -52,6 +52,8 @@ cadc vpeak 0 2p
 * EN is high from the start, so the bias must start in the operating point
 .nodeset v(xbias.vgn)=0.75
 
+.include $ROOT/benches/fixture/guess_osc.sp
+
 .control
 save v(y) i(vinj) v(x) v(osci)
 

@@ -62,6 +62,12 @@ cadc vpeak 0 2p
 * EN is high from the start, so the bias must start in the operating point
 .nodeset v(xbias.vgn)=0.75
 
+.include $ROOT/benches/fixture/guess_osc.sp
+* Operating-point guesses for the loop's main nets, from the operating point at ss_cold.
+* Without them Newton, gmin and source stepping failed in most of the AC runs there.
+.nodeset v(osci)={vdd/2 + 0.012} v(oscq)={vdd/2 + 0.014} v(drv)={vdd/2 - 0.015}
+.nodeset v(vmid)={vdd/2 + 0.0095} v(vmid_ref)={vdd/2 - 0.0014} v(dut_in)={vdd/2 - 0.0014} v(dut_out)={vdd/2 - 0.0014}
+
 .control
 set units=degrees
 save v(dut_in) v(amp_inn) v(dut_out) v(drv) i(vbreak) i(vmeter) v(vdd_level)

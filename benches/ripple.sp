@@ -26,6 +26,13 @@ Xchip vdd 0 en test test osc_en hold_rst freeze sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 
 Xcoil dut_in dut_out 0 romvik_coil rp={rp_load}
 cadc vpeak 0 2p
 
+.include $ROOT/benches/fixture/guess_chip.sp
+* Operating-point guesses for nodes that only leakage or a small sink holds, from the
+* operating point at ss_cold: the holder's replica and output, and the deselected
+* test-load strings and their select gates' middle nodes.
+.nodeset v(vpeak)=0.27 v(xchip.xcore.xpeak.rep)=0.27 v(xchip.xcore.xtest.hi_mid)=0.69 v(xchip.xcore.xtest.lo_mid)=0.39
+.nodeset v(xchip.xcore.xtest.hi_a)=0.5 v(xchip.xcore.xtest.hi_b)=0.5 v(xchip.xcore.xtest.lo_a)=0.46 v(xchip.xcore.xtest.lo_b)=0.46
+
 .control
 save v(dut_out) v(vpeak) v(vdd) v(xchip.vmid_ref)
 

@@ -29,6 +29,17 @@ cpad_in dut_in 0 2p
 cpad_out dut_out 0 2p
 cadc vpeak 0 2p
 
+.include $ROOT/benches/fixture/guess_chip.sp
+* Operating-point guesses for the chip's main nets, from the operating point at ss_cold
+.nodeset v(xchip.osci)={vdd/2 + 0.012} v(xchip.oscq)={vdd/2 + 0.014} v(xchip.drv)={vdd/2 - 0.015}
+.nodeset v(xchip.vmid)={vdd/2 + 0.0095} v(xchip.vmid_ref)={vdd/2 - 0.0014} v(dut_in)={vdd/2 - 0.0014} v(dut_out)={vdd/2 - 0.0014}
+* Operating-point guesses for nodes that only leakage or a small sink holds, from the
+* operating point at ss_cold: the holder's replica and output, and the test-load strings,
+* near the pins when selected and lower when not.
+.nodeset v(vpeak)=0.27 v(xchip.xcore.xpeak.rep)=0.27 v(xchip.xcore.xtest.hi_mid)={vdd} v(xchip.xcore.xtest.lo_mid)={vdd}
+.nodeset v(xchip.xcore.xtest.lo_a)={0.85 - 0.39*tsel_on} v(xchip.xcore.xtest.lo_b)={0.85 - 0.39*tsel_on}
+.nodeset v(xchip.xcore.xtest.hi_a)={0.5 + 0.35*tsel_on} v(xchip.xcore.xtest.hi_b)={0.5 + 0.35*tsel_on}
+
 .control
 save v(vpeak)
 

@@ -54,6 +54,8 @@ cadc vpeak 0 2p
 * the operating point must find the bias running with EN high
 .nodeset v(xbias.vgn)=0.75
 
+.include $ROOT/benches/fixture/guess_osc.sp
+
 .control
 save v(sense) i(vprobe) v(vmid) v(vmid_ref)
 

@@ -2,7 +2,8 @@
 # Results table for the README and the datasheet, from a sign-off run's values.csv
 #
 # usage: tclsh doc/results.tcl VALUES_CSV [md|rst]
-# VALUES_CSV is spec/values.csv of a run, for example build/signoff/romvik/spec/values.csv.
+# VALUES_CSV is spec/values.csv of a run, for example build/signoff/romvik/spec/values.csv;
+# the bench folders beside it must still hold each bench's tt deck.
 package require csv
 
 set corners {tt ss_cold ff_hot ss_hot ff_cold}
@@ -133,6 +134,26 @@ proc number {value} {
     return [format %.2g $value]
 }
 
+# A bench that holds both drawn and undrawn cells is reported as schematic in values.csv;
+# its deck's cells.spice at tt says which leaves were simulated from their extraction.
+proc extracted_cells {bench} {
+    global values_path
+    set path [file join [file dirname $values_path] $bench tt cells.spice]
+    if {![file exists $path]} {
+        puts stderr "results: $path is missing, so the netlist of bench $bench is not known"
+        exit 1
+    }
+    set handle [open $path]
+    set drawn {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^\* romvik_(\w+), extracted by Magic} $line -> cell]} {
+            lappend drawn $cell
+        }
+    }
+    close $handle
+    return $drawn
+}
+
 # one line a row
 set lines {}
 foreach row $order {
@@ -150,6 +171,10 @@ foreach row $order {
         }
     }
     set sources [lsort -unique [dict get $netlists $row]]
+    set drawn [extracted_cells [lindex [split [dict get $spec figure] .] 0]]
+    if {$sources eq {schematic} && [llength $drawn]} {
+        set sources [list "extracted [join $drawn {, }]; rest schematic"]
+    }
     set status [expr {$missed ? "missed" : "met"}]
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
         append status " (stretch)"

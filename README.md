@@ -64,7 +64,7 @@ make sweep         # full sweeps at tt: held amplitudes of the air, fake and liv
 make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each, and took about 12 minutes here. `make test` runs every bench at tt, ss_cold and ff_hot, the mismatch samples and the planted fault. It took about 17 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench takes about 15 minutes a corner on one thread. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold), the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone took about 20 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
