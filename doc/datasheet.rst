@@ -29,9 +29,10 @@ window.
 
 .. image:: sweep_tt.png
 
-The plot shows VPEAK of the main bench at tt (``make sweep``, then ``make plots``): the REST
-sweep from 13.5 us, its DONE at 38.5 us, and the normal sweep from 49.5 us with the fake
-and the live coil.
+The plot shows VPEAK of the main bench at tt in the CI run of commit 5c989c0 (extracted
+core leaves, the rest schematic; drawn by ``python3 doc/plots.py`` from that run's
+``build/signoff/romvik/spec/main/tt/sweep.txt``): the REST sweep from 13.5 us, its DONE at
+38.5 us, and the normal sweep from 49.5 us with the fake and the live coil.
 
 Pins
 ----
@@ -78,9 +79,264 @@ Pins
 Electrical characteristics
 --------------------------
 
-Figures are from the schematic, from one whole CI run of ``signoff run signoff/romvik.toml``
-in a fresh clone, at the three judged corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C,
-resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
+test``) in a fresh clone of commit 5c989c0, at the five judged corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 85 C,
+resistors and capacitors low), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V,
+-20 C, low). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the
+peak holder and the test loads from their extracted layouts (capacitance only) and the
+other blocks from the schematic with estimated wire loads; the source column says which.
+The table is written by ``tclsh doc/results.tcl build/signoff/romvik/spec/values.csv rst``.
+Supply current and ``sweep_delta_typical`` are bounded at tt only; the mismatch rows are
+judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
+``midway_delta``, ``fake_live_delta_samples``, ``bias_en_high``, ``bias_dip``,
+``holder_efficiency`` and ``rest_window_drift`` are the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+     - status
+     - source
+   * - sweep_low_end
+     - osc.f_low_mhz
+     - at most 7.0 MHz
+     - 5.07
+     - 4.01
+     - 6.52
+     - 3.87
+     - 6.79
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - sweep_high_end
+     - osc.f_high_mhz
+     - at least 14.0 MHz
+     - 19.94
+     - 16.22
+     - 24.62
+     - 15.57
+     - 26.00
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - bridge_pm_air
+     - loop.pm_air_deg
+     - at least 50.0 deg
+     - 74.14
+     - 78.32
+     - 72.11
+     - 75.11
+     - 73.35
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - bridge_pm_fake
+     - loop.pm_fake_deg
+     - at least 50.0 deg
+     - 74.14
+     - 78.32
+     - 72.11
+     - 75.11
+     - 73.35
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - bridge_pm_live
+     - loop.pm_live_deg
+     - at least 50.0 deg
+     - 74.14
+     - 78.31
+     - 72.11
+     - 75.11
+     - 73.35
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - fake_live_delta
+     - detect.delta_mv
+     - at least 25.0 mV
+     - 61.23
+     - 57.19
+     - 59.27
+     - 48.25
+     - 73.79
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - ripple_shift
+     - ripple.shift_mv
+     - at most 10.0 mV
+     - 0.075
+     - 0.244
+     - 0.090
+     - 0.032
+     - 0.150
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - bias_settle
+     - bias.settle_error_pct
+     - at most 1.0 %
+     - 3e-05
+     - 0.004
+     - 7e-05
+     - 2.1e-05
+     - 0.00046
+     - met
+     - schematic
+   * - bias_startup
+     - bias.iref_ua
+     - 5.0 to 200.0 uA
+     - 9.84
+     - 7.24
+     - 14.19
+     - 9.39
+     - 10.78
+     - met
+     - schematic
+   * - vmid_pm
+     - vmid.pm_deg
+     - at least 50.0 deg
+     - 74.07
+     - 85.45
+     - 67.56
+     - 80.90
+     - 71.91
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - drive_pm
+     - drive.pm_deg
+     - at least 50.0 deg
+     - 75.73
+     - 78.30
+     - 73.61
+     - 77.46
+     - 73.64
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - supply_current
+     - main.idd_ma
+     - at most 3.0 mA
+     - 1.65
+     - 
+     - 
+     - 
+     - 
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - test_ratio
+     - testmode.ratio
+     - 1.125 to 1.375
+     - 1.30
+     - 1.29
+     - 1.31
+     - 1.33
+     - 1.29
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - sweep_delta_typical
+     - main.delta_mv
+     - at least 25.0 mV
+     - 61.14
+     - 
+     - 
+     - 
+     - 
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - sweep_delta
+     - main.delta_mv
+     - at least 25.0 mV
+     - 61.14
+     - 57.74
+     - 57.70
+     - 44.84
+     - 73.30
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - live_amp_sigma (sigma/mean, 10 samples)
+     - detect.amp_live_mv
+     - at most 0.01
+     - 0.036
+     - 
+     - 
+     - 
+     - 
+     - missed (stretch)
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - air_swing_margin
+     - ripple.swing_margin_mv
+     - at least 0.0 mV
+     - 98.33
+     - 130.4
+     - 100.4
+     - 181.2
+     - 24.27
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - midway_delta
+     - detect_midway.delta_mv
+     - at least 25.0 mV
+     - 60.94
+     - 55.07
+     - 59.06
+     - 46.08
+     - 73.92
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - fake_live_delta_samples (worst, 10 samples)
+     - detect.delta_mv
+     - at least 25.0 mV
+     - 56.91
+     - 
+     - 
+     - 
+     - 
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - bias_en_high
+     - bias.iref_en_high_ua
+     - 5.0 to 200.0 uA
+     - 9.84
+     - 7.24
+     - 14.19
+     - 9.39
+     - 10.78
+     - met
+     - schematic
+   * - bias_dip
+     - bias.iref_dip_ua
+     - 5.0 to 200.0 uA
+     - 9.84
+     - 7.24
+     - 14.19
+     - 9.39
+     - 10.78
+     - met
+     - schematic
+   * - holder_efficiency
+     - detect.holder_efficiency
+     - at least 0.9
+     - 1.47
+     - 1.51
+     - 1.45
+     - 1.59
+     - 1.50
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - rest_window_drift
+     - main.rest_window_drift_mv
+     - at most 1.0 mV
+     - 0.346
+     - 0.255
+     - 0.506
+     - 0.189
+     - 0.625
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+
+Figures of the same run that no row bounds, read from each bench's log:
 
 .. list-table::
    :header-rows: 1
@@ -90,115 +346,146 @@ resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capac
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Frequency, code 0 (MHz)
-     - osc
-     - 19.94
-     - 16.22
-     - 24.63
-     - at least 14
-   * - Frequency, code 23 (MHz)
-     - osc
-     - 5.07
-     - 4.01
-     - 6.52
-     - at most 7
-   * - Oscillator amplitude at code 9 (mV peak)
-     - osc
-     - 279.8
-     - 258.4
-     - 289.8
-     -
-   * - Bridge phase margin, worst load (deg)
-     - loop
-     - 75.0
-     - 78.8
-     - 73.0
-     - at least 50
-   * - Held amplitude, fake (mV)
+     - ss_hot
+     - ff_cold
+   * - Held amplitude, fake, 10 us after DONE (mV)
      - main
-     - 223.5
-     - 178.2
-     - 256.7
-     -
-   * - Held amplitude, live (mV)
+     - 454.0
+     - 410.5
+     - 450.8
+     - 279.2
+     - 629.7
+   * - Held amplitude, live, 10 us after DONE (mV)
      - main
-     - 191.8
-     - 150.0
-     - 224.2
-     -
-   * - Fake minus live, full sweep (mV)
+     - 392.8
+     - 352.7
+     - 393.1
+     - 234.4
+     - 556.4
+   * - Fake minus live, 2 us after DONE (mV)
      - main
-     - 31.7
-     - 28.1
-     - 32.5
-     - at least 25
-   * - Fake minus live, three codes (mV)
-     - detect
-     - 32.5
-     - 28.9
-     - 34.0
-     - at least 25
-   * - Held peak shift with 20 mV of 24 MHz ripple (mV)
-     - ripple
-     - 0.025
-     - 0.072
-     - 0.080
-     - at most 10
-   * - Air-load swing at resonance (mV peak)
-     - ripple
-     - 475
-     - 428
-     - 500
-     - 575, 550, 600
-   * - Test-mode ratio, 2.0 over 1.6 kOhm
-     - testmode
-     - 1.299
-     - 1.311
-     - 1.284
-     - 1.125 to 1.375
-   * - Bias current (uA)
-     - bias
-     - 9.84
-     - 7.24
-     - 14.19
-     - 5 to 200
+     - 61.1
+     - 57.7
+     - 57.7
+     - 44.8
+     - 73.3
+   * - Droop of the held peak over the read window (mV)
+     - main
+     - 0.39
+     - 0.30
+     - 0.55
+     - 0.21
+     - 0.70
    * - Supply current over a sweep (mA)
      - main
      - 1.65
      - 1.20
-     - 2.37
-     - at most 3 at tt
-   * - REST level drift, last 2 us of the REST sweep (mV)
-     - main
-     - 1.60
-     - 1.39
-     - 1.75
-     -
-   * - Droop over the read window, 2 to 10 us after DONE (mV)
-     - main
-     - 0.41
-     - 0.32
-     - 0.56
-     -
+     - 2.38
+     - 1.54
+     - 1.86
+   * - Oscillator amplitude at code 9 (mV peak)
+     - osc
+     - 279.9
+     - 258.5
+     - 289.9
+     - 254.1
+     - 297.8
+   * - Air-load swing at resonance (mV peak)
+     - ripple
+     - 476.5
+     - 419.5
+     - 499.3
+     - 368.6
+     - 575.5
 
-The air load held 259.2 mV at tt in the ``sweep_air`` bench (``make sweep``). The mismatch
-sigma of the live amplitude over ten fixed-seed samples at tt is 2.1% of its mean, over the
-specification's stretch goal of 1%.
+The droop is the same in both readings of an amplitude and cancels in it; the REST reading
+moves by at most 0.63 mV between 2 and 10 us after DONE (row ``rest_window_drift``). The
+live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of
+3.6% of their mean against the stretch goal of 1%, while every sample keeps a fake-to-live
+step of at least 56.9 mV.
+
+Each drawn leaf is also judged alone on its extracted netlist, in the same CI run, by a
+configuration of its own; each passed DRC and LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf and row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - ``romvik_amp``: open-loop unity-gain frequency into the bridge load (MHz)
+     - at least 80
+     - 131.0
+     - 94.4
+     - 171.2
+     - 106.6
+     - 176.7
+   * - ``romvik_resistors``: Rref over Rd
+     - 1.96 to 2.04
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - ``romvik_testload``: 2.0 kOhm load over 1.6 kOhm load
+     - 1.225 to 1.275
+     - 1.25
+     - 1.25
+     - 1.25
+     - 1.25
+     - 1.25
+   * - ``romvik_peak``: held step over a 30 mV step at its input
+     - at least 0.9
+     - 2.03
+     - 1.96
+     - 2.09
+     - 2.20
+     - 1.86
+
+.. image:: core_layout.png
+
+The drawn leaves (``make layout-image``).
 
 Test mode
 ---------
 
 With TEST high the coil is not needed. The bridge then sees a flat resistive load, so every
 code gives the same swing, and the ratio of the two held amplitudes (each less its own REST
-reading, since the DC output with a resistive load depends on the load) should be 1.25. The
-schematic gives 1.28 to 1.31, because the holder keeps a little less than the full step of a
-smaller swing.
+reading, since the DC output with a resistive load depends on the load) would be 1.25 for
+an ideal holder. The CI run of commit 5c989c0 gives 1.29 to 1.33 over the five corners
+(row ``test_ratio``, 1.325 at ss_hot), inside 1.125 to 1.375. Each held amplitude loses
+about the same fixed amount, the follower's dead zone at the end of a code, and a fixed
+loss from both stretches their ratio. The on-chip loads themselves, judged alone on their
+extracted netlist, are 1.25 apart at every corner.
 
-Limitations
------------
+Limitations and open items
+--------------------------
 
-Nothing is drawn yet, so every figure is schematic. The real-number model, the sequencer's
-own testbench and its flow are not built. The REST level still creeps up by about 0.8 mV/us
-at the end of a sweep, because the holder's preset lands below its own rest level. The
-readings therefore must be taken at the same delay after DONE.
+- Drawn and extracted: the bridge amplifier, Rref and Rd, the peak holder and the test
+  loads, with capacitance extracted and wire resistance not. The bias, the VDD/2 buffer,
+  the oscillator, the Rref driver and the logic buffers are schematic with estimated wire
+  loads, so a figure of any bench that holds them is partly schematic.
+- Not built: the real-number model and its ``model_match`` row, the sequencer's own bench
+  and reset test, its OpenROAD flow, the circuit fault that must move a figure of the model
+  and the logic fault. They stand in ``signoff/pending``, which CI prints.
+- START acts on a level (finding F5 of the first channel's review): a START held high
+  starts a second sweep as soon as the first ends, which presets the holder while the CPU
+  may be reading VPEAK. Keep START a one-clock pulse until the sequencer starts on an edge.
+- Mismatch: the live amplitude's sigma is 3.6% of its mean at tt over ten samples, against
+  the specification's stretch goal of 1%. The step that tells fake from live holds in
+  every sample (56.9 mV at the least).
+- The bridge amplifier's extracted open-loop unity-gain frequency into the bridge load is
+  94 MHz at ss_cold and 107 MHz at ss_hot, under the 120 MHz the plan set; the bridge loop
+  keeps at least 72 degrees of margin at every corner.
+- The air load's held amplitude over a full sweep (``make sweep``, not part of CI) was last
+  read before the holder was frozen by DONE and before the leaves were drawn, so no current
+  figure is given for it; the ripple bench's air swing at resonance is in the table above.
+- The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
+  passives gave no figure (``doc/crossings.rst``).
+- In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
+  operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
+  other operating point converged.

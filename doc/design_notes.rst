@@ -240,6 +240,30 @@ Main bench over its time-out
   stopped at the bench's 25 minute time-out. The main bench takes about 15 minutes a corner
   on one thread when it has a core to itself, so its time-out is now 45 minutes.
 
+Operating points from the transient fallback
+  The CI run of commit 8a780e7 noted ngspice's transient fallback for the operating point
+  in detect, detect_midway, drive, ripple, testmode and vmid at ss_cold and in loop at
+  ss_cold and ff_cold (3 of 4 analyses in detect, 14 of 21 in loop at ss_cold): Newton,
+  gmin and source stepping all failed. The fallback's 10 us transient leaves every node that
+  only leakage or a small current holds away from its DC value. Against the true operating
+  point, found by rerunning with every node's fallback value as a nodeset, the oscillator's
+  unit-capacitor plates sat at 0.6 to 0.7 V instead of 0, the holder's replica at 0.74 V
+  instead of 0.27 V, the deselected test-load strings 0.1 V high and the oscillator's
+  outputs 90 mV low. The figures moved with them: from the true operating point detect at
+  ss_cold gives a fake-to-live step of 57.2 mV against the fallback's 68.3, and the VDD/2
+  buffer's loop gain at 1 kHz is 136 with one crossing against 0.70 with two. Cut down to
+  the bias, the VDD/2 buffer, the oscillator and the Rref driver (test mode's first
+  operating point), the chip still failed every method, while with only one of the
+  oscillator and the driver it converged by gmin stepping. The benches
+  now give nodesets: 0 V on every plate, VDD/2 on the oscillator's outputs where the driver
+  sits beside it without the chip, and the holder's replica and output and the test-load
+  strings at their ss_cold values (``benches/fixture/guesses.py`` writes the first two). A
+  nodeset only starts Newton, so the point found is the circuit's own. Which nodesets help
+  was found by trial at ss_cold, one bench at a time; some guesses that are close to the
+  solution still made a bench fall back. A longer fallback (ngspice's ``optran`` at 1 ms)
+  was tried as a safety net and dropped: it made source stepping fail in drive at ss_cold,
+  and vmid's fallback at 1 ms still gave no crossing.
+
 Bridge resistors
 ----------------
 
@@ -352,7 +376,9 @@ One sized attempt
   limiter's PMOS mirror (20/1.4) cost 6% of the top frequency (19.94 to 18.79 MHz) and one
   of ten oscillator samples did not start, so it was dropped as well. The clamp that later
   went ahead of the follower doubles every crest difference, including those that the
-  code grid makes, so the row is read again in the sign-off run (see the README's table).
+  code grid makes, and the CI run of commit 5c989c0 reads 3.6% at tt (live amplitudes 390.0
+  to 435.6 mV over the ten samples, extracted core leaves), about three times the figure
+  from before the clamp. The row gates nothing and stays unmet.
 
 What Rd does here
 -----------------
@@ -368,18 +394,15 @@ load has one crossing only.
 Known weaknesses
 ----------------
 
-Operating-point fallbacks at ss_cold
-  Where Newton, gmin and source stepping all fail, ngspice falls back to a short transient
-  operating point. The bias now has no zero-current solution, and in every fallback seen
-  it lands on its running point. But the fallback leaves nodes that only leakage defines
-  away from their DC values. The oscillator's unit-capacitor plates sit at 0.82 V instead
-  of 0, and the peak holder's replica, vpeak and the test load's off nodes also move. In
-  detect at ss_cold, 3 of the 10 mismatch samples still fall back. Before the start-up
-  change it was 4 of 10, the nominal run and 1 of 10 at tt. Their holder efficiency (1.16,
-  0.85 and 0.69, against 0.74 to 0.79 for the rest) is an outlier. Reruns of the same
-  samples with a nodeset of 0 on the plates fell back elsewhere and moved delta_mv by
-  -15.7, +0.1 and +4.3 mV. Figures from a run that fell back cannot be trusted. The nominal
-  runs of detect, loop, ripple and test mode converge at tt and ss_cold.
+Operating points from the transient fallback
+  With the nodesets of the benches (see Benches above), the CI run of commit 5c989c0 noted
+  the transient fallback in one run only: the loop bench at ss_cold, for both AC runs with
+  the 250 Ohm Rd, a record that no row reads. Its margin there is 84.6 degrees; a rerun
+  with other guesses, in which one of the two runs fell back, gave 86.1, and no fully
+  converged run of that record was made. Every other operating point of that
+  run converged, at all five corners and in every mismatch sample. Which nodesets let
+  Newton converge was found by trial, so a change to a block can bring the fallback back;
+  the sign-off run notes every bench where it happens.
 
 Slow supply ramp at ss_cold
   On a supply ramp from 0 to 1.71 V in 100 us with EN tied to the supply, the core at ss_cold

@@ -129,7 +129,10 @@ simulated from its zero-current state. Its five findings and what covers each ar
        runs.
      - The bias bench's three runs from the zero-current state: the EN step (rows
        ``bias_settle``, ``bias_startup``), EN high from the start (``bias_en_high``) and a
-       supply dip with EN high (``bias_dip``), at every corner.
+       supply dip with EN high (``bias_dip``), at every corner. The operating points that
+       fell back to ngspice's transient solution are listed by the sign-off run's notes; in
+       the CI run of commit 5c989c0 only two records of the loop bench at ss_cold did
+       (``doc/design_notes.rst``, "Operating points from the transient fallback").
    * - F2
      - The holder kept 0.68 to 0.83 of the bridge step in the detect bench and 0.49 to 0.71
        in a full sweep, so the main bench held 19.6 mV at ss_hot.

@@ -109,7 +109,7 @@ if {$count == 0} {
 }
 
 proc limit_text {spec} {
-    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    set unit [expr {[dict exists $spec unit] && [dict get $spec unit] ne "" ? " [dict get $spec unit]" : ""}]
     if {[dict exists $spec min] && [dict exists $spec max]} {
         return "[dict get $spec min] to [dict get $spec max]$unit"
     } elseif {[dict exists $spec min]} {

@@ -46,10 +46,9 @@ XMrep_clamp_sink4 xrep nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as
 XMrep_clamp_sink5 xrep nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCxrep xrep VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * The hold node rises from VSS to the replica in the last 800 ns of the reset.
-* It lands well under the follower's own rest level (0.17 V under at tt) and creeps
-* up by about 0.8 mV/us at the read. Landing on that level would make the REST reading
-* still, but it widens the dead zone of the held amplitude so far that the test-mode ratio
-* fails.
+* It lands well under the follower's own rest level (0.17 V under at tt), because landing
+* on that level widens the dead zone of the held amplitude so far that the test-mode ratio
+* fails. FREEZE keeps the REST reading from creeping up towards that level after DONE.
 XMreplica VDD xrep rep rep sky130_fd_pr__nfet_01v8_lvt W=800 L=0.15 nf=40 ad=116 as=116 pd=848 ps=848
 * twenty bleeds, about 4 nA
 XMrep_sink rep nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=8.4 L=8 nf=2 ad=1.22 as=1.22 pd=9.24 ps=9.24

@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices under
 
 The sequencer runs a sweep on a START pulse from the CPU. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
 
-An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels.
+An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. For example, the main bench at tt holds 454.0 mV with the fake coil and 392.8 mV with the live one (the CI run named under Results, extracted core leaves).
 
 | port | direction | function |
 |---|---|---|
@@ -68,29 +68,43 @@ make test          # the tests: signoff run on every configuration in signoff/, 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one whole run of `signoff run signoff/romvik.toml` (the CI command) in a fresh clone. Nothing has been drawn or extracted yet. The limits are the specification's.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 5c989c0, on 8 cores. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the bias, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency` and `rest_window_drift` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, and the mismatch rows are judged over ten fixed-seed samples at tt.
 
-| row | figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| sweep_low_end | `osc.f_low_mhz` | at most 7 MHz | 5.07 | 4.01 | 6.52 | met |
-| sweep_high_end | `osc.f_high_mhz` | at least 14 MHz | 19.94 | 16.22 | 24.63 | met |
-| bridge_pm_air | `loop.pm_air_deg` | at least 50 deg | 75.0 | 78.9 | 73.0 | met |
-| bridge_pm_fake | `loop.pm_fake_deg` | at least 50 deg | 75.0 | 78.9 | 73.0 | met |
-| bridge_pm_live | `loop.pm_live_deg` | at least 50 deg | 75.0 | 78.8 | 73.0 | met |
-| fake_live_delta | `detect.delta_mv` | at least 25 mV | 32.5 | 28.9 | 34.0 | met |
-| ripple_shift | `ripple.shift_mv` | at most 10 mV | 0.025 | 0.072 | 0.080 | met |
-| bias_settle | `bias.settle_error_pct` | at most 1% | 0.0006 | 0.0001 | 0.0006 | met |
-| bias_startup | `bias.iref_ua` | 5 to 200 uA | 9.84 | 7.24 | 14.19 | met |
-| vmid_pm | `vmid.pm_deg` | at least 50 deg | 74.2 | 86.0 | 67.5 | met |
-| drive_pm | `drive.pm_deg` | at least 50 deg | 75.7 | 78.3 | 73.6 | met |
-| supply_current | `main.idd_ma` | at most 3 mA at tt | 1.65 | (1.20) | (2.37) | met |
-| test_ratio | `testmode.ratio` | 1.125 to 1.375 | 1.299 | 1.311 | 1.284 | met |
-| sweep_delta_typical | `main.delta_mv` | at least 25 mV at tt | 31.7 | | | met |
-| sweep_delta | `main.delta_mv` | at least 25 mV | 31.7 | 28.1 | 32.5 | met |
-| air_swing_margin (project's own) | `ripple.swing_margin_mv` | at least 0 mV | 99 | 121 | 100 | met |
-| live_amp_sigma (stretch) | `detect.amp_live_mv`, sigma over mean of 10 samples | at most 0.01 | 0.021 | | | missed, gates nothing |
-| model_match | `model.amp_error_pct` | at most 3% | | | | open: model not built |
-| sequencer_bench, sequencer_reset | `seq.*` | 0 | | | | open: not built |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | `flow.*` | | | | | open: not built |
+| row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
+|---|---|---|---|---|---|---|---|---|---|
+| sweep_low_end | osc.f_low_mhz | at most 7.0 MHz | 5.07 | 4.01 | 6.52 | 3.87 | 6.79 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_high_end | osc.f_high_mhz | at least 14.0 MHz | 19.94 | 16.22 | 24.62 | 15.57 | 26.00 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_air | loop.pm_air_deg | at least 50.0 deg | 74.14 | 78.32 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 74.14 | 78.32 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 74.14 | 78.31 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta | detect.delta_mv | at least 25.0 mV | 61.23 | 57.19 | 59.27 | 48.25 | 73.79 | met | extracted amp, resistors, peak, testload; rest schematic |
+| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.075 | 0.244 | 0.090 | 0.032 | 0.150 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bias_settle | bias.settle_error_pct | at most 1.0 % | 3e-05 | 0.004 | 7e-05 | 2.1e-05 | 0.00046 | met | schematic |
+| bias_startup | bias.iref_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
+| vmid_pm | vmid.pm_deg | at least 50.0 deg | 74.07 | 85.45 | 67.56 | 80.90 | 71.91 | met | extracted amp, resistors, peak, testload; rest schematic |
+| drive_pm | drive.pm_deg | at least 50.0 deg | 75.73 | 78.30 | 73.61 | 77.46 | 73.64 | met | extracted amp, resistors, peak, testload; rest schematic |
+| supply_current | main.idd_ma | at most 3.0 mA | 1.65 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.30 | 1.29 | 1.31 | 1.33 | 1.29 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 61.14 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta | main.delta_mv | at least 25.0 mV | 61.14 | 57.74 | 57.70 | 44.84 | 73.30 | met | extracted amp, resistors, peak, testload; rest schematic |
+| live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.036 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
+| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 98.33 | 130.4 | 100.4 | 181.2 | 24.27 | met | extracted amp, resistors, peak, testload; rest schematic |
+| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 60.94 | 55.07 | 59.06 | 46.08 | 73.92 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 56.91 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| bias_en_high | bias.iref_en_high_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
+| bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
+| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.47 | 1.51 | 1.45 | 1.59 | 1.50 | met | extracted amp, resistors, peak, testload; rest schematic |
+| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.346 | 0.255 | 0.506 | 0.189 | 0.625 | met | extracted amp, resistors, peak, testload; rest schematic |
 
-Supply current is bounded at tt only; the other two corners are shown in parentheses. The held amplitudes of the main bench at tt are 223.5 mV (fake) and 191.8 mV (live), and `make sweep` gives 259.2 mV for the air load (a `signoff sim` run of `sweep_air` at tt, schematic). The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), run in the same CI run on its extracted netlist alone; each passed DRC and LVS:
+
+| leaf | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| romvik_amp | amp_gbw, open-loop unity-gain frequency into the bridge load (MHz) | at least 80 | 131.0 | 94.4 | 171.2 | 106.6 | 176.7 | 2100 |
+| romvik_resistors | rref_rd_ratio | 1.96 to 2.04 | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 | 157 |
+| romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
+| romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 2.03 | 1.96 | 2.09 | 2.20 | 1.86 | 13697 |
+
+Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The planted faults were caught in the same run: the small Miller capacitor in the channel's configuration and the Rd strip drawn at the wrong length in `romvik_resistors`.
+
+Open items, listed with their reasons in `signoff/pending` and printed by CI: the real-number model (`model_match`), the sequencer's own bench and reset test, its OpenROAD flow, the circuit fault that moves a figure of the model and the logic fault; START still acts on a level (finding F5 of the first channel's review); and the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). In that CI run only the loop bench at ss_cold still took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads.
