@@ -240,6 +240,11 @@ VDD/2 buffer margin not measured at ss_cold_1v89 (open)
   out with no unity crossing. The buffer itself is unchanged, and a lone operating point of
   the same netlist converges by gmin stepping. This case is listed in ``signoff/pending``.
   Reproduce with ``signoff sim signoff/romvik.toml vmid --corner ss_cold --at vdd=1.89``.
+  With the operating-point guesses now in the benches, a rerun with ``--schematic`` on
+  commit 848e834 still fell back in all four AC runs. Further guesses on the buffer's and
+  the bridge's main nets made it converge (77.4 degrees, one crossing), but brought the
+  fallback back at ss_cold itself (three of five runs, two crossings), so they were not
+  kept.
 
 Midway run without its frequencies (mended)
   At ss_cold_1v89 and ff_rc_high the ``detect_midway`` bench measured two periods of every

@@ -398,6 +398,10 @@ Figures of the same run that no row bounds, read from each bench's log:
      - 368.6
      - 575.5
 
+The air load's held amplitude over a full sweep at tt is 522.4 mV, from the ``sweep_air``
+record (``signoff sim benches/records.toml sweep_air --corner tt``, outside CI, on commit
+5c989c0 with the core leaves extracted).
+
 The droop is the same in both readings of an amplitude and cancels in it; the REST reading
 moves by at most 0.63 mV between 2 and 10 us after DONE (row ``rest_window_drift``). The
 live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of
@@ -475,15 +479,21 @@ Limitations and open items
 - START acts on a level (finding F5 of the first channel's review): a START held high
   starts a second sweep as soon as the first ends, which presets the holder while the CPU
   may be reading VPEAK. Keep START a one-clock pulse until the sequencer starts on an edge.
+- The ADC's 2 pF sampler must track VPEAK from START to the read, without a precharge.
+  A sampler that connects only to sample shares charge with the 1.5 pF hold capacitor and
+  scales every amplitude down (finding H1 in ``doc/design_review.rst``).
+- The REST reading is the level that the holder's follower has reached from its preset when
+  DONE freezes it, so amplitudes hold for the 24-code sweep at 1 MHz only, and a three-code
+  sweep reads other amplitudes (finding H2).
+- FREEZE follows DONE. A RST_N pulse or EN falling after a REST sweep releases the holder
+  without a preset, and the first REST sweep after power-up has not been simulated from
+  an unknown start (finding H4).
 - Mismatch: the live amplitude's sigma is 3.6% of its mean at tt over ten samples, against
   the specification's stretch goal of 1%. The step that tells fake from live holds in
   every sample (56.9 mV at the least).
 - The bridge amplifier's extracted open-loop unity-gain frequency into the bridge load is
   94 MHz at ss_cold and 107 MHz at ss_hot, under the 120 MHz the plan set; the bridge loop
   keeps at least 72 degrees of margin at every corner.
-- The air load's held amplitude over a full sweep (``make sweep``, not part of CI) was last
-  read before the holder was frozen by DONE and before the leaves were drawn, so no current
-  figure is given for it; the ripple bench's air swing at resonance is in the table above.
 - The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
   passives gave no figure (``doc/crossings.rst``).
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the

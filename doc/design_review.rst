@@ -164,3 +164,81 @@ simulated from its zero-current state. Its five findings and what covers each ar
      - low
      - A sweep starts on a rising edge of START. Not built yet.
      - Not covered yet. The sequencer's own bench is listed in ``signoff/pending``.
+
+Review of the holder change
+---------------------------
+
+The clamp ahead of the follower, the replica preset and FREEZE from DONE changed the
+holder's architecture, so one fresh reviewer read only the specification, the plan and a
+page that describes the change, and worked its cases by hand. Its seven findings are below
+with what covers each; most are suspicions that it asked to confirm by simulation, and
+the last column says which were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - An ADC sampler that connects only to sample, or that is precharged, shares charge
+       with the 1.5 pF hold capacitor and scales every amplitude by about 0.43.
+     - high
+     - None in the circuit. The datasheet requires the 2 pF sampler to track VPEAK from
+       START to the read without a precharge, as the plan's pin table loads VPEAK.
+     - Every bench loads VPEAK with 2 pF from the start. A bench with a switched,
+       precharged sampler is not built.
+   * - H2
+     - The REST reading is where the follower's slow charge-up from the preset has got to
+       at DONE, so it depends on the clock period and the sweep length, and the
+       three-step detect bench reads other amplitudes than the full sweep.
+     - high
+     - Not changed. The specification fixes CLK at 1 MHz and the sweep at 24 codes, and
+       the datasheet says that amplitudes hold only for that sweep.
+     - ``main`` reads the full sweep at every corner (``sweep_delta``,
+       ``rest_window_drift``). A REST run at other clock rates is not built, and the model
+       must take its REST reading from the block simulation at each corner.
+   * - H3
+     - While frozen, the 2 pF coupling capacitor hangs from DUT_OUT to VSS through the
+       pull-down and may cost the bridge loop its margin between sweeps.
+     - medium
+     - None needed if the margin holds.
+     - A scratch run of the loop bench with FREEZE held high, on the CI decks of commit
+       5c989c0 at the five corners: the worst margin is 74.4 degrees (ff_hot), above the
+       72.1 of the tracking holder. At ss_cold six of its operating points fell back, and it
+       gave 76.9 to 78.9 degrees. The suspicion is not confirmed.
+   * - H4
+     - FREEZE follows DONE, so a RST_N pulse or EN falling after a REST sweep releases the
+       follower without a preset, and at power-up the coupling node may start high.
+     - medium
+     - A FREEZE state of the sequencer's own, released only with HOLD_RST by an accepted
+       START.
+     - Not covered yet. It belongs with the sequencer's bench and reset test, which are
+       listed in ``signoff/pending``.
+   * - H5
+     - The live amplitude's mismatch sigma is 3.6% at tt, and the holder's replica is not
+       matched to the clamp and the follower.
+     - medium
+     - Find the largest contributors block by block before changing the replica.
+     - ``live_amp_sigma`` (stretch, missed) and ``fake_live_delta_samples`` (every sample
+       keeps at least 56.9 mV) over ten samples at tt. The test-mode ratio under mismatch
+       and the holder's own share are not run.
+   * - H6
+     - Junction and gate-induced drain leakage from VDD onto VPEAK at 85 C could match the
+       0.2 nA bleed, so the normal reading could rise rather than droop.
+     - medium
+     - None while the droop stays downward.
+     - ``main`` prints ``window_droop_mv`` and ``rest_window_drift_mv`` on the extracted
+       holder at every corner. At ff_hot both readings droop (0.55 and 0.51 mV over the
+       read window), so the bleed still wins there. Whether the extraction carries the
+       follower's p-well to deep n-well diode was not checked.
+   * - H7
+     - The clamp takes its gate and current from VMID, so ripple on DUT_OUT or VMID is
+       caught at both ends of the swing.
+     - low
+     - None while the shift stays small.
+     - ``ripple_shift`` on the extracted core at every corner: at most 0.24 mV (ss_cold)
+       against 10 mV. A run that ripples VMID alone is not built.

@@ -105,6 +105,6 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 | romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
 | romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 2.03 | 1.96 | 2.09 | 2.20 | 1.86 | 13697 |
 
-Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The planted faults were caught in the same run: the small Miller capacitor in the channel's configuration and the Rd strip drawn at the wrong length in `romvik_resistors`.
+Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The air load holds 522.4 mV over a full sweep at tt (`sweep_air` record, `signoff sim benches/records.toml sweep_air --corner tt` outside CI on commit 5c989c0, extracted core leaves). The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The planted faults were caught in the same run: the small Miller capacitor in the channel's configuration and the Rd strip drawn at the wrong length in `romvik_resistors`.
 
 Open items, listed with their reasons in `signoff/pending` and printed by CI: the real-number model (`model_match`), the sequencer's own bench and reset test, its OpenROAD flow, the circuit fault that moves a figure of the model and the logic fault; START still acts on a level (finding F5 of the first channel's review); and the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). In that CI run only the loop bench at ss_cold still took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads.
