@@ -256,8 +256,12 @@ Operating points from the transient fallback
   operating point), the chip still failed every method, while with only one of the
   oscillator and the driver it converged by gmin stepping. The benches
   now give nodesets: 0 V on every plate, VDD/2 on the oscillator's outputs where the driver
-  sits beside it without the chip, and the holder's replica and output and the test-load
-  strings at their ss_cold values (``benches/fixture/guesses.py`` writes the first two). A
+  sits beside it without the chip (``benches/fixture/guesses.py`` writes these two), the
+  holder's replica and output and the test-load strings at their ss_cold values in the
+  benches with the whole chip, and in loop and testmode also the main nets (oscillator
+  outputs, Rref driver, VMID, vmid_ref and the coil pins) near their ss_cold values as
+  offsets from VDD/2. The same main-net guesses stay out of detect, detect_midway and
+  ripple, which converge without them. A
   nodeset only starts Newton, so the point found is the circuit's own. Which nodesets help
   was found by trial at ss_cold, one bench at a time; some guesses that are close to the
   solution still made a bench fall back. A longer fallback (ngspice's ``optran`` at 1 ms)
@@ -378,7 +382,10 @@ One sized attempt
   went ahead of the follower doubles every crest difference, including those that the
   code grid makes, and the CI run of commit 5c989c0 reads 3.6% at tt (live amplitudes 390.0
   to 435.6 mV over the ten samples, extracted core leaves), about three times the figure
-  from before the clamp. The row gates nothing and stays unmet.
+  from before the clamp. The row gates nothing and stays unmet. Every sample of that run
+  was read: all ten resonate at code 8, converge without the transient fallback, start
+  with the bias running, keep a holder efficiency of 1.46 to 1.53 and a fake-to-live step
+  of 56.9 to 62.6 mV.
 
 What Rd does here
 -----------------
