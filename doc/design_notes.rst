@@ -382,8 +382,8 @@ One sized attempt
   went ahead of the follower doubles every crest difference, including those that the
   code grid makes, and the CI run of commit 5c989c0 reads 3.6% at tt (live amplitudes 390.0
   to 435.6 mV over the ten samples, extracted core leaves), about three times the figure
-  from before the clamp. The row gates nothing and stays unmet. Every sample of that run
-  was read: all ten resonate at code 8, converge without the transient fallback, start
+  from before the clamp. The row gates nothing and stays unmet. Every sample of the CI run
+  repeated on commit f44af20, whose figures are the same, was read: all ten resonate at code 8, converge without the transient fallback, start
   with the bias running, keep a holder efficiency of 1.46 to 1.53 and a fake-to-live step
   of 56.9 to 62.6 mV.
 
