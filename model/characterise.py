@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at one corner, the model's parameters, and the model against the transistors."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCKS = os.path.join(ROOT, "model", "blocks")
+
+# coil fixture of benches/fixture/coil.sp, fake board
+COIL_L = 6.37e-6
+COIL_C = 39.8e-12
+RP_FAKE = 1800.0
+RP_LIVE = 1620.0
+
+# Fixed capacitances at DUT_IN and DUT_OUT beside the pads: wire estimates of romvik_core,
+# the amplifier's input pair and the holder's coupling capacitor seen through the clamp.
+CIN_F = 0.3e-12
+COUT_F = 1.06e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(name, work, header, netlist, text=None):
+    """Write a runnable deck: the corner's header and cells, then the block's own lines."""
+    if text is None:
+        with open(os.path.join(BLOCKS, name + ".sp")) as source:
+            text = source.read()
+    lines = text.replace("$ROOT", ROOT).splitlines()
+    path = os.path.join(work, name + ".sp")
+    with open(path, "w") as out:
+        out.write(lines[0] + "\n")
+        out.write(".include {}\n.include {}\n".format(header, netlist))
+        out.write("\n".join(lines[1:]) + "\n")
+    return path
+
+
+def start(name, work, path):
+    log = open(os.path.join(work, name + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(name, work, process):
+    code = process.wait()
+    with open(os.path.join(work, name + ".log")) as log:
+        text = log.read()
+    # ngspice keeps going after some errors, so its log is read as well as its exit code
+    if code != 0 or re.search(r"^\s*Error", text, re.M) or "Simulation interrupted" in text:
+        raise BenchError("{} failed (exit {}), see {}.log".format(name, code, name))
+    return text
+
+
+def run(name, work, path):
+    return finish(name, work, start(name, work, path))
+
+
+def rows(text, tag):
+    found = [line.split()[1:] for line in text.splitlines() if line.startswith(tag + " ")]
+    if not found:
+        raise BenchError("no '{}' lines".format(tag))
+    return found
+
+
+def number(text):
+    value = float(text)
+    if math.isnan(value) or math.isinf(value):
+        raise BenchError("a measure gave {}".format(text))
+    return value
+
+
+# Oscillator: frequency and the fundamental at DRV for every code
+
+def oscillator(work):
+    times, osc, mid, drv = [], [], [], []
+    with open(os.path.join(work, "osc_wave")) as wave:
+        for line in wave:
+            fields = line.split()
+            if len(fields) != 6:
+                raise BenchError("osc_wave: unreadable line")
+            times.append(float(fields[0]))
+            osc.append(float(fields[1]) - float(fields[3]))
+            mid.append(float(fields[3]))
+            drv.append(float(fields[5]))
+    step = times[1] - times[0]
+    freqs, amps, drive_dc = [], [], []
+    for code in range(24):
+        first = int(round((1.35e-6 + code * 1e-6) / step))
+        last = int(round((2.0e-6 + code * 1e-6) / step))
+        crossings = []
+        for i in range(first, last):
+            if osc[i] < 0.0 <= osc[i + 1]:
+                crossings.append(times[i] + step * (-osc[i]) / (osc[i + 1] - osc[i]))
+        if len(crossings) < 3:
+            raise BenchError("oscillator: code {} has {} periods".format(code, len(crossings) - 1))
+        periods = len(crossings) - 1
+        freq = periods / (crossings[-1] - crossings[0])
+
+        # fundamental over whole periods
+        low = int(crossings[0] / step) + 1
+        high = int(crossings[-1] / step)
+        count = high - low
+        mean = sum(drv[low:high]) / count
+        real = sum((drv[i] - mean) * math.cos(2 * math.pi * freq * times[i]) for i in range(low, high)) / count
+        imag = sum((drv[i] - mean) * math.sin(2 * math.pi * freq * times[i]) for i in range(low, high)) / count
+        freqs.append(freq)
+        amps.append(2 * math.hypot(real, imag))
+        drive_dc.append(mean)
+    return freqs, amps, sum(drive_dc) / len(drive_dc)
+
+
+def fit_frequency(freqs, c_unit):
+    """1/f = 2 pi (Cfixed + k Cunit) / gm, a straight line in k."""
+    n = len(freqs)
+    xs = list(range(n))
+    ys = [1.0 / f for f in freqs]
+    x_mean = sum(xs) / n
+    y_mean = sum(ys) / n
+    slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / sum((x - x_mean) ** 2 for x in xs)
+    intercept = y_mean - slope * x_mean
+    gm = 2 * math.pi * c_unit / slope
+    return gm, intercept * gm / (2 * math.pi)
+
+
+# Holder: attack law V(t) = T + s ln(exp(-(T - V0) / s) + r t / s), r fixed, fitted per level
+
+ATTACK_RATE = 1e6
+
+
+def attack(target, slope, start_level, time):
+    return target + slope * math.log(math.exp(-(target - start_level) / slope) + ATTACK_RATE * time / slope)
+
+
+def solve_target(slope, start_level, time, level):
+    low, high = -2.0, 4.0
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if attack(middle, slope, start_level, time) > level:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def fit_holder(levels):
+    """levels: (amplitude, V at 1, 2, 3, 4, 6, 6.5, 8.5 us). Burst from 1 to 4 us, freeze from 6.5 us."""
+    best = None
+    for step in range(121):
+        slope = 0.02 + step * 0.0005
+        targets, error = [], 0.0
+        for amp, v1, v2, v3, v4, v6, v65, v85 in levels:
+            if amp == 0.0:
+                # rest: fitted on the creep from 1 to 6 us
+                target = solve_target(slope, v1, 5e-6, v6)
+                error += (attack(target, slope, v1, 2e-6) - v3) ** 2
+            else:
+                target = solve_target(slope, v1, 2e-6, v3)
+                error += (attack(target, slope, v1, 1e-6) - v2) ** 2 + (attack(target, slope, v1, 3e-6) - v4) ** 2
+            targets.append(target)
+        if best is None or error < best[0]:
+            best = (error, slope, targets)
+    error, slope, targets = best
+    rms_mv = 1000 * math.sqrt(error / (2 * len(levels)))
+    preset = levels[0][1]
+    bleed = sum((row[6] - row[7]) / 2e-6 for row in levels) / len(levels)
+    return slope, targets, preset, bleed, rms_mv
+
+
+def bridge_gain(freq, rp, params, gpeak):
+    """|H| of the model's bridge, as romvik_model.sv computes it."""
+    w = 2 * math.pi * freq
+    z = 1 / complex(1 / rp, w * COIL_C - 1 / (w * COIL_L)) + 2j * w * 1e-9
+    zin = 1 / complex(1 / params["rref_ohm"] + 1 / params["rd_ohm"], w * (CIN_F + 2e-12))
+    zl = 1 / (1 / (z + zin) + complex(gpeak, w * (COUT_F + 2e-12)))
+    grid = params["grid"]
+    i = 0
+    while i < len(grid) - 2 and freq > grid[i + 1][0]:
+        i += 1
+    fraction = (freq - grid[i][0]) / (grid[i + 1][0] - grid[i][0])
+    av = grid[i][1] + fraction * (grid[i + 1][1] - grid[i][1])
+    zo = grid[i][2] + fraction * (grid[i + 1][2] - grid[i][2])
+    gain = av * zl / (zl + zo)
+    return abs((z / params["rref_ohm"]) / (1 + (1 + z / zin) / gain))
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="romvik_model_")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError("{} is not installed".format(tool))
+
+    # transistors: the channel's own three-step detect, run beside the block simulations
+    detect = start("detect", work, deck("detect", work, header, netlist,
+                                        open(os.path.join(ROOT, "benches", "detect.sp")).read()))
+
+    # blocks
+    osc = start("osc", work, deck("osc", work, header, netlist))
+    amp_text = run("amp", work, deck("amp", work, header, netlist))
+    resistor_text = run("resistors", work, deck("resistors", work, header, netlist))
+    holder_text = run("holder", work, deck("holder", work, header, netlist))
+    finish("osc", work, osc)
+
+    params = {}
+    for name, value in rows(resistor_text, "resistors"):
+        params[name] = number(value)
+    params["grid"] = []
+    for fields in rows(amp_text, "amp"):
+        if fields[0] in ("offset", "dc"):
+            continue
+        f, _, _, av_re, av_im, zo_re, zo_im = (number(x) for x in fields)
+        params["grid"].append((f, complex(av_re, av_im), complex(zo_re, zo_im)))
+
+    freqs, amps, drive_dc = oscillator(work)
+    # unit capacitor: a 10 um by 10 um MIM capacitor of the kit, about 0.2 pF
+    c_unit = 0.2e-12
+    gm, c_fixed = fit_frequency(freqs, c_unit)
+
+    levels = [tuple(number(x) for x in fields) for fields in rows(holder_text, "holder")]
+    slope, targets, preset, bleed, holder_rms_mv = fit_holder(levels)
+
+    # holder's input conductance, from the drawn core driven at the coil's resonance
+    resonance = 1 / (2 * math.pi * math.sqrt(COIL_L * COIL_C))
+    nearest = min(range(24), key=lambda k: abs(freqs[k] - resonance))
+    core_text = deck("core", work, header, netlist)
+    with open(core_text) as source:
+        text = source.read().replace(
+            ".param rp_load=1.8k amp=0.27 freq=10meg drv_dc=0.87",
+            ".param rp_load={} amp={} freq={} drv_dc={}".format(RP_FAKE, amps[nearest], freqs[nearest], drive_dc))
+    with open(core_text, "w") as out:
+        out.write(text)
+    core_swing = number(rows(run("core", work, core_text), "core")[0][0])
+    measured = core_swing / amps[nearest]
+    low, high = 0.0, 2e-3
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if bridge_gain(freqs[nearest], RP_FAKE, params, middle) > measured:
+            low = middle
+        else:
+            high = middle
+    gpeak = 0.5 * (low + high)
+
+    # parameter file
+    path = os.path.join(work, "params.txt")
+    with open(path, "w") as out:
+        out.write("# Generated by model/characterise.py at corner {}; rerun it rather than edit.\n".format(corner))
+        out.write("gm_s 0 {:.6e}\nc_fixed_f 0 {:.6e}\nc_unit_f 0 {:.6e}\n".format(gm, c_fixed, c_unit))
+        for k in range(24):
+            out.write("drive_amp_v {} {:.6f}\n".format(k, amps[k]))
+        for name in ("rref_ohm", "rd_ohm", "test_lo_ohm", "test_hi_ohm"):
+            out.write("{} 0 {:.4f}\n".format(name, params[name]))
+        out.write("cin_f 0 {:.4e}\ncout_f 0 {:.4e}\ngpeak_s 0 {:.6e}\n".format(CIN_F, COUT_F, gpeak))
+        for i, (f, av, zo) in enumerate(params["grid"]):
+            out.write("grid_hz {} {:.6e}\nav_re {} {:.6f}\nav_im {} {:.6f}\nzo_re {} {:.4f}\nzo_im {} {:.4f}\n".format(
+                i, f, i, av.real, i, av.imag, i, zo.real, i, zo.imag))
+        out.write("preset_v 0 {:.6f}\nattack_rate_v_per_s 0 {:.6e}\nattack_slope_v 0 {:.6f}\n".format(
+            preset, ATTACK_RATE, slope))
+        out.write("attack_ref_hz 0 1.0e7\nbleed_v_per_s 0 {:.6e}\n".format(bleed))
+        for i, (row, target) in enumerate(zip(levels, targets)):
+            out.write("level_amp_v {} {:.4f}\nlevel_target_v {} {:.6f}\n".format(i, row[0], i, target))
+
+    # transistors
+    detect_text = finish("detect", work, detect)
+    figures = {}
+    for line in detect_text.splitlines():
+        match = re.match(r"^(resonant_code|amp_fake_mv|amp_live_mv) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = number(match.group(2))
+    if len(figures) != 3:
+        raise BenchError("detect printed {} of its three figures".format(len(figures)))
+    code = int(figures["resonant_code"])
+
+    # model, at the transistors' resonant code
+    binary = os.path.join(work, "detect_tb.vvp")
+    compile_log = subprocess.run(
+        ["iverilog", "-g2012", "-o", binary, "-s", "detect_tb",
+         os.path.join(ROOT, "model", "romvik_model.sv"), os.path.join(ROOT, "model", "detect_tb.sv")],
+        capture_output=True, text=True)
+    if compile_log.returncode != 0:
+        raise BenchError("iverilog: " + compile_log.stderr.strip())
+    result = subprocess.run(["vvp", "-n", binary, "+model_params=" + path, "+code={}".format(code)],
+                            cwd=work, capture_output=True, text=True)
+    model = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(model_\w+) = (\S+)$", line)
+        if match:
+            model[match.group(1)] = number(match.group(2))
+    if result.returncode != 0 or len(model) != 3:
+        raise BenchError("model detect run failed: " + result.stdout + result.stderr)
+
+    errors = [abs(model["model_amp_fake_mv"] - figures["amp_fake_mv"]) / figures["amp_fake_mv"],
+              abs(model["model_amp_live_mv"] - figures["amp_live_mv"]) / figures["amp_live_mv"]]
+
+    print("resonant_code = {}".format(code))
+    print("transistor_amp_fake_mv = {:.2f}".format(figures["amp_fake_mv"]))
+    print("transistor_amp_live_mv = {:.2f}".format(figures["amp_live_mv"]))
+    print("model_amp_fake_mv = {:.2f}".format(model["model_amp_fake_mv"]))
+    print("model_amp_live_mv = {:.2f}".format(model["model_amp_live_mv"]))
+    print("amp_error_pct = {:.3f}".format(100 * max(errors)))
+    print("holder_fit_rms_mv = {:.3f}".format(holder_rms_mv))
+    print("osc_gm_us = {:.2f}".format(gm * 1e6))
+    print("core_gain = {:.4f}".format(measured))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, subprocess.SubprocessError) as error:
+        print("model: {}".format(error), file=sys.stderr)
+        sys.exit(1)
