@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl layout layout-image sweep test plots clean
+.PHONY: all rtl layout layout-image sweep flow test plots clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ layout-image: layout
 # Full sweeps at the typical corner, held amplitudes of each coil
 sweep: rtl layout
 	signoff sim benches/records.toml main sweep_air --corner tt -j $(JOBS)
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # The whole sign-off run: each drawn leaf, then the channel
 test: rtl layout

@@ -1,0 +1,7 @@
+# Worst slack at each corner, on the extracted final layout
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s setup %.4f" $corner [worst_slack -max -corner $corner]]
+  puts $report [format "%s hold %.4f" $corner [worst_slack -min -corner $corner]]
+}
+close $report
