@@ -398,6 +398,44 @@ would give 83 degrees at tt and 1 kOhm 70. The loop gain at resonance stays at 3
 2.7 (ss_cold) and 3.2 (ff_hot), above the 1.4 that keeps the notch from crossing. Every
 load has one crossing only.
 
+Sequencer flow
+--------------
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on sky130hd,
+started by one script, ``flow/run.sh`` (``make flow``). The script runs the flow from
+synthesis through detailed routing and the final report into ``build/flow``, and then
+prints three figures that it reads from the flow's own reports. The flow repairs and times
+two corners at once: slow with ``sky130_fd_sc_hd__ss_100C_1v60`` and fast with
+``sky130_fd_sc_hd__ff_n40C_1v95``, which lie outside the part's 1.71 to 1.89 V and -20 to
+85 C on both sides. The constraints in ``flow/romvik_seq.sdc`` put a 1000 ns clock on
+``clk``, give every input and output a 200 ns budget, and derate cell and net delays by 5%
+(0.95 early, 1.05 late). Hold repair aims at 0.1 ns of margin. We take the slack from the
+flow's final report, on parasitics that OpenRCX extracts from the routed layout, and the
+worse corner counts.
+
+``signoff sim signoff/romvik.toml flow --corner tt`` on commit e4edf26, in a fresh clone,
+took 1.7 minutes on two cores and gave the following slack (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup
+     - Hold
+   * - slow
+     - 797.87
+     - 0.676
+   * - fast
+     - 799.25
+     - 0.205
+
+So ``setup_slack_ns`` is 797.87, ``hold_slack_ns`` is 0.205 and ``route_violations`` is 0.
+The worst setup path runs from a SW register to its output at the slow corner, where the
+200 ns output budget leaves 800 ns of the period. The worst hold path is the EN
+synchroniser's second stage at the fast corner. Detailed routing had no violation left
+after its fourth iteration. These are the flow's own figures. The sign-off tool's block
+checks (the kit's DRC deck, LVS and its own timing) were not run on this layout.
+
 Known weaknesses
 ----------------
 

@@ -61,6 +61,7 @@ The project needs `signoff`, the project's sign-off tool, together with ngspice 
 make layout        # draw the core's leaves into build/layout
 make layout-image  # doc/core_layout.png from the drawn leaves
 make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
+make flow          # the sequencer through the stock OpenROAD flow: slack and routing figures
 make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
