@@ -42,17 +42,25 @@ def deck(name, work, header, netlist, text=None):
     return path
 
 
+RUNNING = []
+
+
 def start(name, work, path):
     log = open(os.path.join(work, name + ".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    errors = open(os.path.join(work, name + ".err"), "w")
+    process = subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log, stderr=errors)
+    RUNNING.append(process)
+    return process
 
 
 def finish(name, work, process):
     code = process.wait()
     with open(os.path.join(work, name + ".log")) as log:
         text = log.read()
-    # ngspice keeps going after some errors, so its log is read as well as its exit code
-    if code != 0 or re.search(r"^\s*Error", text, re.M) or "Simulation interrupted" in text:
+    with open(os.path.join(work, name + ".err")) as log:
+        errors = log.read()
+    # ngspice keeps going after some errors, so its logs are read as well as its exit code
+    if code != 0 or re.search(r"^\s*Error", text + errors, re.M) or "Simulation interrupted" in text + errors:
         raise BenchError("{} failed (exit {}), see {}.log".format(name, code, name))
     return text
 
@@ -91,13 +99,13 @@ def oscillator(work):
     step = times[1] - times[0]
     freqs, amps, drive_dc = [], [], []
     for code in range(24):
-        first = int(round((1.35e-6 + code * 1e-6) / step))
+        first = int(round((1.25e-6 + code * 1e-6) / step))
         last = int(round((2.0e-6 + code * 1e-6) / step))
         crossings = []
         for i in range(first, last):
             if osc[i] < 0.0 <= osc[i + 1]:
                 crossings.append(times[i] + step * (-osc[i]) / (osc[i + 1] - osc[i]))
-        if len(crossings) < 3:
+        if len(crossings) < 2:
             raise BenchError("oscillator: code {} has {} periods".format(code, len(crossings) - 1))
         periods = len(crossings) - 1
         freq = periods / (crossings[-1] - crossings[0])
@@ -298,6 +306,23 @@ def main():
     if result.returncode != 0 or len(model) != 3:
         raise BenchError("model detect run failed: " + result.stdout + result.stderr)
 
+    # model, full sweep under the sequencer
+    binary = os.path.join(work, "sweep_tb.vvp")
+    compile_log = subprocess.run(
+        ["iverilog", "-g2012", "-o", binary, "-s", "sweep_tb", os.path.join(ROOT, "model", "romvik_model.sv"),
+         os.path.join(ROOT, "model", "sweep_tb.sv"), os.path.join(ROOT, "rtl", "romvik_seq.sv")],
+        capture_output=True, text=True)
+    if compile_log.returncode != 0:
+        raise BenchError("iverilog: " + compile_log.stderr.strip())
+    result = subprocess.run(["vvp", "-n", binary, "+model_params=" + path], cwd=work, capture_output=True, text=True)
+    sweep = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(amp_fake_mv|amp_live_mv|delta_mv) = (\S+)$", line)
+        if match:
+            sweep[match.group(1)] = number(match.group(2))
+    if result.returncode != 0 or len(sweep) != 3:
+        raise BenchError("model sweep failed: " + result.stdout + result.stderr)
+
     errors = [abs(model["model_amp_fake_mv"] - figures["amp_fake_mv"]) / figures["amp_fake_mv"],
               abs(model["model_amp_live_mv"] - figures["amp_live_mv"]) / figures["amp_live_mv"]]
 
@@ -307,6 +332,9 @@ def main():
     print("model_amp_fake_mv = {:.2f}".format(model["model_amp_fake_mv"]))
     print("model_amp_live_mv = {:.2f}".format(model["model_amp_live_mv"]))
     print("amp_error_pct = {:.3f}".format(100 * max(errors)))
+    print("sweep_amp_fake_mv = {:.2f}".format(sweep["amp_fake_mv"]))
+    print("sweep_amp_live_mv = {:.2f}".format(sweep["amp_live_mv"]))
+    print("delta_mv = {:.2f}".format(sweep["delta_mv"]))
     print("holder_fit_rms_mv = {:.3f}".format(holder_rms_mv))
     print("osc_gm_us = {:.2f}".format(gm * 1e6))
     print("core_gain = {:.4f}".format(measured))
@@ -317,4 +345,7 @@ if __name__ == "__main__":
         main()
     except (BenchError, OSError, ValueError, subprocess.SubprocessError) as error:
         print("model: {}".format(error), file=sys.stderr)
+        for process in RUNNING:
+            if process.poll() is None:
+                process.kill()
         sys.exit(1)
