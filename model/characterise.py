@@ -230,6 +230,10 @@ def main():
         params["grid"].append((f, complex(av_re, av_im), complex(zo_re, zo_im)))
 
     freqs, amps, drive_dc = oscillator(work)
+    with open(os.path.join(work, "osc_codes.csv"), "w") as out:
+        out.write("code,freq_mhz,drive_amp_mv\n")
+        for k in range(24):
+            out.write("{},{:.4f},{:.2f}\n".format(k, freqs[k] / 1e6, 1000 * amps[k]))
     # unit capacitor: a 10 um by 10 um MIM capacitor of the kit, about 0.2 pF
     c_unit = 0.2e-12
     gm, c_fixed = fit_frequency(freqs, c_unit)
