@@ -170,10 +170,24 @@ foreach row $order {
             lappend cells ""
         }
     }
+    set bench [lindex [split [dict get $spec figure] .] 0]
     set sources [lsort -unique [dict get $netlists $row]]
-    set drawn [extracted_cells [lindex [split [dict get $spec figure] .] 0]]
-    if {$sources eq {schematic} && [llength $drawn]} {
-        set sources [list "extracted [join $drawn {, }]; rest schematic"]
+    switch -- $bench {
+        seq {
+            set sources [list "logic simulation (Icarus), model at tt"]
+        }
+        flow {
+            set sources [list "routed layout of the stock OpenROAD flow"]
+        }
+        default {
+            set drawn [extracted_cells $bench]
+            if {$sources eq {schematic} && [llength $drawn]} {
+                set sources [list "extracted [join $drawn {, }]; rest schematic"]
+            }
+            if {$bench eq "model"} {
+                set sources [list "model; its parameters and the transistors' detect from [join $sources {, }]"]
+            }
+        }
     }
     set status [expr {$missed ? "missed" : "met"}]
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
