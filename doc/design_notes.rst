@@ -174,6 +174,17 @@ GBW half of gm1 / (2 pi Cc)
   the GBW was partly set by the parasitics at the first stage's output, so the input pair
   went from 40 to 120 um and the tail from 80 to 100 uA, and Cc came back up to 0.36 pF.
 
+Sequencer
+---------
+
+START at the eleventh clock of EN ignored
+  The sequencer's own bench raises EN at a falling edge of CLK and pulses START for the
+  eleventh rising edge, the first after ten full clocks of EN. No sweep ran. The wait
+  counter counted ten clocks behind the two-stage EN synchroniser, so a START counted only
+  from the thirteenth edge, two clocks later than the datasheet lets the CPU pulse it. The
+  counter now stops at eight. A START at the tenth edge is still ignored, and the main
+  bench, whose START comes at the thirteenth edge, sees the same sweeps as before.
+
 Whole channel
 -------------
 

@@ -1,8 +1,8 @@
 // Sweep sequencer for the Romvik front end.
-// An accepted START presets the peak holder for one clock while the oscillator starts, then steps the
-// capacitor bank as a thermometer code from code 0 to code 23, one code a clock, and raises DONE.
-// START counts only once EN has been high for ten clocks and no sweep is running, and EN or RST_N going
-// low ends a sweep without DONE, so that a reading never comes from a front end that was not powered.
+// A rising edge of START presets the peak holder for one clock while the oscillator starts, then steps
+// the capacitor bank as a thermometer code from code 0 to code 23, one code a clock, and raises DONE.
+// An edge counts only once EN has been high for ten clocks and no sweep is running, and is dropped
+// otherwise, so a START held high runs one sweep. EN or RST_N going low ends a sweep without DONE.
 
 `timescale 1ns / 1ps
 
@@ -21,6 +21,11 @@ module romvik_seq (
     localparam int unsigned EnableWait = 10;
     localparam int unsigned LastCode   = 23;
 
+    // The count starts behind the two synchroniser stages, so it ends two clocks short of EnableWait.
+    // A START sampled at the eleventh rising edge of CLK after EN rises then counts, the first one
+    // after ten full clocks.
+    localparam int unsigned WaitCount  = EnableWait - 2;
+
     typedef enum logic [1:0] {
         Idle   = 2'd0,
         Preset = 2'd1,
@@ -32,6 +37,8 @@ module romvik_seq (
     logic [3:0] en_count;
     logic [4:0] code;
     logic       ready;
+    logic       start_last;
+    logic       start_edge;
 
     // EN synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -41,12 +48,21 @@ module romvik_seq (
 
     // Settling wait after EN
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                     en_count <= '0;
-        else if (!en_sync[1])           en_count <= '0;
-        else if (en_count != EnableWait) en_count <= en_count + 4'd1;
+        if (!rst_n)                    en_count <= '0;
+        else if (!en_sync[1])          en_count <= '0;
+        else if (en_count != WaitCount) en_count <= en_count + 4'd1;
     end
 
-    assign ready = (en_count == EnableWait) && en_sync[1];
+    assign ready = (en_count == WaitCount) && en_sync[1];
+
+    // START edge
+    // START has no synchroniser, so it must meet setup and hold to CLK.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) start_last <= 1'b0;
+        else        start_last <= start;
+    end
+
+    assign start_edge = start && !start_last;
 
     // Sweep
     always_ff @(posedge clk or negedge rst_n) begin
@@ -58,7 +74,7 @@ module romvik_seq (
         end else begin
             case (state)
                 Idle: begin
-                    if (start && ready) begin
+                    if (start_edge && ready) begin
                         state    <= Preset;
                         osc_en   <= !rest;
                         hold_rst <= 1'b1;
