@@ -40,6 +40,11 @@ test: rtl layout
 clean:
 	rm -rf build
 
+# The model's parameter file at tt, from the model bench's block simulations
+model-params: rtl layout
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	cp build/model_tt/spec/model/tt/params.txt model/params_tt.txt
+
 # Datasheet plot from the last make sweep (needs matplotlib)
 plots:
 	python3 doc/plots.py

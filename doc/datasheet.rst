@@ -1,25 +1,65 @@
 Romvik datasheet
 ================
 
-Romvik is an eddy-current liveness front end in SKY130 for a biometric smart-card
+Romvik is an eddy-current liveness front end in SKY130 at 1.8 V for a biometric smart-card
 microcontroller. It sweeps a sensing coil from about 19.5 MHz down to 5 MHz in 24 steps,
 measures the coil's impedance in a type-II auto-balancing bridge stabilised by a
 de-sensitive resistor Rd, and holds the largest swing. A live finger lowers the coil's
-parallel resistance Rp and so the held peak.
+parallel resistance Rp and so the held peak, which the CPU reads with its ADC.
 
 The four leaves of the core (bridge amplifier, Rref and Rd, peak holder, test loads) are
 drawn, and every bench that holds them simulates their extracted netlists. The bias, the
-VDD/2 buffer, the oscillator, the Rref driver and the logic buffers are still schematic
-with estimated wire loads. The run that made each figure is named beside it.
+VDD/2 buffer, the oscillator, the Rref driver and the logic buffers are schematic with
+estimated wire loads. A real-number SystemVerilog model of the channel, whose parameters
+come from block simulations at each corner, runs the records that are too long for
+transistors. The sequencer is synthesisable SystemVerilog and has been placed and routed on
+sky130hd. The run that made each figure is named beside it.
+
+Block diagram
+-------------
+
+::
+
+   VDD --[divider + RC]-- vmid_ref --+--> VDD/2 buffer --> vmid (Rd return, oscillator loss)
+                                     |
+   bias (beta multiplier)            +--> bridge amp (+), Rref driver reference
+                                                  DUT_IN        coil (off chip)       DUT_OUT
+   OTA-C quadrature osc --> Rref driver --Rref---+----||---- L Cp Rp ----||---------+
+       ^ SW[22:0]                                |  2.0k / 1.6k test loads (TEST)   |
+       |                           vmid --Rd-----+                                  |
+   sequencer (CLK, EN, START, REST)              +--(-) bridge amp (two-stage)------+--> peak holder --> VPEAK
+       -> SW, OSC_EN, HOLD_RST, DONE                (+) vmid_ref
+
+The oscillator drives Rref into the bridge's inverting node, which the amplifier holds at
+vmid_ref, so the output is ``VOUT = vmid - VOSC Z(f) / Rref`` with the coil's impedance
+``Z(f)``. Rd from that node to vmid lowers the loop's feedback factor without changing the
+closed-loop gain, which keeps the loop stable across the coil's swing of impedance
+(*RF Sensor-Based Liveness Detection Scheme With Loop Stability Compensation Circuit for a
+Capacitive Fingerprint System*, sections II and III).
 
 Operation
 ---------
 
-The CPU raises EN, waits at least ten clocks of CLK (1 MHz), and pulses START for one clock.
-The sequencer presets the peak holder for one clock while the oscillator starts, steps the
-capacitor code from 0 to 23, one code a clock, then stops the oscillator and raises DONE.
-A sweep takes 25 clocks. The ADC's sampler tracks VPEAK from START and samples it between
-2 and 10 us after DONE.
+The CPU raises EN, waits at least ten clocks of CLK (1 MHz), and raises START. The sequencer
+takes a sweep on a rising edge of START, so a START left high runs one sweep only. It
+presets the peak holder for one clock while the oscillator starts, steps the capacitor code
+from 0 to 23, one code a clock, then stops the oscillator and raises DONE. A sweep takes 25
+clocks. The ADC's sampler tracks VPEAK from START and samples it between 2 and 10 us after
+DONE.
+
+::
+
+   CLK       ___|"|_|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_|"|_|"|_
+   START     __|"""""|_______________ ... ____________________________
+   HOLD_RST  ____|"""|_______________ ... ____________________________
+   OSC_EN    ____|""""""""""""""""""" ... """""""""|__________________   (low all sweep if REST)
+   SW code    idle | - | 0 | 1 | 2 |  ...   | 23 |  idle
+   DONE      """"|___________________ ... _________|""""""""""""""""""
+   VPEAK read                                      |<-2 us->|== read window to 10 us ==|
+
+START is sampled on the rising edge of CLK, and the preset period begins at the first edge
+that sees it high after an edge that saw it low. START is ignored until EN has been high for
+ten clocks, and while a sweep runs. EN or RST_N falling during a sweep ends it without DONE.
 
 A reading is the held peak after a normal sweep minus the held peak after a sweep with
 REST high. The REST sweep runs the same sequence with the oscillator stopped, so its reading
@@ -57,8 +97,8 @@ Pins
      - logic reset, active low
    * - START
      - in
-     - one-clock pulse that starts a sweep; ignored until EN has been high for ten clocks,
-       and while a sweep runs
+     - a rising edge starts a sweep; ignored until EN has been high for ten clocks, and
+       while a sweep runs
    * - REST
      - in
      - sampled with START; high keeps the oscillator stopped for that sweep
@@ -75,6 +115,33 @@ Pins
    * - DONE
      - out
      - high from the end of a sweep to the next START; low after an aborted sweep
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -20 to 85 C
+   * - CLK
+     - 1 MHz (the REST reading and so every amplitude hold for this clock and the 24-code
+       sweep only)
+   * - Coil
+     - resonant between 7 and 14 MHz, parallel resistance about 1.2 to 2.4 kOhm, with 2 pF
+       pads and 1 nH bond wires on each side
+   * - VPEAK load
+     - 2 pF sampler that tracks VPEAK from START to the read, without a precharge
+   * - Logic inputs
+     - CMOS levels at VDD; START must meet setup and hold to CLK
+
+The judged corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and
+capacitors high), ff_hot (ff, 1.89 V, 85 C, low), ss_hot (ss, 1.71 V, 85 C, high) and
+ff_cold (ff, 1.89 V, -20 C, low).
 
 Electrical characteristics
 --------------------------
@@ -453,6 +520,36 @@ configuration of its own; each passed DRC and LVS:
 .. image:: core_layout.png
 
 The drawn leaves (``make layout-image``).
+
+Real-number model
+-----------------
+
+``model/romvik_model.sv`` models the channel one block a section, stepped every 5 ns:
+
+- Oscillator: ``f(k) = gm / (2 pi (Cfixed + k Cunit))`` for code k, and the fundamental at
+  DRV for each code.
+- Bridge: ``|VOUT - vmid| = VDRV |Z| / Rref / |1 + (1 + Z/Zin) / A|`` with the coil's
+  parallel RLC and bond wires in Z, ``Zin = Rref || Rd || Cin``, and the loaded open-loop
+  gain ``A = Av Zl / (Zl + Zo)``, where Zl is the feedback network, the pads and the
+  holder's input. The envelope settles with the coil's own time constant ``2 Rp C``.
+- Holder: an attack law ``dV/dt = r (f / 10 MHz) exp((T(a) - V) / s)``, stepped exactly,
+  where T(a) is the level approached for bridge amplitude a (its slope is the holder's
+  efficiency, its intercept the offset), the preset level during HOLD_RST, and a droop
+  while DONE is high. The REST reading is the same law with the oscillator stopped.
+
+The model bench (``python3 model/characterise.py``, the ``model`` command of
+``signoff/romvik.toml``) takes every parameter at each corner from block simulations
+through the corner's models and cells, extracted where drawn: the oscillator and Rref
+driver over all 24 codes, the bridge amplifier's open-loop gain and output impedance from 4
+to 30 MHz, Rref, Rd and the test loads at their operating point, the holder under bursts of
+six amplitudes, and the drawn core with the fake coil for the holder's input conductance.
+It then runs the transistors' three-step detect itself, runs the model's three-step detect
+at the transistors' resonant code, and prints ``amp_error_pct``, the larger error of the
+fake and live amplitudes. The model's full sweep under the sequencer gives ``delta_mv``.
+``model/params_tt.txt`` is that bench's parameter file at tt, committed for the sequencer's
+bench and the records.
+
+MODEL_TABLE
 
 Test mode
 ---------
