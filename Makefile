@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl layout layout-image sweep flow test plots clean
+.PHONY: all rtl layout layout-image sweep flow test plots clean model-params
 
 all: rtl
 
