@@ -162,8 +162,10 @@ simulated from its zero-current state. Its five findings and what covers each ar
      - A START held high ran a second sweep at once, which presets the holder while the CPU
        may be reading VPEAK.
      - low
-     - A sweep starts on a rising edge of START. Not built yet.
-     - Not covered yet. The sequencer's own bench is listed in ``signoff/pending``.
+     - A sweep starts on a rising edge of START (``rtl/romvik_seq.sv``).
+     - ``seq`` bench (row ``sequencer_bench``): START held high from idle runs exactly one
+       sweep, and START raised during a sweep and held runs no second one. The logic fault
+       ``seq_en_wait_one`` is caught by the same bench.
 
 Review of the holder change
 ---------------------------
@@ -199,8 +201,10 @@ the last column says which were.
      - Not changed. The specification fixes CLK at 1 MHz and the sweep at 24 codes, and
        the datasheet says that amplitudes hold only for that sweep.
      - ``main`` reads the full sweep at every corner (``sweep_delta``,
-       ``rest_window_drift``). A REST run at other clock rates is not built, and the model
-       must take its REST reading from the block simulation at each corner.
+       ``rest_window_drift``). The model bench takes the holder's preset and its creep
+       with the oscillator stopped from the holder's block simulation at each corner, so
+       the model's REST reading follows the sweep's own timing. A REST run at other clock
+       rates is not built.
    * - H3
      - While frozen, the 2 pF coupling capacitor hangs from DUT_OUT to VSS through the
        pull-down and may cost the bridge loop its margin between sweeps.
@@ -216,8 +220,11 @@ the last column says which were.
      - medium
      - A FREEZE state of the sequencer's own, released only with HOLD_RST by an accepted
        START.
-     - Not covered yet. It belongs with the sequencer's bench and reset test, which are
-       listed in ``signoff/pending``.
+     - Partly. The sequencer's bench shows that EN or RST_N low mid-sweep ends it with
+       DONE low, and its reset test that DONE is low after reset, so in both cases the
+       holder is released until the next START presets it. A FREEZE state of the
+       sequencer's own is not built, and no bench reads VPEAK after an aborted sweep or
+       from an unknown power-up state.
    * - H5
      - The live amplitude's mismatch sigma is 3.6% at tt, and the holder's replica is not
        matched to the clamp and the follower.
