@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices under
 
 ## How it works
 
-The sequencer runs a sweep on a START pulse from the CPU. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
+The sequencer runs a sweep on a rising edge of START from the CPU, so a START left high runs one sweep only. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
 
 An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. For example, the main bench at tt holds 454.0 mV with the fake coil and 392.8 mV with the live one (the CI run named under Results, extracted core leaves).
 
@@ -30,7 +30,7 @@ An amplitude is the difference between two readings of VPEAK: one after a normal
 | EN | in | enables the bias, the VDD/2 buffer and the analog blocks; the sequencer also sees it |
 | CLK | in | step clock, 1 MHz |
 | RST_N | in | logic reset, active low |
-| START | in | one-clock pulse that starts a sweep |
+| START | in | a rising edge starts a sweep |
 | REST | in | when high, the sweep runs with the oscillator stopped, so VPEAK gives the rest level |
 | TEST | in | test mode: a test load is switched across DUT_IN and DUT_OUT in place of the coil |
 | TSEL | in | test load: low selects 2.0 kOhm, high selects 1.6 kOhm |
@@ -48,7 +48,9 @@ START is ignored until EN has been high for ten clocks and while a sweep runs. E
 | `spice/` | one subcircuit per block: `romvik_bias`, `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
 | `layout/core.tcl` | Magic script that draws the four leaves of the core (`romvik_amp`, `romvik_resistors`, `romvik_peak`, `romvik_testload`) from the kit's device generators into `build/layout` |
 | `rtl/romvik_seq.sv` | the sequencer |
-| `benches/` | ngspice decks, one per bench, and the fixtures they share (coil, supply, board and sequence, code source) |
+| `model/` | the real-number SystemVerilog model (`romvik_model.sv`), its testbenches, the block decks and script of the `model` bench (`characterise.py`), and the parameter file at tt that the script generated |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script of the `flow` bench |
+| `benches/` | ngspice decks, one per bench, the fixtures they share (coil, supply, board and sequence, code source), and under `benches/seq/` the sequencer's self-checking bench and reset test |
 | `signoff/` | the sign-off configurations (`romvik.toml` for the channel, one of kind analog for each drawn leaf), the copy of the locked limits and the list of open items |
 | `doc/` | datasheet, design review table, design notes, the crossing record, the plot and layout-picture generators, and `results.tcl`, which makes the results table below from a run's `values.csv` |
 | `tests/faults/` | planted faults, applied to a copy by the sign-off run |
@@ -62,6 +64,7 @@ make layout        # draw the core's leaves into build/layout
 make layout-image  # doc/core_layout.png from the drawn leaves
 make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
 make flow          # the sequencer through the stock OpenROAD flow: slack and routing figures
+make model-params  # model/params_tt.txt from the model bench's block simulations at tt
 make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
