@@ -1,6 +1,8 @@
-Romvik model block: oscillator and Rref driver over every code
+Romvik model block: oscillator and Rref driver over every code, loaded by the bridge
 .include $ROOT/benches/fixture/supply.sp
 .include $ROOT/benches/fixture/codes.sp
+.include $ROOT/spice/romvik_core.spice
+.include $ROOT/benches/fixture/coil.sp
 .option num_threads=1
 
 Xsupply vdd 0 romvik_supply vdc={vdd}
@@ -12,18 +14,17 @@ Xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw1
 
 xbias vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
 xvmid vdd 0 en ib_vmid vmid_ref vmid romvik_vmid
-* the other bias legs, loaded as on the chip
-xamp_load vdd 0 ib_amp vmid_ref out_load out_load romvik_amp
-vpeak_load peak_in 0 {vdd/2}
-xpeak_load vdd 0 ib_peak 0 0 peak_in vmid peak_out romvik_peak
-
 xosc vdd 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref osci oscq romvik_osc
 xdrv vdd 0 ib_drv osci vmid vmid_ref drv romvik_drive
 cwire_drv drv 0 50f
 
-* Rref into the bridge's virtual ground, held here at VDD/2
-xres drv dut_in vmid 0 romvik_resistors
-vground dut_in 0 {vdd/2}
+* The drawn core with the fake coil loads the driver, as on the chip. Held at a forced
+* virtual ground instead, the oscillator ran 0.7% faster than in the channel.
+xcore vdd 0 ib_amp ib_peak vmid vmid_ref drv dut_in dut_out 0 0 0 0 vpeak romvik_core
+xcoil dut_in dut_out 0 romvik_coil rp=1.8k
+cadc vpeak 0 2p
+.nodeset v(vpeak)=0.27 v(xcore.xpeak.rep)=0.27 v(xcore.xtest.hi_mid)=0.69 v(xcore.xtest.lo_mid)=0.39
+.nodeset v(xcore.xtest.hi_a)=0.5 v(xcore.xtest.hi_b)=0.5 v(xcore.xtest.lo_a)=0.46 v(xcore.xtest.lo_b)=0.46
 
 .include $ROOT/benches/fixture/guess_osc.sp
 
