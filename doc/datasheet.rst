@@ -551,6 +551,33 @@ bench and the records.
 
 MODEL_TABLE
 
+Sequencer
+---------
+
+``rtl/romvik_seq.sv`` holds the EN synchroniser and its ten-clock wait, the START edge
+detector, and a three-state machine (idle, preset, step) with the code counter. It runs on
+CLK at 1 MHz and resets asynchronously on RST_N.
+
+Its self-checking testbench (``benches/seq/romvik_seq_tb.sv``, run by
+``benches/seq/run.sh`` as the ``seq`` command of ``signoff/romvik.toml``) drives the
+sequencer and two model boards (fake 1.8 kOhm, live 1.62 kOhm, parameters of
+``model/params_tt.txt``). It checks the thermometer code and one code a clock at every
+falling edge, the preset period with HOLD_RST and OSC_EN and SW at zero, OSC_EN low all
+through a REST sweep, DONE from the end of a sweep to the next START, a START before EN
+has been high for ten clocks, a START during a sweep, a START held high, EN and RST_N
+falling at code 10 (no DONE), and the model's full-sweep fake-to-live step against 25 mV.
+It prints the count of failed checks. The reset test (``benches/seq/romvik_seq_reset_tb.sv``)
+counts output bits that are unknown or floating after reset, with the inputs and the
+clock unknown and under every combination of EN, START and REST.
+
+The flow script ``flow/run.sh`` (``make flow``, the ``flow`` command) takes the sequencer
+through the stock OpenROAD-flow-scripts flow on sky130hd to a routed layout, repairing and
+timing the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries together with a
+5% derate on cell and net delays and a 1000 ns clock. It reads the figures from the flow's
+own reports.
+
+SEQ_TABLE
+
 Test mode
 ---------
 
