@@ -526,21 +526,23 @@ Real-number model
 
 ``model/romvik_model.sv`` models the channel one block a section, stepped every 5 ns:
 
-- Oscillator: ``f(k) = gm / (2 pi (Cfixed + k Cunit))`` for code k, and the fundamental at
-  DRV for each code.
+- Oscillator: ``f(k) = gm(k) / (2 pi (Cfixed + k Cunit))`` for code k, with Cfixed and
+  Cunit from a straight-line fit of 1/f against k and the integrators' effective
+  transconductance gm(k) at each code, and the fundamental at DRV for each code.
 - Bridge: ``|VOUT - vmid| = VDRV |Z| / Rref / |1 + (1 + Z/Zin) / A|`` with the coil's
   parallel RLC and bond wires in Z, ``Zin = Rref || Rd || Cin``, and the loaded open-loop
   gain ``A = Av Zl / (Zl + Zo)``, where Zl is the feedback network, the pads and the
   holder's input. The envelope settles with the coil's own time constant ``2 Rp C``.
 - Holder: an attack law ``dV/dt = r (f / 10 MHz) exp((T(a) - V) / s)``, stepped exactly,
   where T(a) is the level approached for bridge amplitude a (its slope is the holder's
-  efficiency, its intercept the offset), the preset level during HOLD_RST, and a droop
-  while DONE is high. The REST reading is the same law with the oscillator stopped.
+  efficiency, its intercept the offset), the preset level that HOLD_RST leaves, and a
+  droop while DONE is high. The REST reading is the attack law with the oscillator
+  stopped, from the preset level.
 
 The model bench (``python3 model/characterise.py``, the ``model`` command of
 ``signoff/romvik.toml``) takes every parameter at each corner from block simulations
 through the corner's models and cells, extracted where drawn: the oscillator and Rref
-driver over all 24 codes, the bridge amplifier's open-loop gain and output impedance from 4
+driver over all 24 codes loaded by the drawn core and the fake coil, the bridge amplifier's open-loop gain and output impedance from 4
 to 30 MHz, Rref, Rd and the test loads at their operating point, the holder under bursts of
 six amplitudes, and the drawn core with the fake coil for the holder's input conductance.
 It then runs the transistors' three-step detect itself, runs the model's three-step detect

@@ -447,6 +447,37 @@ synchroniser's second stage at the fast corner. Detailed routing had no violatio
 after its fourth iteration. These are the flow's own figures. The sign-off tool's block
 checks (the kit's DRC deck, LVS and its own timing) were not run on this layout.
 
+Real-number model
+-----------------
+
+Figures in this section are the model bench's ``amp_error_pct``, from ``signoff sim
+signoff/romvik.toml model`` at each corner with the extracted core leaves.
+
+Oscillator faster alone than in the channel
+  The first oscillator block drove Rref into DUT_IN held at VDD/2 by a source. Its codes
+  ran 0.7% faster than the channel's (9.849 against 9.784 MHz at code 8, tt), and at
+  ss_hot, where the coil resonates between codes 4 and 5, the model read the resonant
+  step 2.8% low. A scratch run of the same block driving the drawn core and the fake coil
+  matched the channel's frequencies within 0.1%, so the block now has that load, as on the
+  chip. The cause was not traced further.
+
+Straight-line fit of the code frequencies
+  The first model took the frequency of every code from one straight-line fit of 1/f
+  against the code, which missed single codes by up to 0.4% at ss_hot. The integrators'
+  effective transconductance is now kept for each code. With both changes the worst error
+  fell from 2.84% to 2.09% (ss_hot).
+
+Preset lifted by the swinging bridge
+  In the three-step detect, code K-1 is set before HOLD_RST, so the bridge already swings
+  during the preset and the follower lifts the hold node against the reset switch (0.67 V
+  instead of 0.42 V at the end of the preset, ss_hot). A model that took the level at the
+  end of the preset from holder bursts that start with it read 4.4% high at ss_hot, and
+  one with a fitted reset-switch pull up to 32% high, because the attack law, which
+  depends on the distance to its target alone, then charges too fast after the release.
+  The model keeps the plain preset level, which its attack law recovers from within
+  code K-1, and reads 2.1% low at ss_hot, 1.2 to 1.8% elsewhere. In the full sweep the
+  preset comes with code 0, far from resonance, so the lift is small there.
+
 Known weaknesses
 ----------------
 

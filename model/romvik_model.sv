@@ -31,7 +31,8 @@ module romvik_model #(
     localparam real BondH = 1e-9;
 
     // oscillator
-    real gm_s, c_fixed_f, c_unit_f;
+    real gm_s [0:23];
+    real c_fixed_f, c_unit_f;
     real drive_amp_v [0:23];
 
     // bridge
@@ -76,7 +77,7 @@ module romvik_model #(
                 $display("romvik_model: unreadable line for %s in %s", name, file_name);
                 $fatal(1);
             end
-            if (name == "gm_s") gm_s = value;
+            if (name == "gm_s") gm_s[index] = value;
             else if (name == "c_fixed_f") c_fixed_f = value;
             else if (name == "c_unit_f") c_unit_f = value;
             else if (name == "drive_amp_v") drive_amp_v[index] = value;
@@ -111,7 +112,7 @@ module romvik_model #(
             end
         end
         $fclose(fd);
-        if (grid_points < 2 || levels < 2 || gm_s <= 0.0 || rref_ohm <= 0.0) begin
+        if (grid_points < 2 || levels < 2 || gm_s[23] <= 0.0 || rref_ohm <= 0.0) begin
             $display("romvik_model: %s lacks parameters", file_name);
             $fatal(1);
         end
@@ -149,10 +150,10 @@ module romvik_model #(
         return low + fraction * (high - low);
     endfunction
 
-    // Oscillator: f = gm / (2 pi (Cfixed + k Cunit))
+    // Oscillator: f = gm / (2 pi (Cfixed + k Cunit)), with the integrators' effective gm at each code
 
     function automatic real code_freq(input int k);
-        return gm_s / (2.0 * Pi * (c_fixed_f + k * c_unit_f));
+        return gm_s[k] / (2.0 * Pi * (c_fixed_f + k * c_unit_f));
     endfunction
 
     // Bridge: |VOUT - vmid| = VDRV |Z| / Rref / |1 + (1 + Z / Zin) / A|, A loaded by the feedback network
