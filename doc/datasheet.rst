@@ -598,13 +598,9 @@ Limitations and open items
 - Drawn and extracted: the bridge amplifier, Rref and Rd, the peak holder and the test
   loads, with capacitance extracted and wire resistance not. The bias, the VDD/2 buffer,
   the oscillator, the Rref driver and the logic buffers are schematic with estimated wire
-  loads, so a figure of any bench that holds them is partly schematic.
-- Not built: the real-number model and its ``model_match`` row, the sequencer's own bench
-  and reset test, its OpenROAD flow, the circuit fault that must move a figure of the model
-  and the logic fault. They stand in ``signoff/pending``, which CI prints.
-- START acts on a level (finding F5 of the first channel's review): a START held high
-  starts a second sweep as soon as the first ends, which presets the holder while the CPU
-  may be reading VPEAK. Keep START a one-clock pulse until the sequencer starts on an edge.
+  loads, so a figure of any bench that holds them is partly schematic. The sequencer is
+  routed by the stock flow, but its layout is not merged with the analog core.
+- START is sampled on CLK without a synchroniser, so it must meet setup and hold to CLK.
 - The ADC's 2 pF sampler must track VPEAK from START to the read, without a precharge.
   A sampler that connects only to sample shares charge with the 1.5 pF hold capacitor and
   scales every amplitude down (finding H1 in ``doc/design_review.rst``).
@@ -612,16 +608,20 @@ Limitations and open items
   DONE freezes it, so amplitudes hold for the 24-code sweep at 1 MHz only, and a three-code
   sweep reads other amplitudes (finding H2).
 - FREEZE follows DONE. A RST_N pulse or EN falling after a REST sweep releases the holder
-  without a preset, and the first REST sweep after power-up has not been simulated from
-  an unknown start (finding H4).
+  without a preset until the next START, and the first REST sweep after power-up has not
+  been simulated from an unknown start (finding H4).
 - Mismatch: the live amplitude's sigma is 3.6% of its mean at tt over ten samples, against
   the specification's stretch goal of 1%. The step that tells fake from live holds in
-  every sample (56.9 mV at the least).
+  every sample.
 - The bridge amplifier's extracted open-loop unity-gain frequency into the bridge load is
   94 MHz at ss_cold and 107 MHz at ss_hot, under the 120 MHz the plan set; the bridge loop
   keeps at least 72 degrees of margin at every corner.
+- The model presets the holder to its rest level, while on the chip a bridge that already
+  swings during HOLD_RST lifts the preset. It reads the three-step detect 1.2 to 2.1% off
+  the transistors, and is not fitted outside the fake coil's load for the holder's input.
 - The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
-  passives gave no figure (``doc/crossings.rst``).
+  passives gave no figure (``doc/crossings.rst``); this is the one item in
+  ``signoff/pending``.
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.
