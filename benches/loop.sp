@@ -114,6 +114,7 @@ foreach case 1 2 3 4 5 6
   let margin = 180 - abs(ph(loop))
   let freq = real(frequency)
   let n = length(mag)
+  wrdata loop_{$load}.txt mag ph(loop)
 
   * every unity-gain crossing
   let k = 1
