@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl layout layout-image sweep flow test plots clean
+.PHONY: all rtl layout layout-image sweep flow test model-records plots clean
 
 all: rtl
 
@@ -40,6 +40,34 @@ test: rtl layout
 clean:
 	rm -rf build
 
-# Datasheet plot from the last make sweep (needs matplotlib)
-plots:
-	python3 doc/plots.py
+# Model records for the datasheet, written to doc/model_records.rst. The ten mismatch
+# samples of the model bench take about 20 minutes on two cores and are rerun only
+# when the model's sources change.
+MISMATCH := build/records/mismatch
+
+$(MISMATCH)/commit: model/characterise.py $(wildcard model/blocks/*.sp) model/romvik_model.sv model/sweep_tb.sv \
+		model/detect_tb.sv rtl/romvik_seq.sv $(wildcard spice/*.spice) benches/detect.sp layout/core.tcl | layout
+	mkdir -p $(dir $(MISMATCH))
+	git describe --always --dirty --exclude '*' > $(MISMATCH).commit
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(MISMATCH)
+	mv $(MISMATCH).commit $@
+
+model-records: $(MISMATCH)/commit
+	python3 model/records.py --mismatch $(MISMATCH) -j 2
+
+# Datasheet plots, from the runs named here (a sign-off run's folders by default)
+VENV := build/venv
+PLOTS ?= sweep codes loop held
+PLOT_SWEEP ?= build/signoff/records.sim.main+sweep_air/spec/main/tt/sweep.txt
+PLOT_CODES ?= build/signoff/romvik/spec/model/{corner}/osc_codes.csv
+PLOT_LOOP ?= build/signoff/romvik/spec/loop/tt
+PLOT_HELD ?= build/records/held_amplitude.csv
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib numpy
+	touch $@
+
+plots: $(VENV)/installed
+	$(VENV)/bin/python doc/plots.py $(PLOTS) --sweep '$(PLOT_SWEEP)' --codes '$(PLOT_CODES)' \
+		--loop '$(PLOT_LOOP)' --held '$(PLOT_HELD)'
