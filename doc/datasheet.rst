@@ -499,3 +499,38 @@ Limitations and open items
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.
+
+Model records
+-------------
+
+The real-number model of the channel (``model/romvik_model.sv``) takes its parameters from
+block simulations at one corner and runs a full sweep under the sequencer in well under a
+second, so it can cover coils and spreads that the transistor benches cannot afford. The
+records below are too long for CI. ``make model-records`` runs them and writes
+``doc/model_records.rst``, which is included here as generated, failures and all.
+
+.. include:: model_records.rst
+
+.. image:: held_amplitude.png
+
+Held amplitude and bridge crest against Rp on the model, with the parameters of
+``model/params_tt.txt`` (from ``build/records/held_amplitude.csv`` of ``make
+model-records`` on commit f38eaf7, drawn by ``make plots PLOTS=held``).
+
+.. image:: osc_codes.png
+
+Oscillator frequency against code at the five corners, from the model bench's block
+simulations, with the oscillator from the schematic. Each corner is its own run of ``signoff
+sim signoff/romvik.toml model --corner X --out build/records/model_X`` on commit 4cd1369,
+drawn by ``make plots PLOTS=codes PLOT_CODES='build/records/model_{corner}/spec/model/{corner}/osc_codes.csv'``.
+The dashed lines are 7 and 14 MHz, which the sweep must reach at its two ends.
+
+.. image:: loop_tt.png
+
+Bridge loop gain and phase at tt with each load of the loop bench, with the bridge
+amplifier, Rref and Rd, the holder and the test loads extracted and the rest from the
+schematic (``signoff sim signoff/romvik.toml loop --corner tt --out build/records/loop`` on
+commit 3114386, drawn by ``make plots PLOTS=loop PLOT_LOOP=build/records/loop/spec/loop/tt``).
+The three coils give the same crossing, 140.7 MHz with 74.1 degrees of margin, as Rd sets
+the feedback factor there. Without Rd the loop crosses at 162.4 MHz with 62.2 degrees, with a 250 Ohm
+Rd at 120.7 MHz with 82.6 degrees, and with a 1 kOhm Rd at 151.5 MHz with 68.6 degrees.
