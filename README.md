@@ -65,6 +65,8 @@ make layout-image  # doc/core_layout.png from the drawn leaves
 make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
 make flow          # the sequencer through the stock OpenROAD flow: slack and routing figures
 make model-params  # model/params_tt.txt from the model bench's block simulations at tt
+make model-records # records on the model (Rp, coils, mismatch spread) into doc/model_records.rst
+make plots         # datasheet plots, in a virtual environment under build/ that it sets up
 make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
