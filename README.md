@@ -74,7 +74,7 @@ make test          # the tests: signoff run on every configuration in signoff/, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 5c989c0, on 8 cores. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the bias, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency` and `rest_window_drift` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, and the mismatch rows are judged over ten fixed-seed samples at tt.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit ed7a5fe, on 8 cores, which took 24 minutes and ended in `SIGNOFF PASS` for every configuration. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the bias, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift` and `model_delta` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, and the mismatch rows are judged over ten fixed-seed samples at tt.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,7 +93,13 @@ Every figure below comes from one whole run of `.ci/run` in a fresh clone of com
 | test_ratio | testmode.ratio | 1.125 to 1.375 | 1.30 | 1.29 | 1.31 | 1.33 | 1.29 | met | extracted amp, resistors, peak, testload; rest schematic |
 | sweep_delta_typical | main.delta_mv | at least 25.0 mV | 61.14 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
 | sweep_delta | main.delta_mv | at least 25.0 mV | 61.14 | 57.74 | 57.70 | 44.84 | 73.30 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_match | model.amp_error_pct | at most 3.0 % | 1.21 | 1.19 | 1.53 | 2.09 | 1.80 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
 | live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.036 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
+| sequencer_bench | seq.failures | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
+| sequencer_reset | seq.unknown_outputs | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
+| flow_setup_slack | flow.setup_slack_ns | at least 0.0 ns | 797.9 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
+| flow_hold_slack | flow.hold_slack_ns | at least 0.0 ns | 0.196 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
+| flow_route_violations | flow.route_violations | at most 0 | 0 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 98.33 | 130.4 | 100.4 | 181.2 | 24.27 | met | extracted amp, resistors, peak, testload; rest schematic |
 | midway_delta | detect_midway.delta_mv | at least 25.0 mV | 60.94 | 55.07 | 59.06 | 46.08 | 73.92 | met | extracted amp, resistors, peak, testload; rest schematic |
 | fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 56.91 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
@@ -101,6 +107,7 @@ Every figure below comes from one whole run of `.ci/run` in a fresh clone of com
 | bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
 | holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.47 | 1.51 | 1.45 | 1.59 | 1.50 | met | extracted amp, resistors, peak, testload; rest schematic |
 | rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.346 | 0.255 | 0.506 | 0.189 | 0.625 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_delta | model.delta_mv | at least 25.0 mV | 59.47 | 55.14 | 56.68 | 42.17 | 73.04 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
 
 Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), run in the same CI run on its extracted netlist alone; each passed DRC and LVS:
 
@@ -111,6 +118,8 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 | romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
 | romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 2.03 | 1.96 | 2.09 | 2.20 | 1.86 | 13697 |
 
-Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The air load holds 522.4 mV over a full sweep at tt (`sweep_air` record, `signoff sim benches/records.toml sweep_air --corner tt` outside CI on commit 5c989c0, extracted core leaves). The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The planted faults were caught in the same run: the small Miller capacitor in the channel's configuration and the Rd strip drawn at the wrong length in `romvik_resistors`.
+Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The model's full sweeps give a step of 59.5, 55.1, 56.7, 42.2 and 73.0 mV at the same corners, against 61.1, 57.7, 57.7, 44.8 and 73.3 mV on transistors. The air load holds 522.4 mV over a full sweep at tt (`sweep_air` record, `signoff sim benches/records.toml sweep_air --corner tt` outside CI on commit 5c989c0, extracted core leaves). The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The sequencer's flow left 797.87 ns of setup slack and 0.65 ns of hold slack at the slow corner, and 799.25 and 0.20 ns at the fast one.
 
-Open items, listed with their reasons in `signoff/pending` and printed by CI: the real-number model (`model_match`), the sequencer's own bench and reset test, its OpenROAD flow, the circuit fault that moves a figure of the model and the logic fault; START still acts on a level (finding F5 of the first channel's review); and the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). In that CI run only the loop bench at ss_cold still took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads.
+The four planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air` 16.8 degrees at ss_hot), the oscillator's loss resistors at half length (the model's `model_delta` 5.5 mV at ss_hot, under 25 mV at four corners), the EN wait counting to one (`sequencer_bench`, 4 failures), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio` 1.920).
+
+Open items, printed by CI from `signoff/pending`: the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run only the loop bench at ss_cold took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads. The datasheet lists the known limits.
