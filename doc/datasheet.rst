@@ -69,10 +69,11 @@ window.
 
 .. image:: sweep_tt.png
 
-The plot shows VPEAK of the main bench at tt in the CI run of commit 5c989c0 (extracted
-core leaves, the rest schematic; drawn by ``python3 doc/plots.py`` from that run's
-``build/signoff/romvik/spec/main/tt/sweep.txt``): the REST sweep from 13.5 us, its DONE at
-38.5 us, and the normal sweep from 49.5 us with the fake and the live coil.
+The plot shows VPEAK of the main bench at tt in the CI run of commit ed7a5fe (extracted
+core leaves, the rest schematic; drawn by ``make plots PLOTS=sweep
+PLOT_SWEEP=build/signoff/romvik/spec/main/tt/sweep.txt`` from that run): the REST sweep from
+13.5 us, its DONE at 38.5 us, and the normal sweep from 49.5 us with the fake and the live
+coil.
 
 Pins
 ----
@@ -147,17 +148,18 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
-test``) in a fresh clone of commit 5c989c0, at the five judged corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 85 C,
-resistors and capacitors low), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V,
--20 C, low). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the
-peak holder and the test loads from their extracted layouts (capacitance only) and the
-other blocks from the schematic with estimated wire loads; the source column says which.
-The table is written by ``tclsh doc/results.tcl build/signoff/romvik/spec/values.csv rst``.
-Supply current and ``sweep_delta_typical`` are bounded at tt only; the mismatch rows are
+test``) in a fresh clone of commit ed7a5fe, which ended in ``SIGNOFF PASS``, at the five
+judged corners listed under Operating conditions. A bench that holds the core simulates the
+bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted
+layouts (capacitance only) and the other blocks from the schematic with estimated wire
+loads; the source column says which. The ``model`` rows come from the real-number model,
+the ``seq`` rows from logic simulation in Icarus and the ``flow`` rows from the routed
+layout of the stock OpenROAD flow. The table is written by ``tclsh doc/results.tcl
+build/signoff/romvik/spec/values.csv rst``. Supply current and ``sweep_delta_typical`` are
+bounded at tt only, the logic and flow rows are judged once, and the mismatch rows are
 judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
 ``midway_delta``, ``fake_live_delta_samples``, ``bias_en_high``, ``bias_dip``,
-``holder_efficiency`` and ``rest_window_drift`` are the project's own.
+``holder_efficiency``, ``rest_window_drift`` and ``model_delta`` are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +324,16 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
      - 73.30
      - met
      - extracted amp, resistors, peak, testload; rest schematic
+   * - model_match
+     - model.amp_error_pct
+     - at most 3.0 %
+     - 1.21
+     - 1.19
+     - 1.53
+     - 2.09
+     - 1.80
+     - met
+     - model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic
    * - live_amp_sigma (sigma/mean, 10 samples)
      - detect.amp_live_mv
      - at most 0.01
@@ -332,6 +344,56 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
      - 
      - missed (stretch)
      - extracted amp, resistors, peak, testload; rest schematic
+   * - sequencer_bench
+     - seq.failures
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - met
+     - logic simulation (Icarus), model at tt
+   * - sequencer_reset
+     - seq.unknown_outputs
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - met
+     - logic simulation (Icarus), model at tt
+   * - flow_setup_slack
+     - flow.setup_slack_ns
+     - at least 0.0 ns
+     - 797.9
+     - 
+     - 
+     - 
+     - 
+     - met
+     - routed layout of the stock OpenROAD flow
+   * - flow_hold_slack
+     - flow.hold_slack_ns
+     - at least 0.0 ns
+     - 0.196
+     - 
+     - 
+     - 
+     - 
+     - met
+     - routed layout of the stock OpenROAD flow
+   * - flow_route_violations
+     - flow.route_violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - met
+     - routed layout of the stock OpenROAD flow
    * - air_swing_margin
      - ripple.swing_margin_mv
      - at least 0.0 mV
@@ -402,6 +464,16 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
      - 0.625
      - met
      - extracted amp, resistors, peak, testload; rest schematic
+   * - model_delta
+     - model.delta_mv
+     - at least 25.0 mV
+     - 59.47
+     - 55.14
+     - 56.68
+     - 42.17
+     - 73.04
+     - met
+     - model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic
 
 Figures of the same run that no row bounds, read from each bench's log:
 
@@ -551,7 +623,64 @@ fake and live amplitudes. The model's full sweep under the sequencer gives ``del
 ``model/params_tt.txt`` is that bench's parameter file at tt, committed for the sequencer's
 bench and the records.
 
-MODEL_TABLE
+The model bench's figures in the same CI run, with the three-step detect at the
+transistors' resonant code (amplitudes in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors, fake
+     - Model, fake
+     - Transistors, live
+     - Model, live
+     - amp_error_pct
+     - Model full-sweep step
+   * - tt
+     - 8
+     - 488.65
+     - 492.95
+     - 427.42
+     - 432.58
+     - 1.21
+     - 59.47
+   * - ss_cold
+     - 5
+     - 439.32
+     - 434.08
+     - 382.13
+     - 378.88
+     - 1.19
+     - 55.14
+   * - ff_hot
+     - 12
+     - 485.06
+     - 491.71
+     - 425.79
+     - 432.31
+     - 1.53
+     - 56.68
+   * - ss_hot
+     - 5
+     - 336.05
+     - 329.02
+     - 287.80
+     - 282.65
+     - 2.09
+     - 42.17
+   * - ff_cold
+     - 13
+     - 656.99
+     - 667.57
+     - 583.20
+     - 593.71
+     - 1.80
+     - 73.04
+
+The transistors' full sweep (``main``) gives a step of 61.1, 57.7, 57.7, 44.8 and 73.3 mV at
+the same corners. The model reads low at the slow corners and high at the fast ones; its
+holder is fitted on bursts at 10 MHz from the preset level (see the limitations below).
 
 Sequencer
 ---------
@@ -578,7 +707,22 @@ timing the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries togethe
 5% derate on cell and net delays and a 1000 ns clock. It reads the figures from the flow's
 own reports.
 
-SEQ_TABLE
+In the CI run of commit ed7a5fe the bench counted 0 failures and the reset test 0 unknown
+outputs. The flow ended with 0 detailed-route violations and this slack after extraction of
+the routed layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 797.87
+     - 0.65
+   * - fast
+     - 799.25
+     - 0.20
 
 Test mode
 ---------
@@ -586,7 +730,7 @@ Test mode
 With TEST high the coil is not needed. The bridge then sees a flat resistive load, so every
 code gives the same swing, and the ratio of the two held amplitudes (each less its own REST
 reading, since the DC output with a resistive load depends on the load) would be 1.25 for
-an ideal holder. The CI run of commit 5c989c0 gives 1.29 to 1.33 over the five corners
+an ideal holder. The CI run of commit ed7a5fe gives 1.29 to 1.33 over the five corners
 (row ``test_ratio``, 1.325 at ss_hot), inside 1.125 to 1.375. Each held amplitude loses
 about the same fixed amount, the follower's dead zone at the end of a code, and a fixed
 loss from both stretches their ratio. The on-chip loads themselves, judged alone on their
@@ -646,17 +790,17 @@ model-records`` on commit f38eaf7, drawn by ``make plots PLOTS=held``).
 .. image:: osc_codes.png
 
 Oscillator frequency against code at the five corners, from the model bench's block
-simulations, with the oscillator from the schematic. Each corner is its own run of ``signoff
-sim signoff/romvik.toml model --corner X --out build/records/model_X`` on commit 4cd1369,
-drawn by ``make plots PLOTS=codes PLOT_CODES='build/records/model_{corner}/spec/model/{corner}/osc_codes.csv'``.
-The dashed lines are 7 and 14 MHz, which the sweep must reach at its two ends.
+simulations in the CI run of commit ed7a5fe (the oscillator and Rref driver from the
+schematic, loaded by the extracted core and the fake coil), drawn by ``make plots
+PLOTS=codes PLOT_CODES='build/signoff/romvik/spec/model/{corner}/osc_codes.csv'`` from that
+run's folders. The dashed lines are 7 and 14 MHz, which the sweep must reach at its two ends.
 
 .. image:: loop_tt.png
 
 Bridge loop gain and phase at tt with each load of the loop bench, with the bridge
 amplifier, Rref and Rd, the holder and the test loads extracted and the rest from the
-schematic (``signoff sim signoff/romvik.toml loop --corner tt --out build/records/loop`` on
-commit 3114386, drawn by ``make plots PLOTS=loop PLOT_LOOP=build/records/loop/spec/loop/tt``).
-The three coils give the same crossing, 140.7 MHz with 74.1 degrees of margin, as Rd sets
-the feedback factor there. Without Rd the loop crosses at 162.4 MHz with 62.2 degrees, with a 250 Ohm
-Rd at 120.7 MHz with 82.6 degrees, and with a 1 kOhm Rd at 151.5 MHz with 68.6 degrees.
+schematic, from the loop bench's folder ``build/signoff/romvik/spec/loop/tt`` of the CI run
+of commit ed7a5fe (``make plots PLOTS=loop``). Read from the plotted data, the three coils
+give the same crossing, 140.7 MHz with 74.1 degrees of margin, as Rd sets the feedback
+factor there. Without Rd the loop crosses at 162.4 MHz with 62.2 degrees, with a 250 Ohm Rd
+at 120.7 MHz with 82.6 degrees, and with a 1 kOhm Rd at 151.5 MHz with 68.6 degrees.
