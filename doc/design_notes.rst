@@ -444,7 +444,9 @@ So ``setup_slack_ns`` is 797.87, ``hold_slack_ns`` is 0.205 and ``route_violatio
 The worst setup path runs from a SW register to its output at the slow corner, where the
 200 ns output budget leaves 800 ns of the period. The worst hold path is the EN
 synchroniser's second stage at the fast corner. Detailed routing had no violation left
-after its fourth iteration. These are the flow's own figures. The sign-off tool's block
+after its fourth iteration. With the START edge detector added, the CI run of commit
+ed7a5fe gave 0.652 ns of hold slack at the slow corner and 0.196 ns at the fast one, the
+same setup slack and no violation. These are the flow's own figures. The sign-off tool's block
 checks (the kit's DRC deck, LVS and its own timing) were not run on this layout.
 
 Real-number model
@@ -482,8 +484,8 @@ Known weaknesses
 ----------------
 
 Operating points from the transient fallback
-  With the nodesets of the benches (see Benches above), the CI run of commit 5c989c0 noted
-  the transient fallback in one run only: the loop bench at ss_cold, for both AC runs with
+  With the nodesets of the benches (see Benches above), the CI runs of commits 5c989c0 and
+  ed7a5fe noted the transient fallback in one run only: the loop bench at ss_cold, for both AC runs with
   the 250 Ohm Rd, a record that no row reads. Its margin there is 84.6 degrees; a rerun
   with other guesses, in which one of the two runs fell back, gave 86.1, and no fully
   converged run of that record was made. Every other operating point of that
