@@ -762,7 +762,14 @@ Limitations and open items
   keeps at least 72 degrees of margin at every corner.
 - The model presets the holder to its rest level, while on the chip a bridge that already
   swings during HOLD_RST lifts the preset. It reads the three-step detect 1.2 to 2.1% off
-  the transistors, and is not fitted outside the fake coil's load for the holder's input.
+  the transistors at the corners, and is not fitted outside the fake coil's load for the
+  holder's input. On mismatch samples it is off by up to 9.3% (Model records), because
+  each block deck draws its own mismatch with the sample's seed in its own device order,
+  so a sample's blocks are not the same devices as that sample's channel. Its spreads are
+  estimates, and its sigma of the fake amplitude over the ten samples (10.4 mV) is under
+  the transistors' (16.5 mV).
+- In the model records, one coil of the 48 (7 MHz, Q of 3) keeps a step of 21.0 mV, under
+  25 mV, and 20 push the bridge crest past the holder's characterised range.
 - The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
   passives gave no figure (``doc/crossings.rst``); this is the one item in
   ``signoff/pending``.
@@ -785,7 +792,7 @@ records below are too long for CI. ``make model-records`` runs them and writes
 
 Held amplitude and bridge crest against Rp on the model, with the parameters of
 ``model/params_tt.txt`` (from ``build/records/held_amplitude.csv`` of ``make
-model-records`` on commit f38eaf7, drawn by ``make plots PLOTS=held``).
+model-records`` on commit da23caa, drawn by ``make plots PLOTS=held``).
 
 .. image:: osc_codes.png
 

@@ -122,4 +122,4 @@ Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): f
 
 The four planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air` 16.8 degrees at ss_hot), the oscillator's loss resistors at half length (the model's `model_delta` 5.5 mV at ss_hot, under 25 mV at four corners), the EN wait counting to one (`sequencer_bench`, 4 failures), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio` 1.920).
 
-Open items, printed by CI from `signoff/pending`: the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run only the loop bench at ss_cold took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads. The datasheet lists the known limits.
+Open items, printed by CI from `signoff/pending`: the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run only the loop bench at ss_cold took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads. On the model (`make model-records`, written into `doc/model_records.rst`), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
