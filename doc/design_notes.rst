@@ -480,6 +480,22 @@ Preset lifted by the swinging bridge
   code K-1, and reads 2.1% low at ss_hot, 1.2 to 1.8% elsewhere. In the full sweep the
   preset comes with code 0, far from resonance, so the lift is small there.
 
+Standby
+-------
+
+Leakage of the wide devices with EN low
+  With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot (``standby`` bench). Most
+  of it was the limiter's tail reference in the oscillator, which had no enable. With that
+  path cut in a scratch copy, ff_hot still drew 9.0 uA: 3.9 uA in the bridge amplifier, whose
+  240 um lvt output PMOS leaks with its gate at VDD, 3.4 uA in the 29 logic buffers and the
+  rest in the oscillator and the Rref driver. At ff and 85 C a regular 01v8 PMOS leaks about
+  34 nA/um with its gate off and an lvt one about 200 nA/um, so gating each path with EN
+  cannot reach 1 uA. Every analog block and every logic buffer but EN's now runs from a
+  switched supply behind an hvt header (``romvik_power``, 2000 um, about 5 pA/um off at
+  ff_hot). Standby is 0.13 uA at ff_hot and 0.7 nA at tt. At 2 mA the header drops about
+  5 mV at ss_cold. The main bench at tt moved from 61.14 to 60.95 mV and the supply current
+  from 1.65 to 1.65 mA.
+
 Known weaknesses
 ----------------
 
