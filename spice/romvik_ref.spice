@@ -7,9 +7,13 @@ XMinv1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 XMinv2p en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMinv2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* filtered supply
+XRf VDD vddf VSS sky130_fd_pr__res_high_po w=2 l=30
+XCf vddf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
 * PTAT loop
-XMp1 pa vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2 pb vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1 pa vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMp2 pb vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XQ1 VSS VSS pa sky130_fd_pr__pnp_05v5_W0p68L0p68
 XRp1 pb pr VSS sky130_fd_pr__res_high_po w=1 l=80
 XRp2 pr pe VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -23,7 +27,7 @@ XQ2g VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * CTAT loop
-XMc1 cn vc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMc1 cn vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XRc1 cn c1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc2 c1 c2 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc3 c2 c3 VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -40,48 +44,48 @@ XRc13 c12 c13 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc14 c13 VSS VSS sky130_fd_pr__res_high_po w=1 l=80
 
 * amplifier bias
-XMn vn vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn vn vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMnd vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PTAT amplifier
 XMat1 ta1 vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMai1 da1 pb ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMaj1 vp pa ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMal1 da1 da1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMam1 vp da1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMal1 da1 da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMam1 vp da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * CTAT amplifier
 XMat2 ta2 vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMai2 da2 cn ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMaj2 vc pa ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMal2 da2 da2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMam2 vc da2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * loop poles and supply filter
-XCp vp VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCc vc VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * start-up
 XMstn vn sense en_i VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsta pa sense en_i VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs sense vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMs sense vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs1 sense sense s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2 s1 s1 s2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs3 s2 s2 s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs4 s3 s3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * disable
-XMoffp vp en_i VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMoffc vc en_i VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMoffp vp en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMoffc vc en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * IT outputs
-XMtp IT vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=26 L=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMtc IT vc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=13.1 L=4 ad=3.8 as=3.8 pd=26.78 ps=26.78
+XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=45.8 L=3 ad=13.28 as=13.28 pd=92.18 ps=92.18
+XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=19.4 L=3 ad=5.626 as=5.626 pd=39.38 ps=39.38
 
 * VBG outputs
-XMbp VBG vp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbc VBG vc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.35 L=4 ad=1.84 as=1.84 pd=13.28 ps=13.28
+XMbp VBG vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMbc VBG vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=11 L=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XRb1 VBG b1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb2 b1 b2 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb3 b2 b3 VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -94,7 +98,9 @@ XRb9 b8 b9 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb10 b9 b10 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb11 b10 b11 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb12 b11 VSS VSS sky130_fd_pr__res_high_po w=1 l=80
-XCbg VBG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCbg VBG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+XCit IT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * wire estimates
 cwire_vp vp VSS 20f
