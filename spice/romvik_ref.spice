@@ -8,12 +8,12 @@ XMinv2p en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 XMinv2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * filtered supply
-XRf VDD vddf VSS sky130_fd_pr__res_high_po w=2 l=30
+XRf VDD vddf VSS sky130_fd_pr__res_high_po w=2 l=18
 XCf vddf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * PTAT loop
-XMp1 pa vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMp2 pb vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMp1 pa vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMp2 pb vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XQ1 VSS VSS pa sky130_fd_pr__pnp_05v5_W0p68L0p68
 XRp1 pb pr VSS sky130_fd_pr__res_high_po w=1 l=80
 XRp2 pr pe VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -27,7 +27,7 @@ XQ2g VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * CTAT loop
-XMc1 cn vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMc1 cn vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=28 L=6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XRc1 cn c1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc2 c1 c2 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc3 c2 c3 VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -44,22 +44,22 @@ XRc13 c12 c13 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc14 c13 VSS VSS sky130_fd_pr__res_high_po w=1 l=80
 
 * amplifier bias
-XMn vn vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMn vn vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMnd vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PTAT amplifier
 XMat1 ta1 vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMai1 da1 pb ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMaj1 vp pa ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMal1 da1 da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMam1 vp da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMal1 da1 da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMam1 vp da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CTAT amplifier
 XMat2 ta2 vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMai2 da2 cn ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMaj2 vc pa ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * loop poles and supply filter
 XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -80,12 +80,12 @@ XMoffc vc en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 XMoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * IT outputs
-XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=45.8 L=3 ad=13.28 as=13.28 pd=92.18 ps=92.18
-XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=19.4 L=3 ad=5.626 as=5.626 pd=39.38 ps=39.38
+XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=91.5 L=6 ad=26.53 as=26.53 pd=183.6 ps=183.6
+XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=40.5 L=6 ad=11.74 as=11.74 pd=81.58 ps=81.58
 
 * VBG outputs
-XMbp VBG vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=7 L=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMbc VBG vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=11 L=3 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMbp VBG vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMbc VBG vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=22.6 L=6 ad=6.554 as=6.554 pd=45.78 ps=45.78
 XRb1 VBG b1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb2 b1 b2 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb3 b2 b3 VSS sky130_fd_pr__res_high_po w=1 l=80
