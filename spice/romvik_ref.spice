@@ -1,4 +1,4 @@
-* Romvik supply-independent reference: PTAT and CTAT currents on the vertical PNP
+* Romvik reference: PTAT and CTAT currents on the vertical PNP, summed into IT and VBG
 .subckt romvik_ref VDD VSS EN IT VBG
 
 * enable inverters
@@ -8,13 +8,19 @@ XMinv2p en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 
 XMinv2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * filtered supply
+* Every PMOS sits on vddf, since the drain and gate capacitance of the IT
+* outputs otherwise couples the 24 MHz ripple straight into IT. 3 kOhm drops
+* about 75 mV, which IT's compliance at 1.71 V can spare.
 XRf VDD vddf VSS sky130_fd_pr__res_high_po w=2 l=18
 XCf vddf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * PTAT loop
+* Every mirror PMOS is 7 um wide or more at L = 6, inside one model bin, so
+* that mirror ratios follow the widths to within 1%.
 XMp1 pa vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMp2 pb vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XQ1 VSS VSS pa sky130_fd_pr__pnp_05v5_W0p68L0p68
+* 51.5 kOhm sets 1.07 uA from VT ln 8
 XRp1 pb pr VSS sky130_fd_pr__res_high_po w=1 l=80
 XRp2 pr pe VSS sky130_fd_pr__res_high_po w=1 l=80
 XQ2a VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -26,7 +32,7 @@ XQ2f VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2g VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ2h VSS VSS pe sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* CTAT loop
+* CTAT loop, VBE of Q1 across 361 kOhm
 XMc1 cn vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=28 L=6 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XRc1 cn c1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc2 c1 c2 VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -43,11 +49,12 @@ XRc12 c11 c12 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc13 c12 c13 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRc14 c13 VSS VSS sky130_fd_pr__res_high_po w=1 l=80
 
-* amplifier bias
+* amplifier bias, 1.07 uA
 XMn vn vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMnd vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PTAT amplifier
+* 4.3 uA of tail for a fast start-up and settling
 XMat1 ta1 vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMai1 da1 pb ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMaj1 vp pa ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -61,14 +68,26 @@ XMaj2 vc pa ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 
 XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop poles and supply filter
+* loop poles
+* The CTAT loop has 54 dB of gain and a second pole near 2 MHz at cn, so its
+* dominant pole needs the larger capacitor.
 XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * start-up
+* Static: while sense is low and EN is high, Mstn lifts the amplifier bias and
+* Msta lifts Q1's emitter, so the PTAT amplifier pulls vp down. Ms charges
+* sense once the core runs, against the diode stack that holds it low in the
+* dead state, and both devices are then held off with sense near vddf. A
+* supply dip pulls sense down with the supply, so the start-up acts again.
+* The tie holds vc on vp until sense passes about 1 V, because the slow CTAT
+* loop would otherwise slew its large capacitor for several microseconds.
 XMstn vn sense en_i VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsta pa sense en_i VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMtie vc sense vp vddf sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdeadp dead sense en_i VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdeadn dead sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtiep vc sense vp vddf sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtien vc dead vp VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs sense vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs1 sense sense s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2 s1 s1 s2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -80,13 +99,13 @@ XMoffp vp en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 XMoffc vc en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* IT outputs
-XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=91.5 L=6 ad=26.53 as=26.53 pd=183.6 ps=183.6
-XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=40.5 L=6 ad=11.74 as=11.74 pd=81.58 ps=81.58
+* IT outputs, 10 uA at +1200 ppm/K (tt, 27 C)
+XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=90.9 L=6 ad=26.36 as=26.36 pd=182.4 ps=182.4
+XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=39.9 L=6 ad=11.57 as=11.57 pd=80.38 ps=80.38
 
-* VBG outputs
+* VBG outputs, 0.855 V
 XMbp VBG vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMbc VBG vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=22.6 L=6 ad=6.554 as=6.554 pd=45.78 ps=45.78
+XMbc VBG vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=22.7 L=6 ad=6.583 as=6.583 pd=45.98 ps=45.98
 XRb1 VBG b1 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb2 b1 b2 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb3 b2 b3 VSS sky130_fd_pr__res_high_po w=1 l=80
@@ -99,9 +118,10 @@ XRb9 b8 b9 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb10 b9 b10 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb11 b10 b11 VSS sky130_fd_pr__res_high_po w=1 l=80
 XRb12 b11 VSS VSS sky130_fd_pr__res_high_po w=1 l=80
-XCbg VBG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-XCit IT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* ripple filters
+XCbg VBG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCit IT VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * wire estimates
 cwire_vp vp VSS 20f
@@ -113,5 +133,12 @@ cwire_pe pe VSS 10f
 cwire_cn cn VSS 10f
 cwire_it IT VSS 10f
 cwire_vbg VBG VSS 10f
+cwire_vddf vddf VSS 20f
+cwire_da1 da1 VSS 5f
+cwire_da2 da2 VSS 5f
+cwire_ta1 ta1 VSS 5f
+cwire_ta2 ta2 VSS 5f
+cwire_sense sense VSS 5f
+cwire_dead dead VSS 5f
 
 .ends romvik_ref
