@@ -94,8 +94,14 @@ alterparam en_on=0
 reset
 tran 2n 10u uic
 let istandby = 1
+let itrest = -1
+let vbgrest = -1
 meas tran istandby avg i(v.xsupply.vsource) from=5u to=10u
+meas tran itrest avg i(vsense) from=5u to=10u
+meas tran vbgrest avg v(vbg) from=5u to=10u
 set standby = "$&istandby"
+set rest_it = "$&itrest"
+set rest_vbg = "$&vbgrest"
 alterparam en_on=1
 reset
 
@@ -156,7 +162,7 @@ let transient[5] = $ripple_it
 let transient[6] = $ripple_vbg
 let transient[7] = -1 * $en_high_idd
 let transient[8] = abs($standby)
-if (vecmin(transient) < -0.5) or (vecmin(abs(transient)) = 0) or ($standby >= 0.5)
+if (vecmin(transient) < -0.5) or (vecmin(abs(transient)) = 0) or ($standby >= 0.5) or ($rest_it < -0.5) or ($rest_vbg < -0.5)
   echo "ref: a measure did not run"
   quit 1
 end
@@ -167,6 +173,8 @@ let vbg_dip_mv = $dip_vbg * 1000
 let it_dip_ua = $dip_it * 1e6
 let idd_ua = -1e6 * $en_high_idd
 let standby_ua = -1e6 * $standby
+let it_standby_na = $rest_it * 1e9
+let vbg_standby_mv = $rest_vbg * 1000
 let it_ripple_na = $ripple_it * 1e9
 let vbg_ripple_uv = $ripple_vbg * 1e6
 let vbg_t = vector(5)
@@ -192,6 +200,8 @@ echo "it_tc_ppm = $&it_tc_ppm"
 echo "vbg_supply_pct = $&vbg_supply_pct"
 echo "it_supply_pct = $&it_supply_pct"
 echo "standby_ua = $&standby_ua"
+echo "it_standby_na = $&it_standby_na"
+echo "vbg_standby_mv = $&vbg_standby_mv"
 echo "idd_ua = $&idd_ua"
 echo "it_ripple_na = $&it_ripple_na"
 echo "vbg_ripple_uv = $&vbg_ripple_uv"
