@@ -24,10 +24,10 @@ Vsense it it_load 0
 XMload it_load it_load 0 0 sky130_fd_pr__nfet_01v8_lvt W=60 L=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * zero-current state, with the enable inverters where EN leaves them
-.ic v(xdut.vp)={vdd} v(xdut.vc)={vdd} v(xdut.da1)={vdd} v(xdut.da2)={vdd}
+.ic v(xdut.vddf)={vdd} v(xdut.vp)={vdd} v(xdut.vc)={vdd} v(xdut.da1)={vdd} v(xdut.da2)={vdd}
 .ic v(xdut.vn)=0 v(xdut.pa)=0 v(xdut.pb)=0 v(xdut.pe)=0 v(xdut.cn)=0 v(xdut.sense)=0
 .ic v(vbg)=0 v(it)=0 v(it_load)=0 v(vdd)={vdd} v(xsupply.wire)={vdd}
-.ic v(en)={en0} v(xdut.en_b)={vdd - en0} v(xdut.en_i)={en0}
+.ic v(en)={en0} v(xdut.en_b)={vdd - en0} v(xdut.en_i)={en0} v(xdut.dead)={en0}
 
 .control
 save i(vsense) v(vbg) i(v.xsupply.vsource)
