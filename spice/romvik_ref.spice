@@ -56,23 +56,23 @@ XMnd vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * PTAT amplifier
 * 4.3 uA of tail for a fast start-up and settling
 XMat1 ta1 vn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMai1 da1 pb ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMaj1 vp pa ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMal1 da1 da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=8 L=1.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMam1 vp da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=8 L=1.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMai1 da1 pb ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMaj1 vp pa ta1 VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMal1 da1 da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMam1 vp da1 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CTAT amplifier
 XMat2 ta2 vn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMai2 da2 cn ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMaj2 vc pa ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=2 L=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMai2 da2 cn ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMaj2 vc pa ta2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * loop poles
 * The CTAT loop has 54 dB of gain and a second pole near 2 MHz at cn, so its
 * dominant pole needs the larger capacitor.
-XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 
 * start-up
 * Static: while sense is low and EN is high, Mstn lifts the amplifier bias and
