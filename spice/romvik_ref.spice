@@ -69,8 +69,8 @@ XMal2 da2 da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3 ad=1.015 as=1.015 
 XMam2 vc da2 vddf vddf sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * loop poles
-* The CTAT loop has 54 dB of gain and a second pole near 2 MHz at cn, so its
-* dominant pole needs the larger capacitor.
+* The CTAT loop has about 55 dB of gain and a second pole near 2 MHz at cn,
+* so its dominant pole needs the larger capacitor.
 XCp vp vddf sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 
