@@ -187,6 +187,8 @@ let vbg_tc_ppm = (vecmax(vbg_t) - vecmin(vbg_t)) / $vbg_27 / 105 * 1e6
 let it_tc_ppm = ($it_hot - $it_cold) / $it_27 / 105 * 1e6
 let vbg_supply_pct = ($vbg_high - $vbg_low) / $vbg_nom * 100
 let it_supply_pct = ($it_high - $it_low) / $it_nom * 100
+let vbg_supply_move_pct = abs(vbg_supply_pct)
+let it_supply_move_pct = abs(it_supply_pct)
 echo "vbg_mv = $&vbg_mv"
 echo "it_ua = $&it_ua"
 echo "vbg_dip_mv = $&vbg_dip_mv"
@@ -199,6 +201,8 @@ echo "vbg_tc_ppm = $&vbg_tc_ppm"
 echo "it_tc_ppm = $&it_tc_ppm"
 echo "vbg_supply_pct = $&vbg_supply_pct"
 echo "it_supply_pct = $&it_supply_pct"
+echo "vbg_supply_move_pct = $&vbg_supply_move_pct"
+echo "it_supply_move_pct = $&it_supply_move_pct"
 echo "standby_ua = $&standby_ua"
 echo "it_standby_na = $&it_standby_na"
 echo "vbg_standby_mv = $&vbg_standby_mv"
