@@ -12,7 +12,7 @@ cwire plate VSS 6f
 
 * Degenerated integrator, output current (INP - INN) / (Rs/2 + 1/gm)
 * INP and INN are gates, OUT is the mirror output
-.subckt romvik_osc_integ VDD VSS INP INN OUT NBIAS PCAS
+.subckt romvik_osc_integ VDD VSS INP INN OUT NBIAS NBOOST PCAS
 * Cascoded mirror: its output conductance is loss on the tank, and without
 * the cascode the drain mismatch puts 50 mV of offset on the node. The
 * cascodes are regular threshold, so that with the bias off (gate at VDD)
@@ -48,9 +48,14 @@ xrs16 rs15 rs16 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
 xrs17 rs16 rs17 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
 xrs18 rs17 rs18 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
 xrs19 rs18 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
-* split tails, 1:8 of the 10 uA diode
-xt1 s1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xt2 s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Split tails, 1:6.4 of the 10 uA diode, plus a boost share from the lvt
+* diode. The boost share rises about 9000 ppm/K against 2400 for the bias,
+* which lifts the tails' slope so that the falling 1/gm offsets what is
+* left of Rs's slope. It is about 15% of each tail at every corner.
+xt1 s1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xt2 s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xb1 s1 NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb2 s2 NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends romvik_osc_integ
 
 * Limiting negative conductance on NODE, output current +-It. The sense gate
@@ -73,7 +78,7 @@ xbo NODE BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58
 xn1 d1 sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2 NODE REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsw tail EN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* tail, three times IT
+* tail, 2.73 IT
 xt sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends romvik_osc_limit
 
@@ -85,8 +90,11 @@ xt sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=3 ad=34.8 as=34.8 pd=2
 xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpm1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpm2 vb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA diode, 1:8 into the integrator tails
+* 10 uA diode, 1:6.4 into the integrator tails
 xnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA into an lvt diode for the tails' boost share
+xpm3 nboost IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbb nboost nboost VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode gate from a narrow diode at 10 uA
 xncb pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -105,8 +113,8 @@ xccq OUTQ gq sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbq gq vb VSS sky130_fd_pr__res_high_po w=0.35 l=804
 
 * integrators: Q follows +I, I follows -Q
-xintq VDD VSS gi vb OUTQ nbias pcas romvik_osc_integ
-xinti VDD VSS vb gq OUTI nbias pcas romvik_osc_integ
+xintq VDD VSS gi vb OUTQ nbias nboost pcas romvik_osc_integ
+xinti VDD VSS vb gq OUTI nbias nboost pcas romvik_osc_integ
 
 * reference and switched capacitors
 xcri OUTI VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
@@ -166,10 +174,11 @@ xrli OUTI VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrdq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=172.5
 
-* Limiter tail reference from IT. The diode and its always-on switch are a
-* third of each limiter tail and its switch, so every tail carries 3 IT.
-xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Limiter tail reference from IT. The diode and its always-on switch are
+* 1/2.73 of each limiter tail and its switch, which sets VOSC near 0.215 V
+* at tt with IT = 10 uA.
+xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=3 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.28 as=1.28 pd=9.38 ps=9.38
 * estimated wire load: IT routing from the reference
 cwire_it IT VSS 20f
 
