@@ -78,7 +78,7 @@ xbo NODE BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58
 xn1 d1 sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2 NODE REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsw tail EN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* tail, 2.73 IT
+* tail, 2.79 IT
 xt sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends romvik_osc_limit
 
@@ -175,10 +175,10 @@ xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrdq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=172.5
 
 * Limiter tail reference from IT. The diode and its always-on switch are
-* 1/2.73 of each limiter tail and its switch, which sets VOSC near 0.215 V
+* 1/2.79 of each limiter tail and its switch, which sets VOSC near 0.215 V
 * at tt with IT = 10 uA.
-xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=3 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=43 l=3 ad=12.47 as=12.47 pd=86.58 ps=86.58
+xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=1.25 as=1.25 pd=9.18 ps=9.18
 * estimated wire load: IT routing from the reference
 cwire_it IT VSS 20f
 
