@@ -152,6 +152,30 @@ Frequency targeting
   The small-signal peak of an integrator loop this lossy reads high (17.3 MHz against 15 MHz
   in a transient), so Cref and Rs were set from transient runs.
 
+Code frequencies falling with temperature
+  Rs was one res_high_po strip, so the integrators' Gm fell with its +514 ppm/K and code 0
+  went from 16.22 to 15.57 MHz between ss_cold and ss_hot, most of a 6% code step. Rs is now
+  19 strips of 0.5 um in series, and the kit models each strip's head without a temperature
+  coefficient. That rests on the kit's head model and costs some matching, since the heads
+  carry a 3.3% mismatch term each. Short strips alone still left code 0 falling by up to
+  2.4% from 27 to 85 C, because 43% of each strip is body and no kit resistor has a negative
+  coefficient. About 15% of each integrator tail now comes from an lvt diode whose share
+  rises by about 9000 ppm/K, so the falling 1/gm offsets what is left of Rs. The largest span
+  of a code over -20 to 85 C is 0.93% at tt, 0.88% at ss and 0.75% at ff (``osc_temp``),
+  with the cold end up to 0.88% low from curvature.
+
+Standby leakage of the oscillator's mirrors
+  With the bias off its IB input floats to VDD, and the lvt input mirror still leaked about
+  15 nA at ff_hot, which the integrator and limiter tails multiplied about 36 times, to
+  0.60 uA. The lvt cascodes at zero gate drive leaked another 246 nA into the outputs. The
+  input mirror, the cascodes and their bias diode are now regular devices (0.084 uA at
+  ff_hot on the oscillator alone), which slowed code 0 by about 3%. The hvt header of the
+  Standby section below then takes the rest.
+
+A loop variable named temp
+  In ``osc_temp`` a ``foreach`` variable named ``temp`` made ``option temp=...`` fail with
+  "bad type given for option temp", which voids the run. The variable is now ``tc``.
+
 Rref driver
 -----------
 
@@ -479,6 +503,45 @@ Preset lifted by the swinging bridge
   The model keeps the plain preset level, which its attack law recovers from within
   code K-1, and reads 2.1% low at ss_hot, 1.2 to 1.8% elsewhere. In the full sweep the
   preset comes with code 0, far from resonance, so the lift is small there.
+
+Reference
+---------
+
+Start-up into the amplifier's bias alone
+  In the zero-current state both NMOS inputs of the PTAT loop's amplifier sit near 0 V, so
+  a start-up that only lit the amplifier's tail left the mirror gate where it was. The
+  start-up now also lifts Q1's emitter, so the amplifier sees a positive input.
+
+Slow first start
+  The EN edge coupled through the long start-up devices' gates and lifted ``sense`` early,
+  and the gate then slewed at the amplifier's tail current, a 33% settling error at 2 us.
+  Start-up devices of L = 1 and a 4.3 uA tail fixed it. A stronger copy of the core current
+  into ``sense`` then released the start-up with the core near 50 nA, where it took about
+  15 us to regenerate, as in the bias's first start-up. The copy is kept weak (L = 8), so
+  ``sense`` rises only once the core is up.
+
+Mirror ratios off by 17%
+  Six lvt PMOS of W = 2 against one of W = 12 fall in different model bins, and nf did not
+  help. Every mirror PMOS is now 7 um or wider at L = 6, inside one bin, and the ratios
+  follow the widths within 1%.
+
+Ripple on IT
+  About 1% of 24 MHz ripple reached IT through the output devices' drain-well and
+  gate-drain capacitance to VDD. Every PMOS now sits on a local supply behind 3 kOhm and
+  9.9 pF, and IT carries 7.3 pF of MIM, which leaves 0.07 to 0.16%.
+
+CTAT loop ringing and slewing
+  Faster amplifiers left the CTAT loop with about 10 degrees of margin, because its
+  361 kOhm node has a pole near 2 MHz. A 1 uA amplifier and an 11.3 pF dominant-pole MIM
+  give 61 degrees or more, but the loop then slewed for about 5 us after a start. The CTAT
+  gate is now held on the PTAT gate until ``sense`` passes about 1 V, so it starts near its
+  final value. A PMOS-only switch for that let go at 0.35 V at ss_cold, before the PTAT
+  loop had settled (11.9% error), so an inverter on ``sense`` drives an NMOS half of it.
+
+Output compliance
+  Outputs of L = 3 lost 6% at a 1.36 V pin from drain-induced barrier lowering and the drop
+  of a 5 kOhm supply filter. L = 6 and a 3 kOhm filter leave 2.7% at that pin and 0.8 to
+  1.3% over the oscillator's 0.5 to 0.9 V.
 
 Standby
 -------
