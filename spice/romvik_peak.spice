@@ -16,7 +16,7 @@ XMclamp_diode nclamp nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0
 * 2 pF against some 0.2 pF of gates on x; 200 nA lets x follow a falling amplitude by 0.1 V/us.
 XCc IN x sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * W = 60 lifts x by some 50 mV at ss_cold, where the preset sits near VSS
-XMclamp clamp_top VMID x x sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=3 ad=11.6 as=11.6 pd=87.2 ps=87.2
+XMclamp clamp_top VMID x x sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=4 ad=8.7 as=8.7 pd=66.6 ps=66.6
 XMclamp_sink x nclamp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * freeze
