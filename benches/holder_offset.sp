@@ -97,6 +97,10 @@ let offset_high = large[4]
 let temp_move = large[2] - large[1]
 let supply_move = large[4] - large[3]
 let rest_mv = 1000 * values[0]
+
+* the same two readings as a line: gain over twice the amplitude, and its offset at zero
+let held_gain = (small[0] - large[0]) / 80 + 1
+let offset_line = small[0] - 240 * (1 - held_gain)
 echo "rest_mv = $&rest_mv"
 echo "offset_mv = $&offset"
 echo "offset_small_mv = $&offset_small"
@@ -106,6 +110,8 @@ echo "offset_small_cold_mv = $&offset_small_cold"
 echo "offset_small_hot_mv = $&offset_small_hot"
 echo "offset_low_vdd_mv = $&offset_low"
 echo "offset_high_vdd_mv = $&offset_high"
+echo "held_gain = $&held_gain"
+echo "offset_line_mv = $&offset_line"
 echo "offset_temp_move_mv = $&temp_move"
 echo "offset_supply_move_mv = $&supply_move"
 .endc

@@ -124,6 +124,91 @@ Freeze between sweeps
   the amplitudes at 2 and 10 us after DONE agree within 0.03 mV. The held steps are
   62.8 mV (tt) and 46.2 mV (ss_hot).
 
+Offset between the crest and the REST readings
+  An amplitude is ``A = H crest - D``. In the frozen holder above, the REST reading was
+  the follower creeping up from the preset on a DC gate for the whole REST sweep, while the
+  normal reading is the follower charging at the crests, over a small conduction angle and
+  only for the codes near resonance. The clamp adds the same kind of term at the troughs.
+  In weak inversion D is then about nVt ln(kc kf tr / tres), with kc and kf the peak to
+  mean current ratios of the clamp and the follower (some sqrt(2 pi a / nVt) each), tr the
+  REST creep time and tres the time the crests last. A follower that conducts freely during
+  the REST sweep cannot do better than that, and every factor of it is PTAT. The
+  ``holder_offset`` bench (0.12 and 0.16 V peak at 10 MHz for 4 us, REST, read 2 us after
+  FREEZE) gave D = 209.5 mV at 0.16 V and 183.0 mV at 0.12 V on that holder, 188.5 mV at
+  -20 C and 231.5 mV at 85 C, a move of 43.0 mV, and 0.02 mV over supply (schematic,
+  ``signoff sim signoff/romvik_peak.toml holder_offset --corner tt --schematic``).
+
+Follower supplied only under a sine
+  The follower's drain now comes from VDD through a PMOS switch, which a small detector
+  opens only while x carries crests. With the oscillator stopped the follower has no
+  supply, so the REST reading is the preset itself and no longer depends on the length of
+  the REST sweep. The preset is then moved down to where a crest reading sits: a replica
+  follower at about 2 nA/um on the replica of x, about 10 nVt under the old preset. The
+  detector is an lvt device with its gate on x and its source on a reference made by a
+  sixteen times wider device on xrep, so with x at rest it carries about 12 nA against a
+  30 nA pull-up. A crest 0.15 V above the rest level gives it some hundred times that, so
+  det falls within a few hundred nanoseconds. While FREEZE is high x sits at VSS, the
+  detector is off and the switch is open, so the hold stays passive.
+
+  The replica's width sets the remaining temperature slope, because widening it lifts the
+  preset by a PTAT step. On the schematic at tt the offset moved by -10.7 mV from -20 to
+  85 C with 24 um, -1.0 mV with 48 um and +2.2 mV with 60 um. The replica is 112 um with a
+  follower of 80 um. The clamp went from 20 to 60 um and the follower from 40 to 80 um so
+  that the preset clears VSS at ss_cold (71 mV there, 347 mV at tt, extracted).
+
+  .. list-table:: ``holder_offset``, extracted, ``signoff sim signoff/romvik_peak.toml holder_offset --corner C``
+     :header-rows: 1
+
+     * - corner
+       - D at 0.16 V (mV)
+       - D at 0.12 V (mV)
+       - move, -20 to 85 C (mV)
+       - move, 1.71 to 1.89 V (mV)
+     * - tt
+       - 78.4
+       - 56.0
+       - +1.1
+       - -1.4
+     * - ss_cold
+       - 81.5
+       - 64.9
+       - -1.5
+       - -6.0
+     * - ss_hot
+       - 80.0
+       - 58.8
+       - -1.5
+       - -1.5
+     * - ff_hot
+       - 77.1
+       - 50.0
+       - -2.2
+       - -1.6
+     * - ff_cold
+       - 79.4
+       - 54.6
+       - -2.2
+       - -1.3
+
+  The held amplitude is 242 mV at 0.16 V, so the moves are 0.5 to 0.9% of it over
+  temperature. Over supply ss_cold moves by 2.5%, because its preset at 1.71 V is close
+  enough to VSS that the replica's sink leaves saturation. Most of D is not an offset but
+  the gain: the two amplitudes give 1.44 times the input amplitude (0.72 of twice it) at
+  tt and a line through them that misses zero by 11 mV (``held_gain`` and
+  ``offset_line_mv``). The log terms remain, so the holder reads about nVt ln(a) less
+  than a straight line, and a crest that lasts longer reads higher, by about nVt ln 2 for
+  twice the time.
+
+Detector too slow or too weak
+  The first detector had a 130 nA pull-up against a reference sink of 200 nA, and its own
+  pulses lifted the reference until det stopped at 1.67 V with 0.16 V peak. The pull-up is
+  now 30 nA and the reference device sixteen times the detector. A 0.2 pF capacitor on det
+  then made it fall by only 0.25 V/us for 0.12 V peak and was taken out. With a 1 um
+  detector 0.12 V peak was still missed at 85 C, where the crest left it in moderate
+  inversion, and 4 um (reference 64 um) fixed it. A 0.2 pF capacitor on the reference
+  made no difference and was dropped. These runs were scratch copies of the holder on the
+  ``holder_offset`` deck, schematic.
+
 Oscillator
 ----------
 
@@ -320,6 +405,17 @@ Test-load switch gates
   single gate strap would leave half the fingers floating, so both rows are strapped and
   joined round the side of each device. The lvt PMOS at 0.35 um takes every contact at the
   bottom, so one strap serves there.
+
+Holder redrawn with the detector
+  A clamp of three fingers left one bottom gate contact off the strap, and LVS saw the
+  clamp split in two. The generator's alternating contacts only pair up with an even
+  count, so the clamp is four fingers of 15 um. The coupling capacitor was placed from
+  the clamp's first source column, which moved left with the wider clamp and brought the
+  capacitor's bottom plate within 1.2 um of the delay resistor's metal3 (capm.2b_a,
+  capm.11). It is now placed from the clamp's centre. The narrower replica left its VSS
+  riser just beside the replica capacitor's plate, so the riser now drops under the
+  capacitor's right edge. The three new lanes (fd, det, sref) moved the device row and the
+  select logic down by 2.4 um.
 
 Extracted amplifier bandwidth
   Extraction costs the amplifier 6 to 8% of its unity-gain frequency (131.0 MHz extracted
