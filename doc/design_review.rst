@@ -198,12 +198,11 @@ the last column says which were.
        at DONE, so it depends on the clock period and the sweep length, and the
        three-step detect bench reads other amplitudes than the full sweep.
      - high
-     - Not changed. The specification fixes CLK at 1 MHz and the sweep at 24 codes, and
-       the datasheet says that amplitudes hold only for that sweep.
-     - ``main`` reads the full sweep at every corner (``sweep_delta``,
-       ``rest_window_drift``). The model bench takes the holder's preset and its creep
-       with the oscillator stopped from the holder's block simulation at each corner, so
-       the model's REST reading follows the sweep's own timing. A REST run at other clock
+     - The follower's drain is supplied only while a detector sees crests on x, so with
+       the oscillator stopped the REST reading is the preset and does not creep.
+     - ``holder_offset`` (offset against twice the input over temperature and supply),
+       ``main`` over the full sweep (``sweep_delta``, ``rest_window_drift``). The model
+       bench still fits an attack law to the REST reading. A REST run at other clock
        rates is not built.
    * - H3
      - While frozen, the 2 pF coupling capacitor hangs from DUT_OUT to VSS through the
