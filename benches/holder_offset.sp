@@ -2,7 +2,7 @@ Romvik peak holder: offset between a held sine and the REST reading
 .option num_threads=1
 .include $ROOT/spice/romvik_bias.spice
 .include $ROOT/benches/fixture/supply.sp
-.param amp=0.16
+.param amp=0.30
 
 Xsupply vdd 0 romvik_supply vdc={vdd}
 
@@ -37,7 +37,7 @@ cadc vpeak 0 2p
 save v(vpeak)
 set vdd_nominal = $&vdd_nominal
 
-* REST, 0.12 V and 0.16 V peak at the corner, at -20 and 85 C and at 1.71 and 1.89 V
+* REST, 0.16 V and 0.30 V peak at the corner, at -20 and 85 C and at 1.71 and 1.89 V
 * Each tran opens a new plot, so readings are kept in shell variables. A reset
 * restores the corner's temperature, so option temp follows it.
 set readings = ( )
@@ -50,7 +50,7 @@ foreach condition 0 1 2 3 4
   if $condition = 4
     alterparam vdd=1.89
   end
-  foreach amplitude 0 0.12 0.16
+  foreach amplitude 0 0.16 0.30
     alterparam amp=$amplitude
     reset
     if $condition = 1
@@ -82,8 +82,8 @@ let large = vector(5)
 let small = vector(5)
 let j = 0
 while j < 5
-  let large[j] = 1000 * (0.32 - (values[3*j + 2] - values[3*j]))
-  let small[j] = 1000 * (0.24 - (values[3*j + 1] - values[3*j]))
+  let large[j] = 1000 * (0.6 - (values[3*j + 2] - values[3*j]))
+  let small[j] = 1000 * (0.32 - (values[3*j + 1] - values[3*j]))
   let j = j + 1
 end
 let offset = large[0]
@@ -99,8 +99,8 @@ let supply_move = large[4] - large[3]
 let rest_mv = 1000 * values[0]
 
 * the same two readings as a line: gain over twice the amplitude, and its offset at zero
-let held_gain = (small[0] - large[0]) / 80 + 1
-let offset_line = small[0] - 240 * (1 - held_gain)
+let held_gain = (small[0] - large[0]) / 280 + 1
+let offset_line = small[0] - 320 * (1 - held_gain)
 echo "rest_mv = $&rest_mv"
 echo "offset_mv = $&offset"
 echo "offset_small_mv = $&offset_small"
