@@ -154,50 +154,122 @@ Follower supplied only under a sine
   preset by a PTAT step. On the schematic at tt the offset moved by -10.7 mV from -20 to
   85 C with 24 um, -1.0 mV with 48 um and +2.2 mV with 60 um. The replica is 112 um with a
   follower of 80 um. The clamp went from 20 to 60 um and the follower from 40 to 80 um so
-  that the preset clears VSS at ss_cold (71 mV there, 347 mV at tt, extracted).
+  that the preset clears VSS at ss_cold (71 mV there, 347 mV at tt, extracted). The
+  first cut, with the old clamp and follower, left the preset at 29 mV at ss_cold, where
+  the replica's sink was in triode, and D was 82 mV there against 55 mV at tt.
 
-  .. list-table:: ``holder_offset``, extracted, ``signoff sim signoff/romvik_peak.toml holder_offset --corner C``
+  .. list-table:: Offset D in mV, extracted, ``signoff sim signoff/romvik_peak.toml holder_offset --corner C``
      :header-rows: 1
 
      * - corner
-       - D at 0.16 V (mV)
-       - D at 0.12 V (mV)
-       - move, -20 to 85 C (mV)
-       - move, 1.71 to 1.89 V (mV)
+       - D, 0.16 V
+       - D, 0.30 V
+       - move over -20 to 85 C, 0.16 V
+       - move over -20 to 85 C, 0.30 V
+       - move over 1.71 to 1.89 V, 0.30 V
      * - tt
        - 78.4
-       - 56.0
+       - 149.0
        - +1.1
-       - -1.4
+       - +11.6
+       - -1.1
      * - ss_cold
        - 81.5
-       - 64.9
+       - 140.7
        - -1.5
-       - -6.0
+       - +9.2
+       - -5.7
      * - ss_hot
        - 80.0
-       - 58.8
+       - 150.0
        - -1.5
-       - -1.5
+       - +9.2
+       - -1.2
      * - ff_hot
        - 77.1
-       - 50.0
+       - 164.5
        - -2.2
-       - -1.6
+       - +8.0
+       - -1.4
      * - ff_cold
        - 79.4
-       - 54.6
+       - 156.6
        - -2.2
-       - -1.3
+       - +8.0
+       - -1.1
 
-  The held amplitude is 242 mV at 0.16 V, so the moves are 0.5 to 0.9% of it over
-  temperature. Over supply ss_cold moves by 2.5%, because its preset at 1.71 V is close
-  enough to VSS that the replica's sink leaves saturation. Most of D is not an offset but
-  the gain: the two amplitudes give 1.44 times the input amplitude (0.72 of twice it) at
-  tt and a line through them that misses zero by 11 mV (``held_gain`` and
-  ``offset_line_mv``). The log terms remain, so the holder reads about nVt ln(a) less
-  than a straight line, and a crest that lasts longer reads higher, by about nVt ln 2 for
-  twice the time.
+  Most of D is gain, not offset. At tt the two amplitudes give a held amplitude of 1.50
+  times the input's peak, and the line through them misses zero by only 2.3 mV
+  (``held_gain`` 0.748 of twice the peak, ``offset_line_mv`` -2.3). The held amplitudes
+  are 242 mV at 0.16 V and 451 mV at 0.30 V peak, so over temperature D moves by 0.5 to
+  0.9% of the amplitude at 0.16 V and by 1.8 to 2.6% at 0.30 V. What is left is the gain's
+  own slope: the clamp and the follower each still read about nVt ln(a) / 2 short of a
+  straight line, and that term grows with nVt. The replica's width can only centre it at
+  one amplitude. Over supply ss_cold moves by 5.7 mV, because its preset at 1.71 V is
+  close enough to VSS that the replica's sink leaves saturation; elsewhere it is under
+  1.5 mV. A crest that lasts longer reads higher, by about nVt ln 2 for twice the time, so
+  the bench's 4 us bursts read a little higher than one resonant code would.
+
+Channel with the detector-supplied holder
+  With the holder extracted, ``signoff sim signoff/romvik.toml detect --corner C --samples 0``
+  gives these amplitudes, and the test-mode ratio comes from the ``testmode`` bench at the
+  same corners.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - fake (mV)
+       - live (mV)
+       - step (mV)
+       - ``holder_efficiency``
+       - test-mode ratio
+     * - tt
+       - 602.0
+       - 544.0
+       - 57.9
+       - 1.40
+       - 1.232
+     * - ss_cold
+       - 529.8
+       - 483.3
+       - 46.5
+       - 1.46
+       - 1.243
+     * - ss_hot
+       - 476.3
+       - 430.3
+       - 46.0
+       - 1.48
+       - 1.239
+     * - ff_hot
+       - 626.6
+       - 570.9
+       - 55.8
+       - 1.37
+       - 1.220
+     * - ff_cold
+       - 743.6
+       - 674.3
+       - 69.3
+       - 1.41
+       - 1.229
+
+  At tt with ``--at temp=-20`` and ``--at temp=85`` the fake amplitude is 631.9, 602.0 and
+  562.2 mV and the live one 569.7, 544.0 and 509.0 mV at -20, 27 and 85 C. Against the
+  bridge crest over vmid (taken as VDD/2) the holder holds 1.447, 1.414 and 1.430 times
+  it, so the holder's own share of the move is about -1.2% from -20 to 85 C, and the rest
+  is the crest's. The same reckoning gives +1.6% from ss_cold to ss_hot and -3.4% from
+  ff_cold to ff_hot. The main bench now agrees with detect (594.9 and 537.7 mV at tt,
+  453.5 and 411.1 mV at ss_hot, ``signoff sim signoff/romvik.toml main --corner C``),
+  because its REST reading no longer creeps for 24 us. ``rest_window_drift`` is 0.38 mV
+  (tt) and 0.56 mV (ss_hot), and the ripple bench's shift stays under 0.25 mV.
+
+  At ss_cold one of the four operating points of detect (the live load) and two of the
+  five of ripple still fall back to ngspice's transient operating point. The fake
+  amplitude there reads 13 mV higher from a fallback than from a true operating point, so
+  the ss_cold step above mixes the two. Guesses for the new nodes (det, fd, sref) and the
+  holder's new levels made detect fall back in all four analyses, and were left out.
 
 Detector too slow or too weak
   The first detector had a 130 nA pull-up against a reference sink of 200 nA, and its own
