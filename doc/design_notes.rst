@@ -124,6 +124,163 @@ Freeze between sweeps
   the amplitudes at 2 and 10 us after DONE agree within 0.03 mV. The held steps are
   62.8 mV (tt) and 46.2 mV (ss_hot).
 
+Offset between the crest and the REST readings
+  An amplitude is ``A = H crest - D``. In the frozen holder above, the REST reading was
+  the follower creeping up from the preset on a DC gate for the whole REST sweep, while the
+  normal reading is the follower charging at the crests, over a small conduction angle and
+  only for the codes near resonance. The clamp adds the same kind of term at the troughs.
+  In weak inversion D is then about nVt ln(kc kf tr / tres), with kc and kf the peak to
+  mean current ratios of the clamp and the follower (some sqrt(2 pi a / nVt) each), tr the
+  REST creep time and tres the time the crests last. A follower that conducts freely during
+  the REST sweep cannot do better than that, and every factor of it is PTAT. The
+  ``holder_offset`` bench (0.12 and 0.16 V peak at 10 MHz for 4 us, REST, read 2 us after
+  FREEZE) gave D = 209.5 mV at 0.16 V and 183.0 mV at 0.12 V on that holder, 188.5 mV at
+  -20 C and 231.5 mV at 85 C, a move of 43.0 mV, and 0.02 mV over supply (schematic,
+  ``signoff sim signoff/romvik_peak.toml holder_offset --corner tt --schematic``).
+
+Follower supplied only under a sine
+  The follower's drain now comes from VDD through a PMOS switch, which a small detector
+  opens only while x carries crests. With the oscillator stopped the follower has no
+  supply, so the REST reading is the preset itself and no longer depends on the length of
+  the REST sweep. The preset is then moved down to where a crest reading sits: a replica
+  follower at about 2 nA/um on the replica of x, about 10 nVt under the old preset. The
+  detector is an lvt device with its gate on x and its source on a reference made by a
+  sixteen times wider device on xrep, so with x at rest it carries about 12 nA against a
+  30 nA pull-up. A crest 0.15 V above the rest level gives it some hundred times that, so
+  det falls within a few hundred nanoseconds. While FREEZE is high x sits at VSS, the
+  detector is off and the switch is open, so the hold stays passive.
+
+  The replica's width sets the remaining temperature slope, because widening it lifts the
+  preset by a PTAT step. On the schematic at tt the offset moved by -10.7 mV from -20 to
+  85 C with 24 um, -1.0 mV with 48 um and +2.2 mV with 60 um. The replica is 112 um with a
+  follower of 80 um. The clamp went from 20 to 60 um and the follower from 40 to 80 um so
+  that the preset clears VSS at ss_cold (71 mV there, 347 mV at tt, extracted). The
+  first cut, with the old clamp and follower, left the preset at 29 mV at ss_cold, where
+  the replica's sink was in triode, and D was 82 mV there against 55 mV at tt.
+
+  .. list-table:: Offset D in mV, extracted, ``signoff sim signoff/romvik_peak.toml holder_offset --corner C``
+     :header-rows: 1
+
+     * - corner
+       - D, 0.16 V
+       - D, 0.30 V
+       - move over -20 to 85 C, 0.16 V
+       - move over -20 to 85 C, 0.30 V
+       - move over 1.71 to 1.89 V, 0.30 V
+     * - tt
+       - 78.4
+       - 149.0
+       - +1.1
+       - +11.6
+       - -1.1
+     * - ss_cold
+       - 81.5
+       - 140.7
+       - -1.5
+       - +9.2
+       - -5.7
+     * - ss_hot
+       - 80.0
+       - 150.0
+       - -1.5
+       - +9.2
+       - -1.2
+     * - ff_hot
+       - 77.1
+       - 164.5
+       - -2.2
+       - +8.0
+       - -1.4
+     * - ff_cold
+       - 79.4
+       - 156.6
+       - -2.2
+       - +8.0
+       - -1.1
+
+  Most of D is gain, not offset. At tt the two amplitudes give a held amplitude of 1.50
+  times the input's peak, and the line through them misses zero by only 2.3 mV
+  (``held_gain`` 0.748 of twice the peak, ``offset_line_mv`` -2.3). The held amplitudes
+  are 242 mV at 0.16 V and 451 mV at 0.30 V peak, so over temperature D moves by 0.5 to
+  0.9% of the amplitude at 0.16 V and by 1.8 to 2.6% at 0.30 V. What is left is the gain's
+  own slope: the clamp and the follower each still read about nVt ln(a) / 2 short of a
+  straight line, and that term grows with nVt. The replica's width can only centre it at
+  one amplitude. Over supply ss_cold moves by 5.7 mV, because its preset at 1.71 V is
+  close enough to VSS that the replica's sink leaves saturation; elsewhere it is under
+  1.5 mV. A crest that lasts longer reads higher, by about nVt ln 2 for twice the time, so
+  the bench's 4 us bursts read a little higher than one resonant code would.
+
+Channel with the detector-supplied holder
+  With the holder extracted, ``signoff sim signoff/romvik.toml detect --corner C --samples 0``
+  gives these amplitudes, and the test-mode ratio comes from the ``testmode`` bench at the
+  same corners.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - fake (mV)
+       - live (mV)
+       - step (mV)
+       - ``holder_efficiency``
+       - test-mode ratio
+     * - tt
+       - 602.0
+       - 544.0
+       - 57.9
+       - 1.40
+       - 1.232
+     * - ss_cold
+       - 529.8
+       - 483.3
+       - 46.5
+       - 1.46
+       - 1.243
+     * - ss_hot
+       - 476.3
+       - 430.3
+       - 46.0
+       - 1.48
+       - 1.239
+     * - ff_hot
+       - 626.6
+       - 570.9
+       - 55.8
+       - 1.37
+       - 1.220
+     * - ff_cold
+       - 743.6
+       - 674.3
+       - 69.3
+       - 1.41
+       - 1.229
+
+  At tt with ``--at temp=-20`` and ``--at temp=85`` the fake amplitude is 631.9, 602.0 and
+  562.2 mV and the live one 569.7, 544.0 and 509.0 mV at -20, 27 and 85 C. Against the
+  bridge crest over vmid (taken as VDD/2) the holder holds 1.447, 1.414 and 1.430 times
+  it, so the holder's own share of the move is about -1.2% from -20 to 85 C, and the rest
+  is the crest's. The same reckoning gives +1.6% from ss_cold to ss_hot and -3.4% from
+  ff_cold to ff_hot. The main bench now agrees with detect (594.9 and 537.7 mV at tt,
+  453.5 and 411.1 mV at ss_hot, ``signoff sim signoff/romvik.toml main --corner C``),
+  because its REST reading no longer creeps for 24 us. ``rest_window_drift`` is 0.38 mV
+  (tt) and 0.56 mV (ss_hot), and the ripple bench's shift stays under 0.25 mV.
+
+  At ss_cold one of the four operating points of detect (the live load) and two of the
+  five of ripple still fall back to ngspice's transient operating point. The fake
+  amplitude there reads 13 mV higher from a fallback than from a true operating point, so
+  the ss_cold step above mixes the two. Guesses for the new nodes (det, fd, sref) and the
+  holder's new levels made detect fall back in all four analyses, and were left out.
+
+Detector too slow or too weak
+  The first detector had a 130 nA pull-up against a reference sink of 200 nA, and its own
+  pulses lifted the reference until det stopped at 1.67 V with 0.16 V peak. The pull-up is
+  now 30 nA and the reference device sixteen times the detector. A 0.2 pF capacitor on det
+  then made it fall by only 0.25 V/us for 0.12 V peak and was taken out. With a 1 um
+  detector 0.12 V peak was still missed at 85 C, where the crest left it in moderate
+  inversion, and 4 um (reference 64 um) fixed it. A 0.2 pF capacitor on the reference
+  made no difference and was dropped. These runs were scratch copies of the holder on the
+  ``holder_offset`` deck, schematic.
+
 Oscillator
 ----------
 
@@ -344,6 +501,17 @@ Test-load switch gates
   single gate strap would leave half the fingers floating, so both rows are strapped and
   joined round the side of each device. The lvt PMOS at 0.35 um takes every contact at the
   bottom, so one strap serves there.
+
+Holder redrawn with the detector
+  A clamp of three fingers left one bottom gate contact off the strap, and LVS saw the
+  clamp split in two. The generator's alternating contacts only pair up with an even
+  count, so the clamp is four fingers of 15 um. The coupling capacitor was placed from
+  the clamp's first source column, which moved left with the wider clamp and brought the
+  capacitor's bottom plate within 1.2 um of the delay resistor's metal3 (capm.2b_a,
+  capm.11). It is now placed from the clamp's centre. The narrower replica left its VSS
+  riser just beside the replica capacitor's plate, so the riser now drops under the
+  capacitor's right edge. The three new lanes (fd, det, sref) moved the device row and the
+  select logic down by 2.4 um.
 
 Extracted amplifier bandwidth
   Extraction costs the amplifier 6 to 8% of its unity-gain frequency (131.0 MHz extracted
