@@ -248,3 +248,91 @@ the last column says which were.
      - None while the shift stays small.
      - ``ripple_shift`` on the extracted core at every corner: at most 0.24 mV (ss_cold)
        against 10 mV. A run that ripples VMID alone is not built.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The signed-off channel was read again with its CI run repeated in a fresh clone, VPEAK
+plotted at every corner, and the detect and testmode benches rerun across temperature and
+supply. Its findings showed that the reading moved more with temperature and supply than
+with the finger, and that the part did not sleep. A later reading of the plan's next steps
+(B1 to B5) checked the budgets of the fixes before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The fake amplitude fell by 23.5% from ss_cold to ss_hot and by 26% from ff_cold to
+       ff_hot, so a fake at 85 C read below a live finger at -20 C on the same part.
+     - high
+     - The limiter's tail comes from ``romvik_ref`` (IT, its slope set by two mirror
+       widths); the integrators' Rs is drawn as short strips with a boost share of the tail,
+       so the code frequencies hold within 1%; the holder's follower is supplied only while a
+       sine is detected, so the REST reading is the preset and no longer creeps.
+     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads); the
+       ``osc_temp`` bench for the code frequencies; the ``holder_offset`` bench for the
+       holder's offset over temperature.
+   * - G2
+     - The fake amplitude rose by 21.7% from 1.71 to 1.89 V, because VOSC followed VDD and
+       the holder's offset doubled the relative change.
+     - high
+     - IT from ``romvik_ref``, which moves by under 0.02% over the supply range.
+     - ``drift`` bench, row ``supply_drift``; ``ref`` bench, rows ``ref_it_supply`` and
+       ``ref_vbg_supply``.
+   * - G3
+     - With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot, almost all in the
+       limiter's tail reference, which had no enable.
+     - high
+     - That reference is gone, and every analog block and logic buffer but EN's runs from a
+       supply behind an hvt header switched by EN (``romvik_power``), because the wide lvt
+       and regular devices alone leak about 9 uA at ff_hot with their gates off.
+     - ``standby`` bench, row ``standby_current`` at every corner.
+   * - G4
+     - The 1.5 pF hold node cannot feed a sampling ADC that connects only to sample.
+     - medium
+     - An on-chip comparator and conversion (the plan's step 2).
+     - Not built yet. The datasheet still asks the ADC's sampler to track VPEAK from START.
+   * - G5
+     - One layout script drew four leaves, and START reached the sequencer with no
+       synchroniser.
+     - low
+     - One script a leaf with shared helpers, and a two-flop START synchroniser.
+     - Not built yet.
+   * - B1
+     - The temperature budget booked each term at under 1% while the grid's share (-6%) and
+       the holder's (-13%) stayed, and every term counts about 1.3 times in the amplitude.
+     - high
+     - The grid term and the holder's offset are taken out where they arise (code
+       frequencies within 1%, a REST reading that no longer creeps), and IT's slope
+       (+670 ppm/K) takes what remains.
+     - ``drift`` at tt, ss_cold and ff_hot with both loads (row ``temp_drift``).
+   * - B2
+     - A capacitive array on the hold node would share its charge with it.
+     - high
+     - Only a comparator's gate is to touch the hold node.
+     - Not built yet (conversion).
+   * - B3
+     - A run that holds no amplitude would read live.
+     - high
+     - DECIDE refused with REST or TEST high, lock-out and abort over the conversions, and a
+       lower threshold.
+     - Not built yet (decision).
+   * - B4
+     - A supply-independent VOSC of 0.25 V clips the air load at 1.71 V with low passives.
+     - medium
+     - VOSC of about 0.18 to 0.25 V over the corners, 0.19 V at most at ff_cold.
+     - ``osc.vosc_mv`` at every corner, ``air_swing_margin`` at every corner, and the crossing
+       run of the ripple bench at ff_cold and 1.71 V (``doc/crossings.rst``).
+   * - B5
+     - The CPU budget was already spent, and extracting every leaf slows every bench.
+     - medium
+     - The decision runs inside the main bench; every bench is timed before the 30-minute
+       aim is relied on.
+     - The CI run's time, in the README. The decision mode and the extracted leaves are not
+       built yet.
