@@ -96,12 +96,12 @@ xnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58
 * 10 uA into an lvt diode for the tails' boost share
 xpm3 nboost IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbb nboost nboost VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cascode gate from a long, narrow diode at 10 uA. It leaves the lvt mirrors
-* about 0.3 V, out of triode at their peak current. With L = 0.5 they had
-* 0.15 V and sat in triode, where the mirror ratio followed the cascode's
-* drain and so VDD - VMID.
+* Cascode gate from a narrow diode at 10 uA. It leaves the lvt mirrors only
+* about 0.15 V, so they run in triode, and their ratio then follows the
+* cascodes' drains and so VDD - VMID. The code frequencies' temperature
+* balance was set with the mirror in triode, so the diode keeps L = 0.5.
 xncb pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate bias for the integrators: replica of an input device at 1.33 uA/um on
 * 40k, so the input sources sit near 0.4 V whatever the threshold.
@@ -203,7 +203,9 @@ xlimq VDD VSS OUTQ vlim IT nbias pcas en romvik_osc_limit
 * enable buffer
 xpe1 enb OSC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne1 enb OSC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpe2 en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 0.5 on the PMOS that is off in standby: at L = 0.15 it leaked 80 nA
+* at ff_hot, most of the block's standby current
+xpe2 en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne2 en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start kick: the falling enb steps OUTI down by VDD Ck / C, so the start is
