@@ -152,6 +152,93 @@ Frequency targeting
   The small-signal peak of an integrator loop this lossy reads high (17.3 MHz against 15 MHz
   in a transient), so Cref and Rs were set from transient runs.
 
+VOSC and the code frequencies followed the supply
+  With IT from ``romvik_ref``, VOSC at drv still rose 1.64% and code 9 rose 1.48% from 1.71
+  to 1.89 V at tt. We split the move with a scratch deck that fed each block from its own
+  supply (code 9, tt, 27 C, the oscillator bench's loads). The oscillator's own VDD gave
+  +1.31% of frequency and +0.61% of VOSC, the VDD/2 levels -0.22% and +1.03%, the bias
+  current +0.37% and -0.09%, and the driver's own supply +0.11% of VOSC. The reference
+  and the bridge gave under 0.03%. Inside those shares we found the following.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mechanism
+       - What moves over 1.71 to 1.89 V
+       - Share
+       - Now
+     * - limiter pair's gate on vmid_ref, so its tails sat at vmid_ref less a Vgs
+       - tail drain 0.315 to 0.392 V, tail current +0.98% (lvt, L = 3, gds/Id 0.13/V)
+       - about +0.9% of VOSC
+       - fixed: the pair's gate is a replica level (vlim, near 0.87 V at tt), which moves only with IB
+     * - always-on switch in the IT diode's source
+       - diode source 1.85 to 1.71 mV as the switch's gate follows VDD
+       - -0.3% of VOSC
+       - fixed: the switch is in the diode's drain, as in the tails
+     * - lvt mirrors of the integrators and limiters in triode (0.15 V against a Vdsat of 0.25 V)
+       - integrator mirror ratio +0.66% and its output conductance -10%, as the output
+         cascode's drain (VDD/2) moves against VDD
+       - with an ideal cascode gate at VDD - 1.46 V the oscillator's own share fell from
+         +0.77% to +0.10% of VOSC and from +0.98% to +0.53% of frequency
+       - open, see the next entry
+     * - bias current IB_OSC
+       - 9.66 to 10.01 uA (+3.5%): 2.2% from the beta multiplier's vgn, 1.3% from the
+         sink's drain, which sits at VDD less the oscillator's PMOS diode
+       - about +0.5% of frequency, since the codes follow the tail current by 0.14
+       - open
+     * - channel-length modulation of the oscillator's PMOS copies of IB
+       - nbias and nboost currents +0.45% with an ideal IB
+       - about +0.06% of frequency
+       - open
+     * - drain junctions on the tank nodes
+       - 1.45 fF less on OUTI, 0.1% of code 0's capacitance
+       - about +0.05% of code 0
+       - open
+     * - Rref driver's finite loop gain
+       - VOSC at drv against OUTI
+       - +0.25% of VOSC at tt, +1.1% (code 9) and +1.7% (code 0) at ss_cold
+       - open
+     * - unit switches' gate drive
+       - on resistance
+       - under 0.01%
+       - none needed
+
+  With the first two fixed, the supply bench (``signoff sim signoff/romvik.toml osc_supply
+  --corner tt``) reads VOSC +1.03% (code 9) and frequencies +1.26% (code 23) to +1.93%
+  (code 0), against +1.65% and +1.22 to +1.87% on the previous netlist. The limiter tail
+  went from 2.79 to 2.92 IT, because its drain now sits lower. The drift bench at tt reads
+  a supply move of 2.48% and a temperature move of 2.81%, against 3.5% for the supply
+  before. The slow and fast corners move more. At ss_cold the supply bench reads VOSC
+  +2.06% and frequencies +1.78 to +2.79%, and there the driver alone adds about 1.1% to
+  VOSC at code 9 (OUTI moves +0.90%, drv +2.03%). At ff_hot it reads VOSC +2.28% and
+  frequencies +1.66 to +2.68%, and the drift bench's supply move falls from 5.32 to 4.11%
+  while its temperature move rises from 6.97 to 7.94%.
+
+Mirrors out of triode cost the temperature balance
+  A longer cascode-gate diode (xpcb, L = 1.2 instead of 0.5) gives the lvt mirrors about
+  0.3 V. The supply bench's figures at tt fell to VOSC +0.67% and frequencies +0.9 to
+  +1.3%, but the code frequencies' temperature move at tt rose from 1.55 to 2.82%: code 0
+  went +1.10% at -20 C and -1.73% at 85 C, while codes 9 and 23 moved about 1%. The drift
+  bench at tt then read a temperature move of 3.68%. The same happened when only the
+  limiters got a lower cascode gate (VOSC +0.65%, code 0 moving 2.32% over temperature).
+  Three times the limiter bleed brought code 0 back to 1.87% and five times to 2.16%, so
+  the bleed is not a clean knob. The diode is back at L = 0.5. Code 0's move is larger
+  than the others', so a term that grows with frequency (a delay in the mirrors) has a
+  temperature coefficient that the tails' boost share cannot offset. The mirrors and
+  the temperature balance must be set again together.
+
+Bias current from the supply
+  Tails taken from IT (lvt L = 3 copies of the IT diode, with the boost diode fed by an IT
+  copy) took the frequency move at tt, with the mirrors out of triode, from +1.31, +1.10
+  and +0.88% (codes 0, 9, 23) to +0.74, +0.56 and +0.33%. IT rises about 1200 ppm/K against
+  2500 for IB, so the boost share would have to grow from about 20% to about 44% of each
+  tail to hold the frequencies over temperature. That change is not made.
+
+Standby leakage of the enable buffer
+  The PMOS of the second enable inverter (w = 2, L = 0.15) is off in standby and leaked
+  80 nA of the oscillator's 84 nA at ff_hot. At L = 0.5 the oscillator's standby current
+  is 4.7 nA there (``osc_standby --corner ff_hot``).
+
 Rref driver
 -----------
 
