@@ -209,7 +209,7 @@ VOSC and the code frequencies followed the supply
   went from 2.79 to 2.92 IT, because its drain now sits lower. The drift bench at tt reads
   a supply move of 2.48% and a temperature move of 2.81%, against 3.5% for the supply
   before. The slow and fast corners move more. At ss_cold the supply bench reads VOSC
-  +2.06% and frequencies +1.78 to +2.79%, and there the driver alone adds about 1.1% to
+  +2.06% and frequencies +1.78 to +2.79% (+2.69% and +1.91 to +2.88% before), and there the driver alone adds about 1.1% to
   VOSC at code 9 (OUTI moves +0.90%, drv +2.03%). At ff_hot it reads VOSC +2.28% and
   frequencies +1.66 to +2.68%, and the drift bench's supply move falls from 5.32 to 4.11%
   while its temperature move rises from 6.97 to 7.94%.
@@ -449,7 +449,7 @@ share of the amplitude by hand.
      - 1.0% a unit, mostly the heads
      - 0.7%
    * - limiter tail mirror (xnl, xt), nfet_01v8_lvt
-     - 60/3 and 120/3
+     - 41.1/3 and 120/3
      - 0.5 mV in Vth
      - 0.75 to 1.5% of It, so of VOSC
    * - limiter reference pair (xpa, xpb), pfet_01v8_lvt
