@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/romvik.toml
 SEQ_VVP := build/rtl/romvik_seq.vvp
 
-.PHONY: all rtl layout layout-image sweep flow test model-params model-records plots clean
+.PHONY: all rtl layout layout-image sweep drift-records flow test model-params model-records plots clean
 
 all: rtl
 
@@ -24,6 +24,14 @@ layout-image: layout
 # Full sweeps at the typical corner, held amplitudes of each coil
 sweep: rtl layout
 	signoff sim benches/records.toml main sweep_air --corner tt -j $(JOBS)
+
+# Code frequencies over temperature and supply, standby and the holder's offset, at the
+# corners that the drift rows judge
+drift-records: rtl layout
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim benches/records.toml osc_temp osc_supply osc_standby holder_offset --corner $$corner \
+			--samples 0 -j $(JOBS) --out build/records/drift_$$corner || exit 1; \
+	done
 
 # Sequencer through the stock OpenROAD flow, into build/flow
 flow:

@@ -420,6 +420,19 @@ Standby leakage of the enable buffer
   80 nA of the oscillator's 84 nA at ff_hot. At L = 0.5 the oscillator's standby current
   is 4.7 nA there (``osc_standby --corner ff_hot``).
 
+Supply rework taken back
+  The two fixes above (the limiter's own gate level and the IT diode's switch in the
+  drain) and the enable buffer's longer PMOS were merged with the detector-supplied holder
+  and IT at +670 ppm/K. The drift bench then read a supply move of 2.00, 1.57 and 3.16% and
+  a temperature move of 1.41, 2.87 and 3.56% at tt, ss_cold and ff_hot (``signoff sim
+  signoff/romvik.toml drift --corner C --samples 0``, schematic oscillator, extracted core).
+  The vmid bench's operating points at ss_cold fell back to a transient one again and gave
+  no phase margin, with 500 and 2000 Newton iterations and with guesses on the new limiter
+  level alike. The netlist before the rework gives 85.6 degrees there and a temperature
+  move within 3% at all three corners, so it was restored, and the supply move stays at
+  3.98% at ff_hot. The rework is the third recorded attempt on ``supply_drift``.
+
+
 Rref driver
 -----------
 

@@ -78,11 +78,10 @@ xbo NODE BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58
 xn1 d1 sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2 NODE REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsw tail EN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* tail, 2.92 IT
+* tail, 2.79 IT
 xt sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends romvik_osc_limit
 
-* VMID_REF no longer feeds anything inside, the port stays for the wiring
 .subckt romvik_osc VDD VSS IB IT OSC_EN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 VMID VMID_REF OUTI OUTQ
 
 * Bias input and mirror, regular threshold. With the bias off IB floats to
@@ -96,10 +95,7 @@ xnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58
 * 10 uA into an lvt diode for the tails' boost share
 xpm3 nboost IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbb nboost nboost VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cascode gate from a narrow diode at 10 uA. It leaves the lvt mirrors only
-* about 0.15 V, so they run in triode, and their ratio then follows the
-* cascodes' drains and so VDD - VMID. The code frequencies' temperature
-* balance was set with the mirror in triode, so the diode keeps L = 0.5.
+* cascode gate from a narrow diode at 10 uA
 xncb pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -108,14 +104,6 @@ xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xnr vb vb vbs VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xrx vbs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=84
 xcvb vb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* Limiter reference, a second replica on 28k, near 0.9 V. Taken from
-* vmid_ref, it put the limiter tails' drains at VDD/2 less a Vgs, and their
-* channel-length modulation moved VOSC by 1% over the supply range.
-xpm4 vlim IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrl vlim vlim vlims VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xrxl vlims VSS VSS sky130_fd_pr__res_high_po w=0.69 l=60
-xcvl vlim VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Integrator inputs are AC coupled: a gate at vmid - 0.25 V leaves no room
 * for a tail at ss_cold. Coupling corner near 100 kHz.
@@ -187,25 +175,21 @@ xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrdq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=172.5
 
 * Limiter tail reference from IT. The diode and its always-on switch are
-* 1/2.92 of each limiter tail and its switch, which sets VOSC near 0.215 V
-* at tt with IT = 10 uA. The switch sits in the diode's drain, as in the
-* tails. In its source it lifted the diode by a few mV that follow the
-* switch's gate drive and so VDD.
-xnls IT VDD nlimd VSS sky130_fd_pr__nfet_01v8 w=4.1 l=0.15 ad=1.19 as=1.19 pd=8.78 ps=8.78
-xnl nlimd IT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=41.1 l=3 ad=11.92 as=11.92 pd=82.78 ps=82.78
+* 1/2.79 of each limiter tail and its switch, which sets VOSC near 0.215 V
+* at tt with IT = 10 uA.
+xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=43 l=3 ad=12.47 as=12.47 pd=86.58 ps=86.58
+xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=1.25 as=1.25 pd=9.18 ps=9.18
 * estimated wire load: IT routing from the reference
 cwire_it IT VSS 20f
 
 * limiters, gated by OSC_EN
-xlimi VDD VSS OUTI vlim IT nbias pcas en romvik_osc_limit
-xlimq VDD VSS OUTQ vlim IT nbias pcas en romvik_osc_limit
+xlimi VDD VSS OUTI VMID_REF IT nbias pcas en romvik_osc_limit
+xlimq VDD VSS OUTQ VMID_REF IT nbias pcas en romvik_osc_limit
 
 * enable buffer
 xpe1 enb OSC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne1 enb OSC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L = 0.5 on the PMOS that is off in standby: at L = 0.15 it leaked 80 nA
-* at ff_hot, most of the block's standby current
-xpe2 en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpe2 en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne2 en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start kick: the falling enb steps OUTI down by VDD Ck / C, so the start is
