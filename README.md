@@ -16,13 +16,15 @@ The coil sits in the feedback path of a type-II auto-balancing bridge whose virt
       -> SW, OSC_EN, HOLD_RST, DONE                           (+) vmid_ref
 ```
 
+The oscillator's amplitude is set by a limiter whose tail current IT comes from `romvik_ref`, a current-mode bandgap on the kit's vertical PNP, so the reading follows VDD far less than before (the drift bench moves it by 2.3 to 4.0% over 1.71 to 1.89 V, over the 3% of its row at ff). IT's temperature slope (+670 ppm/K) is set by the split of its PTAT and CTAT mirror outputs so that the held amplitude holds within 3% from -20 to 85 C at each process corner. The integrators' Rs is drawn as short strips, whose heads the kit models without a temperature coefficient, and a small share of their tail rises with temperature, so the code frequencies hold within about 1%. With EN low every analog block runs from a supply switched off by an hvt header (`romvik_power`), and the part draws about 0.13 uA at ff and 85 C.
+
 Every analog block is a hand-written SPICE subcircuit on the kit's devices under `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the benches are plain ngspice decks under `benches/`. The datasheet is `doc/datasheet.rst`.
 
 ## How it works
 
 The sequencer runs a sweep on a rising edge of START from the CPU, so a START left high runs one sweep only. It first asserts HOLD_RST for one clock, which presets the peak holder while the oscillator starts, and then steps the capacitor code from 0 (Cref alone, about 19.5 MHz) to 23 (about 5.0 MHz), one code per 1 MHz clock. After code 23 it stops the oscillator and raises DONE. A sweep takes 25 clocks.
 
-An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. The follower's drain is supplied only while a small detector sees that swing, so with the oscillator stopped the reading is the holder's preset, which sits where a crest reading's own offset would and so cancels most of it. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. For example, the main bench at tt holds 454.0 mV with the fake coil and 392.8 mV with the live one (the CI run named under Results, extracted core leaves).
+An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. The follower's drain is supplied only while a small detector sees that swing, so with the oscillator stopped the reading is the holder's preset, which sits where a crest reading's own offset would and so cancels most of it. While DONE is high the holder is frozen: the clamp is cut off and the follower's gate is pulled low, so both readings droop by the holder's constant bleed alone and the droop cancels. 
 
 | port | direction | function |
 |---|---|---|
@@ -45,7 +47,7 @@ START is ignored until EN has been high for ten clocks and while a sweep runs. E
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit per block: `romvik_bias`, `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
+| `spice/` | one subcircuit per block: `romvik_power` (the analog supply switch), `romvik_bias`, `romvik_ref` (IT and VBG), `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
 | `layout/core.tcl` | Magic script that draws the four leaves of the core (`romvik_amp`, `romvik_resistors`, `romvik_peak`, `romvik_testload`) from the kit's device generators into `build/layout` |
 | `rtl/romvik_seq.sv` | the sequencer |
 | `model/` | the real-number SystemVerilog model (`romvik_model.sv`), its testbenches, the block decks and script of the `model` bench (`characterise.py`), and the parameter file at tt that the script generated |
@@ -63,6 +65,7 @@ The project needs `signoff`, the project's sign-off tool, together with ngspice 
 make layout        # draw the core's leaves into build/layout
 make layout-image  # doc/core_layout.png from the drawn leaves
 make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
+make drift-records # code frequencies over temperature and supply, oscillator standby, the holder's offset (tt, ss_cold, ff_hot)
 make flow          # the sequencer through the stock OpenROAD flow: slack and routing figures
 make model-params  # model/params_tt.txt from the model bench's block simulations at tt
 make model-records # records on the model (Rp, coils, mismatch spread) into doc/model_records.rst
