@@ -233,7 +233,7 @@ ff_hot_1v71 (1.331 against 1.375).
 Failures
 --------
 
-VDD/2 buffer margin not measured at ss_cold_1v89 (open)
+VDD/2 buffer margin not measured at ss_cold_1v89 (mended)
   The ``vmid`` bench gave no ``pm_deg``. The operating point of its first AC run fell back
   to a transient operating point after gmin and source stepping failed, while the second
   converged by source stepping. Tian's method combines the two runs, so the loop gain came
@@ -244,10 +244,27 @@ VDD/2 buffer margin not measured at ss_cold_1v89 (open)
   commit 848e834 still fell back in all four AC runs. Further guesses on the buffer's and
   the bridge's main nets made it converge (77.4 degrees, one crossing), but brought the
   fallback back at ss_cold itself (three of five runs, two crossings), so they were not
-  kept.
+  kept. With the reference beside the oscillator the bench needed more than Newton's
+  default 100 iterations even at ss_cold, and the configuration now allows 500. A rerun on
+  commit 533b2c8 converged in every AC run and gave 77.5 degrees at ss_cold_1v89
+  (``signoff sim signoff/romvik.toml vmid --corner ss_cold --at vdd=1.89 --samples 0``,
+  schematic).
 
 Midway run without its frequencies (mended)
   At ss_cold_1v89 and ff_rc_high the ``detect_midway`` bench measured two periods of every
   code in its scan, and the slowest codes did not fit their window, so a measure failed and
   the run gave no figure. It now measures frequencies only down to 8 MHz and gives 65.0 and
   49.0 mV there.
+
+After the reference and the detector-supplied holder
+----------------------------------------------------
+
+Once VOSC came from the reference it no longer rose with VDD, so the air load at 1.71 V with
+low passives became the swing's binding case. The ripple bench at ff transistors, -20 C,
+1.71 V and low passives (``signoff sim signoff/romvik.toml ripple --corner ff_cold --at
+vdd=1.71 --samples 0``, commit 1f249a7's circuit, extracted core, the rest schematic) gives
+an air swing of 385.1 mV and a margin of 164.7 mV against the 0.55 V allowed, and a ripple
+shift of 0.042 mV. The smallest fake-to-live step of the full sweep is at ss_hot: the main
+bench there gives 37.8 mV (``signoff sim signoff/romvik.toml main --corner ss_hot
+--samples 0``, same circuit), against 25 mV. The other benches were not rerun at the four
+crossings above on this circuit.
