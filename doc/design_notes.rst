@@ -827,6 +827,27 @@ Leakage of the wide devices with EN low
   5 mV at ss_cold. The main bench at tt moved from 61.14 to 60.95 mV and the supply current
   from 1.65 to 1.65 mA.
 
+Drift of the held amplitude
+---------------------------
+
+Figures in this section are the ``drift`` bench's, ``signoff sim signoff/romvik.toml drift
+--corner C --samples 0`` (extracted core leaves, the rest schematic), as the move of the
+fake and the live amplitude over -20 to 85 C and over 1.71 to 1.89 V.
+
+IT's slope set against the old holder
+  With the reference's IT at +1200 ppm/K and the creeping holder, the temperature move was
+  -1.3 and -2.5% at tt, +1.7 and +1.6% at ss_cold and -6.0 and -7.0% at ff_hot, so the
+  spread between process corners (8%) was more than any single slope could centre. Most of
+  it was the oscillator's amplitude slope with a fixed IT (-13 ppm/K at tt, +235 at ss,
+  -263 at ff) times the holder's (A + D) / A of about 1.4.
+
+The detector-supplied holder moved the balance
+  Once the REST reading stopped creeping, D no longer grew with temperature, and the same
+  IT slope overcompensated: +7.9 and +8.4% at tt, +9.3 and +10.0% at ss_cold, +4.6 and
+  +4.9% at ff_hot. The spread fell to 5.4%. IT is now +670 ppm/K (78.5 and 53.3 um for the
+  PTAT and CTAT outputs), which gives +1.3 and +1.6% at tt, +1.8 and +2.6% at ss_cold and
+  -2.5 and -2.1% at ff_hot. The supply move is 2.7, 2.3 and 3.9 to 4.0%.
+
 Known weaknesses
 ----------------
 
