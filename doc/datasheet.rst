@@ -599,17 +599,15 @@ Drift and calibration
 The held amplitude is ``A = H (4/pi) IT Rloss Rp / Rref - D``, with H the holder's gain
 and D its offset. IT comes from ``romvik_ref``, a current-mode bandgap on the kit's
 vertical PNP, as the sum of a PTAT and a CTAT mirror output. Their split sets IT's slope
-(+670 ppm/K), which makes up for Rref's +396 ppm/K and what is left of the holder's and the
-oscillator's slopes. The code frequencies hold within 1% over temperature, so the coil's
-resonance stays at one phase of the code grid. The holder's follower is supplied only while
-a sine is detected, so the REST reading is its preset and no longer creeps with
-temperature.
+(+1200 ppm/K), which makes up for Rref's +396 ppm/K and, on average, for the holder's
+offset growing with temperature. The code frequencies hold within about 1% over
+temperature, so the coil's resonance stays at one phase of the code grid.
 
 The ``drift`` bench runs one part at its corner's process and passives: the three-code
 detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 1.89 V at
 27 C. A move is the difference of the two ends over their mean.
 
-.. list-table:: Held amplitude's move, ``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit 179ae31 (extracted core leaves, the rest schematic)
+.. list-table:: Held amplitude's move, ``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit 19ce7a1, whose circuit is the one released (extracted core leaves, the rest schematic)
    :header-rows: 1
 
    * - Corner
@@ -618,34 +616,35 @@ detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 
      - Fake, 1.71 to 1.89 V (%)
      - Live, 1.71 to 1.89 V (%)
    * - tt
-     - +1.33
-     - +1.59
-     - +2.71
-     - +2.66
+     - -1.28
+     - -2.47
+     - +3.48
+     - +3.54
    * - ss (1.71 V, passives high)
-     - +1.77
-     - +2.57
-     - +2.30
-     - +2.20
+     - +1.74
+     - +1.56
+     - +2.91
+     - +2.86
    * - ff (1.89 V, passives low)
-     - -2.54
-     - -2.12
-     - +3.92
-     - +3.98
+     - -5.96
+     - -6.97
+     - +5.06
+     - +5.32
 
-The temperature move is within the 3% of the project's row ``temp_drift`` at every judged
-corner. The supply move misses the 3% of ``supply_drift`` at ff, which stands open in
-``signoff/pending``: VOSC and the code frequencies still follow VDD inside the oscillator.
+The review had measured -24 to -26% over temperature and +22% over supply. The rows
+``temp_drift`` and ``supply_drift`` (3%) are still missed at ff, and ``supply_drift`` at tt,
+and stand open in ``signoff/pending``. The oscillator's amplitude slope with a fixed IT
+differs by process (-13 ppm/K at tt, +235 at ss and -263 at ff), and VOSC and the code
+frequencies still follow VDD inside the oscillator.
 
-Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain
-(about 0.41 to 0.51 V for the fake load over the corners). A one-point calibration at
-production test takes it out. With TEST low and no coil, a precision resistor Rcal of
-1.8 kOhm (0.1%) is placed across DUT_IN and DUT_OUT, and a REST sweep and a normal sweep
-are run as usual. The bridge then sees a flat load, so every code gives the same swing and
-the reading A_cal does not depend on the code grid. The CPU stores A_cal and sets its
-threshold as ``TH = k A_cal``, with k the ratio of a live finger's amplitude to A_cal found
-once on characterised parts. The on-chip test loads cannot serve as the calibration,
-because they are res_high_po like Rref and give a ratio only.
+Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain. A
+one-point calibration at production test takes it out. With TEST low and no coil, a
+precision resistor Rcal of 1.8 kOhm (0.1%) is placed across DUT_IN and DUT_OUT, and a REST
+sweep and a normal sweep are run as usual. The bridge then sees a flat load, so every code
+gives the same swing and the reading A_cal does not depend on the code grid. The CPU stores
+A_cal and sets its threshold as ``TH = k A_cal``, with k the ratio of a live finger's
+amplitude to A_cal found once on characterised parts. The on-chip test loads cannot serve
+as the calibration, because they are res_high_po like Rref and give a ratio only.
 
 Real-number model
 -----------------

@@ -848,6 +848,16 @@ The detector-supplied holder moved the balance
   PTAT and CTAT outputs), which gives +1.3 and +1.6% at tt, +1.8 and +2.6% at ss_cold and
   -2.5 and -2.1% at ff_hot. The supply move is 2.7, 2.3 and 3.9 to 4.0%.
 
+Detector-supplied holder taken back
+  In the CI run of commit 533b2c8 the main bench's REST reading at ff_hot drooped by
+  1.18 mV between 2 and 10 us after DONE, against the 1 mV of ``rest_window_drift``, while
+  the normal reading drooped by 0.60 mV. With the follower's drain switched off, its REST
+  reading sits at the preset, 0.69 V, and something leaks that level down twice as fast as
+  the bleed alone at 85 C. It was not traced in time, so the creeping holder and IT at
+  +1200 ppm/K are back, and ``temp_drift`` and ``supply_drift`` stand open with the figures
+  of that circuit (7.0% and 5.3% at ff_hot). The detector-supplied holder is the second
+  recorded attempt on both rows.
+
 Known weaknesses
 ----------------
 

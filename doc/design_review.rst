@@ -198,11 +198,12 @@ the last column says which were.
        at DONE, so it depends on the clock period and the sweep length, and the
        three-step detect bench reads other amplitudes than the full sweep.
      - high
-     - The follower's drain is supplied only while a detector sees crests on x, so with
-       the oscillator stopped the REST reading is the preset and does not creep.
-     - ``holder_offset`` (offset against twice the input over temperature and supply),
-       ``main`` over the full sweep (``sweep_delta``, ``rest_window_drift``). The model
-       bench still fits an attack law to the REST reading. A REST run at other clock
+     - Not changed. The specification fixes CLK at 1 MHz and the sweep at 24 codes, and
+       the datasheet says that amplitudes hold only for that sweep.
+     - ``main`` reads the full sweep at every corner (``sweep_delta``,
+       ``rest_window_drift``). The model bench takes the holder's preset and its creep
+       with the oscillator stopped from the holder's block simulation at each corner, so
+       the model's REST reading follows the sweep's own timing. A REST run at other clock
        rates is not built.
    * - H3
      - While frozen, the 2 pF coupling capacitor hangs from DUT_OUT to VSS through the
@@ -272,19 +273,21 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
        ff_hot, so a fake at 85 C read below a live finger at -20 C on the same part.
      - high
      - The limiter's tail comes from ``romvik_ref`` (IT, its slope set by two mirror
-       widths); the integrators' Rs is drawn as short strips with a boost share of the tail,
-       so the code frequencies hold within 1%; the holder's follower is supplied only while a
-       sine is detected, so the REST reading is the preset and no longer creeps.
-     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads); the
-       ``osc_temp`` bench for the code frequencies; the ``holder_offset`` bench for the
-       holder's offset over temperature.
+       widths), and the integrators' Rs is drawn as short strips with a boost share of the
+       tail, so the code frequencies hold within 1%. A holder whose follower is supplied only
+       while a sine is detected cancelled most of its offset's temperature move but let the
+       REST reading droop 1.18 mV over the read window at ff_hot, so it was taken back. The
+       move is 7.0% at ff_hot and stands open.
+     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads), open in
+       ``signoff/pending``; the ``osc_temp`` and ``holder_offset`` records (``make
+       drift-records``).
    * - G2
      - The fake amplitude rose by 21.7% from 1.71 to 1.89 V, because VOSC followed VDD and
        the holder's offset doubled the relative change.
      - high
      - IT from ``romvik_ref``, which moves by under 0.02% over the supply range.
-     - ``drift`` bench, row ``supply_drift``; ``ref`` bench, rows ``ref_it_supply`` and
-       ``ref_vbg_supply``.
+     - ``drift`` bench, row ``supply_drift`` (5.3% at ff_hot, open in ``signoff/pending``);
+       ``ref`` bench, rows ``ref_it_supply`` and ``ref_vbg_supply``.
    * - G3
      - With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot, almost all in the
        limiter's tail reference, which had no enable.
@@ -308,9 +311,9 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - The temperature budget booked each term at under 1% while the grid's share (-6%) and
        the holder's (-13%) stayed, and every term counts about 1.3 times in the amplitude.
      - high
-     - The grid term and the holder's offset are taken out where they arise (code
-       frequencies within 1%, a REST reading that no longer creeps), and IT's slope
-       (+670 ppm/K) takes what remains.
+     - The grid term is taken out where it arises (code frequencies within 1%) and IT's
+       slope (+1200 ppm/K) takes what remains on average. The holder's offset is not removed
+       yet, and the process spread of the oscillator's amplitude slope leaves 7.0% at ff_hot.
      - ``drift`` at tt, ss_cold and ff_hot with both loads (row ``temp_drift``).
    * - B2
      - A capacitive array on the hold node would share its charge with it.
