@@ -844,9 +844,9 @@ IT's slope set against the old holder
 The detector-supplied holder moved the balance
   Once the REST reading stopped creeping, D no longer grew with temperature, and the same
   IT slope overcompensated: +7.9 and +8.4% at tt, +9.3 and +10.0% at ss_cold, +4.6 and
-  +4.9% at ff_hot. The spread fell to 5.4%. IT is now +670 ppm/K (78.5 and 53.3 um for the
-  PTAT and CTAT outputs), which gives +1.3 and +1.6% at tt, +1.8 and +2.6% at ss_cold and
-  -2.5 and -2.1% at ff_hot. The supply move is 2.7, 2.3 and 3.9 to 4.0%.
+  +4.9% at ff_hot. The spread fell to 5.4%. IT at +670 ppm/K (78.5 and 53.3 um for the
+  PTAT and CTAT outputs) gave +1.3 and +1.6% at tt, +1.8 and +2.6% at ss_cold and
+  -2.5 and -2.1% at ff_hot, and a supply move of 2.7, 2.3 and 3.9 to 4.0%.
 
 Detector-supplied holder taken back
   In the CI run of commit 533b2c8 the main bench's REST reading at ff_hot drooped by
