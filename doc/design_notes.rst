@@ -429,7 +429,7 @@ Supply rework taken back
   The vmid bench's operating points at ss_cold fell back to a transient one again and gave
   no phase margin, with 500 and 2000 Newton iterations and with guesses on the new limiter
   level alike. The netlist before the rework gives 85.6 degrees there and a temperature
-  move within 3% at all three corners, so it was restored, and the supply move stays at
+  move within 3% at all three corners with that holder, so it was restored, and the supply move stayed at
   3.98% at ff_hot. The rework is the third recorded attempt on ``supply_drift``.
 
 
