@@ -858,6 +858,17 @@ Detector-supplied holder taken back
   of that circuit (7.0% and 5.3% at ff_hot). The detector-supplied holder is the second
   recorded attempt on both rows.
 
+Reference-fed channel taken back
+  The CI run of commit aaf568b, with the creeping holder and IT at +1200 ppm/K, met every
+  earlier row but ``model_match`` at ss_cold: the model read 299.1 and 258.5 mV against the
+  transistors' 287.4 and 246.2 mV, a 5.0% error, where the signed-off channel held 1.2%.
+  The amplitudes are about a third smaller than before, so the holder works lower on its
+  curve, and the model's holder fit did not follow it there. There was no time to refit it,
+  so this release keeps the signed-off oscillator with its vmid_ref / Rt tail. The
+  reference, the supply switch and the drift and standby benches stay. The oscillator's
+  short Rs strips, its boost share and its IT input are in the history (commit 19ce7a1)
+  and wait for a model that follows the smaller amplitudes.
+
 Known weaknesses
 ----------------
 

@@ -272,22 +272,20 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - The fake amplitude fell by 23.5% from ss_cold to ss_hot and by 26% from ff_cold to
        ff_hot, so a fake at 85 C read below a live finger at -20 C on the same part.
      - high
-     - The limiter's tail comes from ``romvik_ref`` (IT, its slope set by two mirror
-       widths), and the integrators' Rs is drawn as short strips with a boost share of the
-       tail, so the code frequencies hold within 1%. A holder whose follower is supplied only
-       while a sine is detected cancelled most of its offset's temperature move but let the
-       REST reading droop 1.18 mV over the read window at ff_hot, so it was taken back. The
-       move is 7.0% at ff_hot and stands open.
-     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads), open in
-       ``signoff/pending``; the ``osc_temp`` and ``holder_offset`` records (``make
-       drift-records``).
+     - A limiter tail from ``romvik_ref`` with a set slope, code frequencies that hold
+       within 1%, and a holder offset that cancels. Each was built and run, but the
+       channels that used them missed ``model_match`` or ``rest_window_drift``, so the
+       release keeps the signed-off oscillator and holder.
+     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot), open in
+       ``signoff/pending`` at 26.1% (tt); the attempts are in ``doc/design_notes.rst``.
    * - G2
      - The fake amplitude rose by 21.7% from 1.71 to 1.89 V, because VOSC followed VDD and
        the holder's offset doubled the relative change.
      - high
-     - IT from ``romvik_ref``, which moves by under 0.02% over the supply range.
-     - ``drift`` bench, row ``supply_drift`` (5.3% at ff_hot, open in ``signoff/pending``);
-       ``ref`` bench, rows ``ref_it_supply`` and ``ref_vbg_supply``.
+     - IT from ``romvik_ref``, which moves by under 0.02% over the supply range. Built
+       and judged alone, not wired in yet.
+     - ``ref`` bench, rows ``ref_it_supply`` and ``ref_vbg_supply``; ``drift`` bench, row
+       ``supply_drift``, open at 19.9% (tt).
    * - G3
      - With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot, almost all in the
        limiter's tail reference, which had no enable.
@@ -311,10 +309,10 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - The temperature budget booked each term at under 1% while the grid's share (-6%) and
        the holder's (-13%) stayed, and every term counts about 1.3 times in the amplitude.
      - high
-     - The grid term is taken out where it arises (code frequencies within 1%) and IT's
-       slope (+1200 ppm/K) takes what remains on average. The holder's offset is not removed
-       yet, and the process spread of the oscillator's amplitude slope leaves 7.0% at ff_hot.
-     - ``drift`` at tt, ss_cold and ff_hot with both loads (row ``temp_drift``).
+     - Grid term and holder offset taken out where they arise, IT's slope for the rest.
+       Tried (7.0%, and 2.6% with the detector-supplied holder at the worst of tt, ss_cold
+       and ff_hot), not released.
+     - ``drift`` (row ``temp_drift``, open).
    * - B2
      - A capacitive array on the hold node would share its charge with it.
      - high
@@ -329,9 +327,9 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
    * - B4
      - A supply-independent VOSC of 0.25 V clips the air load at 1.71 V with low passives.
      - medium
-     - VOSC of about 0.18 to 0.25 V over the corners, 0.19 V at most at ff_cold.
-     - ``osc.vosc_mv`` at every corner, ``air_swing_margin`` at every corner, and the crossing
-       run of the ripple bench at ff_cold and 1.71 V (``doc/crossings.rst``).
+     - VOSC at about 0.18 to 0.25 V from IT. Built in the reference-fed channel (air margin
+       164.7 mV at ff_cold and 1.71 V, ``doc/crossings.rst``), not released.
+     - ``air_swing_margin`` at every corner on the released channel.
    * - B5
      - The CPU budget was already spent, and extracting every leaf slows every bench.
      - medium

@@ -16,7 +16,7 @@ The coil sits in the feedback path of a type-II auto-balancing bridge whose virt
       -> SW, OSC_EN, HOLD_RST, DONE                           (+) vmid_ref
 ```
 
-The oscillator's amplitude is set by a limiter whose tail current IT comes from `romvik_ref`, a current-mode bandgap on the kit's vertical PNP, so the reading follows VDD far less than before (the drift bench moves it by 2.9 to 5.3% over 1.71 to 1.89 V, against the 3% of its row). IT's temperature slope (+1200 ppm/K) is set by the split of its PTAT and CTAT mirror outputs. The held amplitude then moves by 2.5% at tt and 1.7% at ss from -20 to 85 C, but by 7.0% at ff, which stays open. The integrators' Rs is drawn as short strips, whose heads the kit models without a temperature coefficient, and a small share of their tail rises with temperature, so the code frequencies hold within about 1%. With EN low every analog block runs from a supply switched off by an hvt header (`romvik_power`), and the part draws about 0.13 uA at ff and 85 C.
+With EN low every analog block and every logic buffer but EN's runs from a supply switched off by an hvt header (`romvik_power`), so the part draws 0.13 uA at ff and 85 C (`standby` bench, row `standby_current`). A supply-independent reference, `romvik_ref` (a current-mode bandgap on the kit's vertical PNP, with an output current IT whose temperature slope is set by two mirror widths and a flat VBG), is built and judged on its own bench but not yet wired into the oscillator: the channels that took their amplitude from it each missed a row that the signed-off channel meets (`doc/design_notes.rst`, "Drift of the held amplitude"). The held amplitude therefore still moves by about 25% over temperature and 20% over supply, and the rows `temp_drift` and `supply_drift` stand open.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices under `spice/`, the sequencer is synthesisable SystemVerilog in `rtl/`, and the benches are plain ngspice decks under `benches/`. The datasheet is `doc/datasheet.rst`.
 
@@ -47,7 +47,7 @@ START is ignored until EN has been high for ten clocks and while a sweep runs. E
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit per block: `romvik_power` (the analog supply switch), `romvik_bias`, `romvik_ref` (IT and VBG), `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
+| `spice/` | one subcircuit per block: `romvik_power` (the analog supply switch), `romvik_bias`, `romvik_ref` (IT and VBG, not wired in yet), `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
 | `layout/core.tcl` | Magic script that draws the four leaves of the core (`romvik_amp`, `romvik_resistors`, `romvik_peak`, `romvik_testload`) from the kit's device generators into `build/layout` |
 | `rtl/romvik_seq.sv` | the sequencer |
 | `model/` | the real-number SystemVerilog model (`romvik_model.sv`), its testbenches, the block decks and script of the `model` bench (`characterise.py`), and the parameter file at tt that the script generated |
@@ -65,7 +65,7 @@ The project needs `signoff`, the project's sign-off tool, together with ngspice 
 make layout        # draw the core's leaves into build/layout
 make layout-image  # doc/core_layout.png from the drawn leaves
 make sweep         # full sweeps at tt: held amplitudes of the air, fake and live loads
-make drift-records # code frequencies over temperature and supply, oscillator standby, the holder's offset (tt, ss_cold, ff_hot)
+make drift-records # the holder's offset over temperature and supply (tt, ss_cold, ff_hot)
 make flow          # the sequencer through the stock OpenROAD flow: slack and routing figures
 make model-params  # model/params_tt.txt from the model bench's block simulations at tt
 make model-records # records on the model (Rp, coils, mismatch spread) into doc/model_records.rst
