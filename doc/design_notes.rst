@@ -311,7 +311,8 @@ Frequency targeting
 
 Code frequencies falling with temperature
   Rs was one res_high_po strip, so the integrators' Gm fell with its +514 ppm/K and code 0
-  went from 16.22 to 15.57 MHz between ss_cold and ss_hot, most of a 6% code step. Rs is now
+  went from 16.22 to 15.57 MHz between ss_cold and ss_hot, most of a 6% code step. In the
+  reference-fed channel (not released, see below) Rs was
   19 strips of 0.5 um in series, and the kit models each strip's head without a temperature
   coefficient. That rests on the kit's head model and costs some matching, since the heads
   carry a 3.3% mismatch term each. Short strips alone still left code 0 falling by up to

@@ -290,8 +290,8 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot, almost all in the
        limiter's tail reference, which had no enable.
      - high
-     - That reference is gone, and every analog block and logic buffer but EN's runs from a
-       supply behind an hvt header switched by EN (``romvik_power``), because the wide lvt
+     - Every analog block and logic buffer but EN's runs from a supply behind an hvt header
+       switched by EN (``romvik_power``), which cuts that reference too, because the wide lvt
        and regular devices alone leak about 9 uA at ff_hot with their gates off.
      - ``standby`` bench, row ``standby_current`` at every corner.
    * - G4
