@@ -77,6 +77,8 @@ make test          # the tests: signoff run on every configuration in signoff/, 
 
 ## Results
 
+The table below is the last signed-off run, before the analog supply switch and the reference leaf were added. Those were run in fresh-clone CI runs of commits 533b2c8 and aaf568b (which also held a reference-fed oscillator, taken back): `standby_current` 0.00067, 8.2e-05, 0.127, 0.0014 and 0.00075 uA at tt, ss_cold, ff_hot, ss_hot and ff_cold, and every reference row met (VBG 853 to 855 mV, 17.8 to 24.2 ppm/K; IT 8.6 to 12.0 uA, under 0.02% over supply; schematic). The rows `temp_drift` and `supply_drift` stand open in `signoff/pending`.
+
 Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit ed7a5fe, on 8 cores, which took 24 minutes and ended in `SIGNOFF PASS` for every configuration. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the bias, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift` and `model_delta` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, and the mismatch rows are judged over ten fixed-seed samples at tt.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
