@@ -25,11 +25,11 @@ layout-image: layout
 sweep: rtl layout
 	signoff sim benches/records.toml main sweep_air --corner tt -j $(JOBS)
 
-# The holder's offset over temperature and supply, at the
+# Code frequencies over temperature and supply, standby and the holder's offset, at the
 # corners that the drift rows judge
 drift-records: rtl layout
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim benches/records.toml holder_offset --corner $$corner \
+		signoff sim benches/records.toml osc_temp osc_supply osc_standby holder_offset --corner $$corner \
 			--samples 0 -j $(JOBS) --out build/records/drift_$$corner || exit 1; \
 	done
 

@@ -31,7 +31,9 @@ xcodes sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw1
 * references, oscillator and Rref driver
 xbias vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
 xvmid vdd 0 en ib_vmid vmid_ref vmid romvik_vmid
-xosc vdd 0 ib_osc osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref osci oscq romvik_osc
+* tail current for the limiters
+xref vdd 0 en it vbg romvik_ref
+xosc vdd 0 ib_osc it osc_en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 vmid vmid_ref osci oscq romvik_osc
 xdrive vdd 0 ib_drv osci vmid vmid_ref drv romvik_drive
 cwire_drv drv 0 50f
 cwire_vmid_ref vmid_ref 0 30f

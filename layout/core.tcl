@@ -560,26 +560,32 @@ gds write romvik_testload
 
 # Peak holder
 # Sizes follow spice/romvik_peak.spice. MOSFETs are type, W per finger, L and fingers,
-# so W here is W/nf there. The five replica clamp sinks are one device of five fingers,
+# so W here is W/nf there. The two replica clamp sinks are one device of two fingers,
 # and the delay resistor is a row of equal strips in series.
 set peak_mos {
-    clamp          {nfet_01v8_lvt 20   0.15 1}
-    follow         {nfet_01v8_lvt 10   0.15 4}
-    rep_clamp      {nfet_01v8_lvt 20   0.15 5}
-    replica        {nfet_01v8_lvt 20   0.15 40}
+    clamp          {nfet_01v8_lvt 15   0.15 4}
+    follow         {nfet_01v8_lvt 10   0.15 8}
+    rep_clamp      {nfet_01v8_lvt 20   0.15 6}
+    replica        {nfet_01v8_lvt 8    0.15 14}
     clamp_diode    {nfet_01v8     1    4    1}
     clamp_sink     {nfet_01v8     1    4    1}
     bleed          {nfet_01v8     0.42 8    1}
     discharge      {nfet_01v8     2    1    1}
     reset          {nfet_01v8     1    0.15 1}
     freeze_pull    {nfet_01v8     1    0.15 1}
-    rep_clamp_sink {nfet_01v8     1    4    5}
-    rep_sink       {nfet_01v8     4.2  8    2}
+    rep_clamp_sink {nfet_01v8     1    4    2}
+    rep_sink       {nfet_01v8     1    4    1}
+    dref           {nfet_01v8_lvt 8    0.5  8}
+    dsink          {nfet_01v8     1    4    1}
+    detect         {nfet_01v8_lvt 4    0.5  1}
     bleed_diode    {nfet_01v8     12   1    8}
     diode          {pfet_01v8     4    1    4}
     clamp_ref      {pfet_01v8     0.84 2    1}
     bleed_ref      {pfet_01v8     0.42 8    1}
     freeze_top     {pfet_01v8     4    0.15 1}
+    supply         {pfet_01v8     4    0.5  1}
+    pull           {pfet_01v8     0.42 8    1}
+    det_freeze     {nfet_01v8     0.42 0.15 1}
 }
 set peak_mim {couple 31.6 hold 27.4 rep 22.4 delay 31.6}
 set delay_w 0.35
@@ -719,7 +725,7 @@ proc riser {x y1 y2} {
 # Lanes: one metal2 track per net between the DNW row and the device row.
 # The lowest lane must stay above the bleed diode's drain track, so the top lane
 # starts just under the DNW row's p-wells.
-set lane_nets {VSS x clamp_top xrep rep VPEAK connect discharge FREEZE nbleed nclamp IB VDD}
+set lane_nets {VSS x clamp_top xrep rep VPEAK fd det sref connect discharge FREEZE nbleed nclamp IB VDD}
 set lane_top -12.0
 foreach net $lane_nets {
     set lane_y($net) [expr {$lane_top - 0.8*[lsearch $lane_nets $net]}]
@@ -783,7 +789,7 @@ proc island_x {previous name} {
 }
 
 island clamp 0 0
-island follow [island_x clamp follow]
+island follow [island_x clamp follow] 0
 island rep_clamp [island_x follow rep_clamp]
 island replica [island_x rep_clamp replica]
 
@@ -808,18 +814,26 @@ rect m2 [expr {$replica_top - 0.13}] [expr {$xrep_y - 0.2}] [expr {$replica_top 
 via via1 $replica_top [g replica gate]
 gate_join replica [lindex [g replica top_gates] [expr {[llength [g replica top_gates]]/2}]]
 gate_join rep_clamp [lindex [g rep_clamp top_gates] 0]
+gate_join clamp [lindex [g clamp bottom_gates] end]
 
 # clamp_top: clamp drain sideways to the well edge, then down to its lane
-set clamp_drain [lindex [columns clamp 1] 0]
-set clamp_top_x [lindex [g clamp well] 1]
-set clamp_top_y -6.0
-via via1 $clamp_drain $clamp_top_y
-rect m2 [expr {$clamp_drain - 0.13}] [expr {$clamp_top_y - 0.2}] [expr {$clamp_top_x + 0.13}] [expr {$clamp_top_y + 0.2}]
-via via2 $clamp_top_x $clamp_top_y
-riser $clamp_top_x $clamp_top_y [lane clamp_top $clamp_top_x]
+proc drain_out {name net y} {
+    set drains [columns $name 1]
+    set edge [lindex [g $name well] 1]
+    foreach column $drains {
+        via via1 $column $y
+    }
+    rect m2 [expr {[lindex $drains 0] - 0.13}] [expr {$y - 0.2}] [expr {$edge + 0.13}] [expr {$y + 0.2}]
+    via via2 $edge $y
+    riser $edge $y [lane $net $edge]
+}
+drain_out clamp clamp_top -6.0
+
+# fd: follower drains to the supply switch, under the VDD track
+drain_out follow fd -4.0
 
 # VMID above the row, to the clamp and its replica
-set vmid_y [expr {[lindex [g replica extent] 3] + $well_margin + 1.5}]
+set vmid_y [expr {max([lindex [g replica extent] 3], [lindex [g rep_clamp extent] 3], [lindex [g clamp extent] 3]) + $well_margin + 1.5}]
 set clamp_gate [lindex [g clamp top_gates] 0]
 set rep_clamp_gate [lindex [g rep_clamp top_gates] end]
 foreach {x y} [list $clamp_gate [g clamp gate] $rep_clamp_gate [g rep_clamp gate]] {
@@ -843,7 +857,7 @@ riser $vdd_x -2 [lane VDD $vdd_x]
 # Ring bottoms line up, so one rail under the row takes every ring: VSS under the
 # NMOS and VDD under the PMOS. Gates rise on metal1 to their lanes and drains on
 # metal3.
-set row_bottom -36.385
+set row_bottom -38.785
 set rail_y [expr {$row_bottom + 0.3}]
 proc row_device {name x {source ""}} {
     global peak_mos peak_extent row_bottom rail_y
@@ -865,9 +879,11 @@ proc row_device {name x {source ""}} {
         via via1 $side $rail_y
     }
     if {$source ne ""} {
-        set column [lindex $sources 0]
+        set column [lindex $sources end]
         set aside [expr {[g $name left] - 0.6}]
-        via via1 $column $low
+        foreach x $sources {
+            via via1 $x $low
+        }
         rect m2 [expr {$aside - 0.14}] [expr {$low - 0.2}] [expr {$column + 0.13}] [expr {$low + 0.2}]
         via via2 $aside $low
         riser $aside $low [lane $source $aside]
@@ -903,12 +919,18 @@ set row_devices {
     bleed          VPEAK   nbleed    {}
     discharge      VPEAK   discharge {}
     reset          VPEAK   connect   rep
-    rep_sink       rep     nbleed    {}
+    rep_sink       rep     nclamp    {}
+    dsink          sref    nclamp    {}
+    detect         det     x         sref
+    det_freeze     det     FREEZE    {}
+    dref           VDD     xrep      sref
     bleed_diode    nbleed  nbleed    {}
     diode          IB      IB        {}
     clamp_ref      nclamp  IB        {}
     bleed_ref      nbleed  IB        {}
     freeze_top     clamp_top FREEZE  {}
+    supply         fd      det       {}
+    pull           det     IB        {}
 }
 foreach {name drain gate source} $row_devices {
     if {[string match pfet* [lindex [dict get $peak_mos $name] 0]] && ![info exists pmos_left]} {
@@ -1067,7 +1089,7 @@ proc plate_drop {name x} {
 
 # coupling capacitor over the clamp
 lassign $peak_extent(ccouple) x1 y1 x2 y2
-set couple_x [expr {$x_column - ($x2 - $x1)/2 + 2.3}]
+set couple_x [expr {2.06 - ($x2 - $x1)/2}]
 mim couple $couple_x
 via via2 $x_column 2
 riser $x_column [expr {$mim_y + 1.0}] [lane x $x_column]
@@ -1096,7 +1118,7 @@ plate_drop rep $rep_drop
 rect m4 [expr {$xrep_column - 0.3}] [expr {$route_y - 0.3}] [expr {$rep_drop + 0.3}] [expr {$route_y + 0.3}]
 rect m4 [expr {$xrep_column - 0.3}] 2.0 [expr {$xrep_column + 0.3}] $route_y
 stack $xrep_column 2 4
-set rep_vss [expr {[lindex [g replica well] 1] + 2.0}]
+set rep_vss [expr {max([lindex [g replica well] 1] + 2.0, [lindex [dict get $geo crep] 2] - 0.6)}]
 riser $rep_vss [expr {$mim_y + 1.0}] [lane VSS $rep_vss]
 
 # delay resistor strips left of the coupling capacitor, then the delay capacitor

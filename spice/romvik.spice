@@ -38,9 +38,10 @@ Xbuf_sw22 SW22 sw_buf22 vdda VSS romvik_dbuf
 * references
 Xbias vdda VSS en_buf ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
 Xvmid vdda VSS en_buf ib_vmid vmid_ref vmid romvik_vmid
+Xref vdda VSS en_buf it_osc vbg romvik_ref
 
 * oscillator and Rref driver
-Xosc vdda VSS ib_osc osc_en_buf sw_buf0 sw_buf1 sw_buf2 sw_buf3 sw_buf4 sw_buf5 sw_buf6 sw_buf7 sw_buf8 sw_buf9 sw_buf10 sw_buf11 sw_buf12 sw_buf13 sw_buf14 sw_buf15 sw_buf16 sw_buf17 sw_buf18 sw_buf19 sw_buf20 sw_buf21 sw_buf22 vmid vmid_ref osci oscq romvik_osc
+Xosc vdda VSS ib_osc it_osc osc_en_buf sw_buf0 sw_buf1 sw_buf2 sw_buf3 sw_buf4 sw_buf5 sw_buf6 sw_buf7 sw_buf8 sw_buf9 sw_buf10 sw_buf11 sw_buf12 sw_buf13 sw_buf14 sw_buf15 sw_buf16 sw_buf17 sw_buf18 sw_buf19 sw_buf20 sw_buf21 sw_buf22 vmid vmid_ref osci oscq romvik_osc
 Xdrive vdda VSS ib_drv osci vmid vmid_ref drv romvik_drive
 
 * core

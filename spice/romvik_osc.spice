@@ -12,21 +12,50 @@ cwire plate VSS 6f
 
 * Degenerated integrator, output current (INP - INN) / (Rs/2 + 1/gm)
 * INP and INN are gates, OUT is the mirror output
-.subckt romvik_osc_integ VDD VSS INP INN OUT NBIAS PCAS
+.subckt romvik_osc_integ VDD VSS INP INN OUT NBIAS NBOOST PCAS
 * Cascoded mirror: its output conductance is loss on the tank, and without
-* the cascode the drain mismatch puts 50 mV of offset on the node.
+* the cascode the drain mismatch puts 50 mV of offset on the node. The
+* cascodes are regular threshold, so that with the bias off (gate at VDD)
+* they stop the lvt mirror's leakage into the node.
 xpd c1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpcd d1 PCAS c1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpcd d1 PCAS c1 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpo c2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpco OUT PCAS c2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpco OUT PCAS c2 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * input pair, L=0.5 against DIBL offset, same density as the bias replica
 xn1 d1 INP s1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xn2 OUT INN s2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* Rs sets Gm: gm Rs is 13 at tt and 15 at ss_cold
-xrs s1 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=32
-* split tails, 1:8 of the 10 uA diode
-xt1 s1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xt2 s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Rs sets Gm. It is drawn as 19 minimum-length strips in series because the
+* kit models each strip's head (about 221 Ohm at w=1.41) with no temperature
+* coefficient and only the body with +514 ppm/K, so Rs moves by about 230 ppm/K
+* instead of 514. The figure rests on that head model. The heads also carry
+* their own mismatch term, which the series of 19 averages down.
+xrs1 s1 rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs4 rs3 rs4 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs6 rs5 rs6 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs7 rs6 rs7 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs9 rs8 rs9 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs10 rs9 rs10 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs12 rs11 rs12 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs13 rs12 rs13 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs14 rs13 rs14 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs15 rs14 rs15 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs16 rs15 rs16 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs17 rs16 rs17 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs18 rs17 rs18 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrs19 rs18 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+* Split tails, 1:6.4 of the 10 uA diode, plus a boost share from the lvt
+* diode. The boost share rises about 9000 ppm/K against 2400 for the bias,
+* which lifts the tails' slope so that the falling 1/gm offsets what is
+* left of Rs's slope. It is about 15% of each tail at every corner.
+xt1 s1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xt2 s2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xb1 s1 NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb2 s2 NBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends romvik_osc_integ
 
 * Limiting negative conductance on NODE, output current +-It. The sense gate
@@ -38,9 +67,9 @@ xcc NODE sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrb sense REF VSS sky130_fd_pr__res_high_po w=0.35 l=804
 * cascoded mirror, against the offset from unequal drains
 xpd c1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcd d1 PCAS c1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpcd d1 PCAS c1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpo c2 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpco NODE PCAS c2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpco NODE PCAS c2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Equal bleeds keep the mirror on while the pair is switched over, so its
 * gates need not recharge from cut-off each half period.
 xbd d1 BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
@@ -48,23 +77,27 @@ xbo NODE BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58
 * weak inversion, so the pair limits within about 70 mV
 xn1 d1 sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xn2 NODE REF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsw tail EN sink VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail, twice the V/I reference
+xsw tail EN sink VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail, 2.79 IT
 xt sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends romvik_osc_limit
 
-.subckt romvik_osc VDD VSS IB OSC_EN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 VMID VMID_REF OUTI OUTQ
+.subckt romvik_osc VDD VSS IB IT OSC_EN SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 VMID VMID_REF OUTI OUTQ
 
-* bias input and mirror
-xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm2 vb IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm3 vitail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA diode, 1:8 into the integrator tails
+* Bias input and mirror, regular threshold. With the bias off IB floats to
+* VDD, and the off-current of an lvt mirror (15 nA at ff_hot) came back 36
+* times larger from the integrator and limiter tails.
+xpib IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpm1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpm2 vb IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA diode, 1:6.4 into the integrator tails
 xnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA into an lvt diode for the tails' boost share
+xpm3 nboost IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbb nboost nboost VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode gate from a narrow diode at 10 uA
 xncb pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcb pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate bias for the integrators: replica of an input device at 1.33 uA/um on
 * 40k, so the input sources sit near 0.4 V whatever the threshold.
@@ -80,8 +113,8 @@ xccq OUTQ gq sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbq gq vb VSS sky130_fd_pr__res_high_po w=0.35 l=804
 
 * integrators: Q follows +I, I follows -Q
-xintq VDD VSS gi vb OUTQ nbias pcas romvik_osc_integ
-xinti VDD VSS vb gq OUTI nbias pcas romvik_osc_integ
+xintq VDD VSS gi vb OUTQ nbias nboost pcas romvik_osc_integ
+xinti VDD VSS vb gq OUTI nbias nboost pcas romvik_osc_integ
 
 * reference and switched capacitors
 xcri OUTI VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
@@ -141,24 +174,17 @@ xrli OUTI VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrlq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
 xrdq OUTQ VMID VSS sky130_fd_pr__res_high_po w=1.41 l=172.5
 
-* Limiter tail reference: (VDD - VMID_REF) forced across Rt, i.e. vmid_ref / Rt
-xrt VDD vix VSS sky130_fd_pr__res_high_po w=1.41 l=214
-* long pair: its drains sit up to 0.5 V apart
-xpa vioa VMID_REF vitail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb vio vix vitail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xna vioa vioa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbo vio vioa VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcvi vio VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* Rt leaves only 0.85 V for Mt and the diode at ss_cold: wide, low threshold,
-* and its own well tied to the source to drop the body effect
-xpt nlim vio vix vix sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* L=3 keeps the 1:2 ratio while the limiter tails sit 0.3 V lower
-xnl nlim nlim nlims VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Limiter tail reference from IT. The diode and its always-on switch are
+* 1/2.79 of each limiter tail and its switch, which sets VOSC near 0.215 V
+* at tt with IT = 10 uA.
+xnl IT IT nlims VSS sky130_fd_pr__nfet_01v8_lvt w=43 l=3 ad=12.47 as=12.47 pd=86.58 ps=86.58
+xnls nlims VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=1.25 as=1.25 pd=9.18 ps=9.18
+* estimated wire load: IT routing from the reference
+cwire_it IT VSS 20f
 
 * limiters, gated by OSC_EN
-xlimi VDD VSS OUTI VMID_REF nlim nbias pcas en romvik_osc_limit
-xlimq VDD VSS OUTQ VMID_REF nlim nbias pcas en romvik_osc_limit
+xlimi VDD VSS OUTI VMID_REF IT nbias pcas en romvik_osc_limit
+xlimq VDD VSS OUTQ VMID_REF IT nbias pcas en romvik_osc_limit
 
 * enable buffer
 xpe1 enb OSC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -99,9 +99,9 @@ XMoffp vp en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 XMoffc vc en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* IT outputs, 10 uA at +1200 ppm/K (tt, 27 C); the split sets the slope
-XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=90.8 L=6 ad=26.33 as=26.33 pd=182.18 ps=182.18
-XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=40.1 L=6 ad=11.63 as=11.63 pd=80.78 ps=80.78
+* IT outputs, about 10 uA at +670 ppm/K (tt, 27 C); the split sets the slope
+XMtp IT vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=78.5 L=6 ad=22.76 as=22.76 pd=157.58 ps=157.58
+XMtc IT vc vddf vddf sky130_fd_pr__pfet_01v8_lvt W=53.3 L=6 ad=15.46 as=15.46 pd=107.18 ps=107.18
 
 * VBG outputs, 0.855 V
 XMbp VBG vp vddf vddf sky130_fd_pr__pfet_01v8_lvt W=14 L=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
