@@ -262,7 +262,7 @@ After the reference and the detector-supplied holder
 Once VOSC came from the reference it no longer rose with VDD, so the air load at 1.71 V with
 low passives became the swing's binding case. The ripple bench at ff transistors, -20 C,
 1.71 V and low passives (``signoff sim signoff/romvik.toml ripple --corner ff_cold --at
-vdd=1.71 --samples 0``, commit 179ae31's circuit with the detector-supplied holder that was later taken back, extracted core, the rest schematic) gives
+vdd=1.71 --samples 0``, commit 179ae31's circuit, extracted core, the rest schematic) gives
 an air swing of 385.1 mV and a margin of 164.7 mV against the 0.55 V allowed, and a ripple
 shift of 0.042 mV. The smallest fake-to-live step of the full sweep is at ss_hot: the main
 bench there gives 37.8 mV (``signoff sim signoff/romvik.toml main --corner ss_hot

@@ -596,20 +596,51 @@ The drawn leaves (``make layout-image``).
 Drift and calibration
 ---------------------
 
-The held amplitude is ``A = H (4/pi) It Rloss Rp / Rref - D``, with H the holder's gain and
-D its offset. In this release It is still vmid_ref / Rt, so the amplitude follows VDD, and
-D grows with temperature. The ``drift`` bench runs one part at its corner's process and
-passives, the three-code detect with both loads at -20 and 85 C and then at 1.71 and 1.89 V
-at 27 C. At tt it gives -24.8% (fake) and -26.1% (live) over temperature and +19.6% and
-+19.9% over supply (``signoff sim signoff/romvik.toml drift --corner tt --samples 0`` on
-commit 1548894, extracted core, the rest schematic). A fixed threshold therefore does not
-tell live from fake over the whole range, and the rows ``temp_drift`` and ``supply_drift``
-stand open. The reference ``romvik_ref`` that is to set It is built and judged on its own
-bench (IT within 0.02% over supply, VBG within 25 ppm/K).
+The held amplitude is ``A = H (4/pi) IT Rloss Rp / Rref - D``, with H the holder's gain
+and D its offset. IT comes from ``romvik_ref``, a current-mode bandgap on the kit's
+vertical PNP, as the sum of a PTAT and a CTAT mirror output. Their split sets IT's slope
+(+670 ppm/K), which makes up for Rref's +396 ppm/K and what is left of the holder's and the
+oscillator's slopes. The code frequencies hold within 1% over temperature, so the coil's
+resonance stays at one phase of the code grid. The holder's follower is supplied only while
+a sine is detected, so the REST reading is its preset and no longer creeps with
+temperature.
 
-A one-point calibration at production test takes out what process leaves once the
-temperature and supply terms are gone. With TEST low and no coil, a precision resistor Rcal
-of 1.8 kOhm (0.1%) is placed across DUT_IN and DUT_OUT, and a REST sweep and a normal sweep
+The ``drift`` bench runs one part at its corner's process and passives: the three-code
+detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 1.89 V at
+27 C. A move is the difference of the two ends over their mean.
+
+.. list-table:: Held amplitude's move, ``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit 179ae31 (extracted core leaves, the rest schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Fake, -20 to 85 C (%)
+     - Live, -20 to 85 C (%)
+     - Fake, 1.71 to 1.89 V (%)
+     - Live, 1.71 to 1.89 V (%)
+   * - tt
+     - +1.33
+     - +1.59
+     - +2.71
+     - +2.66
+   * - ss (1.71 V, passives high)
+     - +1.77
+     - +2.57
+     - +2.30
+     - +2.20
+   * - ff (1.89 V, passives low)
+     - -2.54
+     - -2.12
+     - +3.92
+     - +3.98
+
+The temperature move is within the 3% of the project's row ``temp_drift`` at every judged
+corner. The supply move misses the 3% of ``supply_drift`` at ff, which stands open in
+``signoff/pending``: VOSC and the code frequencies still follow VDD inside the oscillator.
+
+Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain
+(about 0.41 to 0.51 V for the fake load over the corners). A one-point calibration at
+production test takes it out. With TEST low and no coil, a precision resistor Rcal of
+1.8 kOhm (0.1%) is placed across DUT_IN and DUT_OUT, and a REST sweep and a normal sweep
 are run as usual. The bridge then sees a flat load, so every code gives the same swing and
 the reading A_cal does not depend on the code grid. The CPU stores A_cal and sets its
 threshold as ``TH = k A_cal``, with k the ratio of a live finger's amplitude to A_cal found

@@ -281,6 +281,23 @@ Detector too slow or too weak
   made no difference and was dropped. These runs were scratch copies of the holder on the
   ``holder_offset`` deck, schematic.
 
+REST reading drooped at ff_hot through the follower's drain
+  In the CI run of commit 533b2c8 the REST reading at ff_hot drooped by 1.18 mV over the
+  read window, against the 1 mV of ``rest_window_drift``, while the normal reading drooped
+  by 0.60 mV. A scratch deck of the extracted holder alone at ff_hot (reset, no sine,
+  FREEZE at 6 us) gave the same 1.18 mV from 8 to 16 us, with the bleed at 0.20 nA and
+  every channel current on VPEAK under 4 pA. The follower's drain fd was at 0.50 V under a
+  0.69 V hold node: with the supply switch off it floated, and when FREEZE pulled x from
+  its rest level to VSS the follower's gate-drain capacitance took fd down with it. The
+  drain-body junction, whose body is the hold node, was then forward-biased by some
+  0.19 V and charged fd from VPEAK at about 0.35 nA. A switch that preset fd to the
+  replica's level during the reset did not help, since the drop comes at FREEZE. Now
+  FREEZE also pulls det low (an NMOS of 0.42/0.15), so the supply switch holds fd at VDD
+  between sweeps, where the follower, its gate at VSS, stays off. The scratch deck then
+  reads 0.49 mV, the bleed alone, and the main bench at ff_hot 0.49 mV (``signoff sim
+  signoff/romvik.toml main --corner ff_hot --samples 0`` on commit ab04a7b, extracted core
+  leaves, the rest schematic).
+
 Oscillator
 ----------
 
@@ -849,26 +866,33 @@ The detector-supplied holder moved the balance
   PTAT and CTAT outputs) gave +1.3 and +1.6% at tt, +1.8 and +2.6% at ss_cold and
   -2.5 and -2.1% at ff_hot, and a supply move of 2.7, 2.3 and 3.9 to 4.0%.
 
-Detector-supplied holder taken back
+Detector-supplied holder taken back, then mended
   In the CI run of commit 533b2c8 the main bench's REST reading at ff_hot drooped by
-  1.18 mV between 2 and 10 us after DONE, against the 1 mV of ``rest_window_drift``, while
-  the normal reading drooped by 0.60 mV. With the follower's drain switched off, its REST
-  reading sits at the preset, 0.69 V, and something leaks that level down twice as fast as
-  the bleed alone at 85 C. It was not traced in time, so the creeping holder and IT at
-  +1200 ppm/K are back, and ``temp_drift`` and ``supply_drift`` stand open with the figures
-  of that circuit (7.0% and 5.3% at ff_hot). The detector-supplied holder is the second
-  recorded attempt on both rows.
+  1.18 mV between 2 and 10 us after DONE, against the 1 mV of ``rest_window_drift``. It was
+  not traced in that session, so the creeping holder and IT at +1200 ppm/K came back
+  (commit aaf568b). Its cause, the follower's floating drain, and its fix are in the
+  holder's entry "REST reading drooped at ff_hot through the follower's drain" above.
 
-Reference-fed channel taken back
+Reference-fed channel with the creeping holder
   The CI run of commit aaf568b, with the creeping holder and IT at +1200 ppm/K, met every
   earlier row but ``model_match`` at ss_cold: the model read 299.1 and 258.5 mV against the
   transistors' 287.4 and 246.2 mV, a 5.0% error, where the signed-off channel held 1.2%.
   The amplitudes are about a third smaller than before, so the holder works lower on its
-  curve, and the model's holder fit did not follow it there. There was no time to refit it,
-  so this release keeps the signed-off oscillator with its vmid_ref / Rt tail. The
-  reference, the supply switch and the drift and standby benches stay. The oscillator's
-  short Rs strips, its boost share and its IT input are in the history (commit 19ce7a1)
-  and wait for a model that follows the smaller amplitudes.
+  curve, and the model's holder fit did not follow it there. That release (commit 30f10cd)
+  kept the signed-off oscillator with its vmid_ref / Rt tail.
+
+The release
+  Commit ab04a7b brings back the reference-fed oscillator and the detector-supplied holder
+  of commit 533b2c8, with IT at +670 ppm/K, and adds the FREEZE pull-down on det. The
+  temperature move is the one in the table above, within ``temp_drift``. The supply move is
+  within ``supply_drift`` at tt and ss_cold and 3.98% at ff_hot, which stays open in
+  ``signoff/pending`` after four recorded attempts (the three above and this one, which
+  does not change it): VOSC and the code frequencies still follow VDD inside the
+  oscillator, through the lvt mirrors in triode, the bias current's own 3.5% move and the
+  Rref driver's loop gain (see the oscillator's entry "VOSC and the code frequencies
+  followed the supply"). The supply rework that took the first two out reached 3.16% at
+  ff_hot but moved the temperature balance to 3.56% and failed the vmid bench's operating
+  point at ss_cold.
 
 Known weaknesses
 ----------------

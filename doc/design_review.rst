@@ -198,12 +198,11 @@ the last column says which were.
        at DONE, so it depends on the clock period and the sweep length, and the
        three-step detect bench reads other amplitudes than the full sweep.
      - high
-     - Not changed. The specification fixes CLK at 1 MHz and the sweep at 24 codes, and
-       the datasheet says that amplitudes hold only for that sweep.
-     - ``main`` reads the full sweep at every corner (``sweep_delta``,
-       ``rest_window_drift``). The model bench takes the holder's preset and its creep
-       with the oscillator stopped from the holder's block simulation at each corner, so
-       the model's REST reading follows the sweep's own timing. A REST run at other clock
+     - The follower's drain is supplied only while a detector sees crests on x, so with
+       the oscillator stopped the REST reading is the preset and does not creep.
+     - ``holder_offset`` (offset against twice the input over temperature and supply),
+       ``main`` over the full sweep (``sweep_delta``, ``rest_window_drift``). The model
+       bench still fits an attack law to the REST reading. A REST run at other clock
        rates is not built.
    * - H3
      - While frozen, the 2 pF coupling capacitor hangs from DUT_OUT to VSS through the
@@ -272,26 +271,31 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - The fake amplitude fell by 23.5% from ss_cold to ss_hot and by 26% from ff_cold to
        ff_hot, so a fake at 85 C read below a live finger at -20 C on the same part.
      - high
-     - A limiter tail from ``romvik_ref`` with a set slope, code frequencies that hold
-       within 1%, and a holder offset that cancels. Each was built and run, but the
-       channels that used them missed ``model_match`` or ``rest_window_drift``, so the
-       release keeps the signed-off oscillator and holder.
-     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot), open in
-       ``signoff/pending`` at 26.1% (tt); the attempts are in ``doc/design_notes.rst``.
+     - The limiter's tail comes from ``romvik_ref`` (IT, its slope set by two mirror
+       widths); the integrators' Rs is drawn as short strips with a boost share of the tail,
+       so the code frequencies hold within 1%; the holder's follower is supplied only while a
+       sine is detected, so the REST reading is the preset and no longer creeps, and FREEZE
+       holds the follower's drain at VDD so that the REST reading droops by the bleed alone.
+     - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads); ``main``, row
+       ``rest_window_drift`` at every corner; the
+       ``osc_temp`` bench for the code frequencies; the ``holder_offset`` bench for the
+       holder's offset over temperature.
    * - G2
      - The fake amplitude rose by 21.7% from 1.71 to 1.89 V, because VOSC followed VDD and
        the holder's offset doubled the relative change.
      - high
-     - IT from ``romvik_ref``, which moves by under 0.02% over the supply range. Built
-       and judged alone, not wired in yet.
-     - ``ref`` bench, rows ``ref_it_supply`` and ``ref_vbg_supply``; ``drift`` bench, row
-       ``supply_drift``, open at 19.9% (tt).
+     - IT from ``romvik_ref``, which moves by under 0.02% over the supply range. VOSC and
+       the code frequencies still follow VDD inside the oscillator, so the move is within
+       3% at tt and ss_cold but not at ff_hot.
+     - ``drift`` bench, row ``supply_drift``, open in ``signoff/pending`` at ff_hot with its
+       attempts; ``osc_supply`` (records configuration) for VOSC and the code frequencies;
+       ``ref`` bench, rows ``ref_it_supply`` and ``ref_vbg_supply``.
    * - G3
      - With EN low the part drew 25.0 uA at tt and 40.3 uA at ff_hot, almost all in the
        limiter's tail reference, which had no enable.
      - high
-     - Every analog block and logic buffer but EN's runs from a supply behind an hvt header
-       switched by EN (``romvik_power``), which cuts that reference too, because the wide lvt
+     - That reference is gone, and every analog block and logic buffer but EN's runs from a
+       supply behind an hvt header switched by EN (``romvik_power``), because the wide lvt
        and regular devices alone leak about 9 uA at ff_hot with their gates off.
      - ``standby`` bench, row ``standby_current`` at every corner.
    * - G4
@@ -309,10 +313,10 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - The temperature budget booked each term at under 1% while the grid's share (-6%) and
        the holder's (-13%) stayed, and every term counts about 1.3 times in the amplitude.
      - high
-     - Grid term and holder offset taken out where they arise, IT's slope for the rest.
-       Tried (7.0%, and 2.6% with the detector-supplied holder at the worst of tt, ss_cold
-       and ff_hot), not released.
-     - ``drift`` (row ``temp_drift``, open).
+     - The grid term and the holder's offset are taken out where they arise (code
+       frequencies within 1%, a REST reading that no longer creeps), and IT's slope
+       (+670 ppm/K) takes what remains.
+     - ``drift`` at tt, ss_cold and ff_hot with both loads (row ``temp_drift``).
    * - B2
      - A capacitive array on the hold node would share its charge with it.
      - high
@@ -327,9 +331,9 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
    * - B4
      - A supply-independent VOSC of 0.25 V clips the air load at 1.71 V with low passives.
      - medium
-     - VOSC at about 0.18 to 0.25 V from IT. Built in the reference-fed channel (air margin
-       164.7 mV at ff_cold and 1.71 V, ``doc/crossings.rst``), not released.
-     - ``air_swing_margin`` at every corner on the released channel.
+     - VOSC of about 0.18 to 0.25 V over the corners, 0.19 V at most at ff_cold.
+     - ``osc.vosc_mv`` at every corner, ``air_swing_margin`` at every corner, and the crossing
+       run of the ripple bench at ff_cold and 1.71 V (``doc/crossings.rst``).
    * - B5
      - The CPU budget was already spent, and extracting every leaf slows every bench.
      - medium
