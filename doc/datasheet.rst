@@ -69,7 +69,7 @@ window.
 
 .. image:: sweep_tt.png
 
-The plot shows VPEAK of the main bench at tt in the CI run of commit ed7a5fe (extracted
+The plot shows VPEAK of the main bench at tt in the CI run of commit 2d41b2d (extracted
 core leaves, the rest schematic; drawn by ``make plots PLOTS=sweep
 PLOT_SWEEP=build/signoff/romvik/spec/main/tt/sweep.txt`` from that run): the REST sweep from
 13.5 us, its DONE at 38.5 us, and the normal sweep from 49.5 us with the fake and the live
@@ -148,16 +148,18 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
-test``) in a fresh clone of commit ed7a5fe, which ended in ``SIGNOFF PASS``, at the five
-judged corners listed under Operating conditions. A bench that holds the core simulates the
+test``) in a fresh clone of commit 2d41b2d, which ended in ``SIGNOFF PASS`` for the four
+leaf configurations and ``SIGNOFF OPEN`` for ``romvik``, whose only failing row,
+``supply_drift`` at ff_hot, stands in ``signoff/pending``, at the five judged corners
+listed under Operating conditions. A bench that holds the core simulates the
 bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted
 layouts (capacitance only) and the other blocks from the schematic with estimated wire
 loads; the source column says which. The ``model`` rows come from the real-number model,
 the ``seq`` rows from logic simulation in Icarus and the ``flow`` rows from the routed
 layout of the stock OpenROAD flow. The table is written by ``tclsh doc/results.tcl
 build/signoff/romvik/spec/values.csv rst``. Supply current and ``sweep_delta_typical`` are
-bounded at tt only, the logic and flow rows are judged once, and the mismatch rows are
-judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
+bounded at tt only, the logic and flow rows are judged once, the mismatch rows are
+judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot. The limits of ``air_swing_margin``,
 ``midway_delta``, ``fake_live_delta_samples``, ``bias_en_high``, ``bias_dip``,
 ``holder_efficiency``, ``rest_window_drift`` and ``model_delta`` are the project's own.
 
@@ -177,71 +179,71 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - sweep_low_end
      - osc.f_low_mhz
      - at most 7.0 MHz
-     - 5.07
+     - 5.11
+     - 3.98
+     - 6.65
      - 4.01
-     - 6.52
-     - 3.87
-     - 6.79
+     - 6.65
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - sweep_high_end
      - osc.f_high_mhz
      - at least 14.0 MHz
-     - 19.94
-     - 16.22
-     - 24.62
-     - 15.57
-     - 26.00
+     - 19.86
+     - 16.08
+     - 24.92
+     - 16.03
+     - 24.98
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bridge_pm_air
      - loop.pm_air_deg
      - at least 50.0 deg
-     - 74.14
-     - 78.32
-     - 72.11
-     - 75.11
-     - 73.35
+     - 73.83
+     - 78.09
+     - 71.88
+     - 74.81
+     - 73.04
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bridge_pm_fake
      - loop.pm_fake_deg
      - at least 50.0 deg
-     - 74.14
-     - 78.32
-     - 72.11
-     - 75.11
-     - 73.35
+     - 73.83
+     - 78.09
+     - 71.88
+     - 74.81
+     - 73.04
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bridge_pm_live
      - loop.pm_live_deg
      - at least 50.0 deg
-     - 74.14
-     - 78.31
-     - 72.11
-     - 75.11
-     - 73.35
+     - 73.83
+     - 78.09
+     - 71.87
+     - 74.81
+     - 73.19
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - fake_live_delta
      - detect.delta_mv
      - at least 25.0 mV
-     - 61.23
-     - 57.19
-     - 59.27
-     - 48.25
-     - 73.79
+     - 43.63
+     - 41.07
+     - 44.39
+     - 38.73
+     - 47.55
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - ripple_shift
      - ripple.shift_mv
      - at most 10.0 mV
-     - 0.075
-     - 0.244
-     - 0.090
-     - 0.032
-     - 0.150
+     - 0.024
+     - 0.027
+     - 0.060
+     - 0.002
+     - 0.051
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bias_settle
@@ -267,27 +269,27 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - vmid_pm
      - vmid.pm_deg
      - at least 50.0 deg
-     - 74.07
-     - 85.45
-     - 67.56
-     - 80.90
-     - 71.91
+     - 74.51
+     - 85.64
+     - 68.69
+     - 81.17
+     - 72.61
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - drive_pm
      - drive.pm_deg
      - at least 50.0 deg
-     - 75.73
-     - 78.30
-     - 73.61
-     - 77.46
-     - 73.64
+     - 75.71
+     - 78.28
+     - 73.32
+     - 77.45
+     - 73.63
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - supply_current
      - main.idd_ma
      - at most 3.0 mA
-     - 1.65
+     - 1.61
      - 
      - 
      - 
@@ -297,17 +299,17 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - test_ratio
      - testmode.ratio
      - 1.125 to 1.375
-     - 1.30
-     - 1.29
-     - 1.31
-     - 1.33
-     - 1.29
+     - 1.24
+     - 1.24
+     - 1.22
+     - 1.24
+     - 1.23
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - sweep_delta_typical
      - main.delta_mv
      - at least 25.0 mV
-     - 61.14
+     - 42.57
      - 
      - 
      - 
@@ -317,27 +319,27 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - sweep_delta
      - main.delta_mv
      - at least 25.0 mV
-     - 61.14
-     - 57.74
-     - 57.70
-     - 44.84
-     - 73.30
+     - 42.57
+     - 40.90
+     - 40.19
+     - 37.66
+     - 45.38
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_match
      - model.amp_error_pct
      - at most 3.0 %
-     - 1.21
-     - 1.19
-     - 1.53
-     - 2.09
+     - 1.39
+     - 0.288
+     - 0.949
+     - 0.439
      - 1.80
      - met
      - model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic
    * - live_amp_sigma (sigma/mean, 10 samples)
      - detect.amp_live_mv
      - at most 0.01
-     - 0.036
+     - 0.033
      - 
      - 
      - 
@@ -397,27 +399,27 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - air_swing_margin
      - ripple.swing_margin_mv
      - at least 0.0 mV
-     - 98.33
-     - 130.4
-     - 100.4
-     - 181.2
-     - 24.27
+     - 201.6
+     - 214.0
+     - 201.0
+     - 203.7
+     - 197.9
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - midway_delta
      - detect_midway.delta_mv
      - at least 25.0 mV
-     - 60.94
-     - 55.07
-     - 59.06
-     - 46.08
-     - 73.92
+     - 43.51
+     - 42.04
+     - 42.99
+     - 38.49
+     - 46.79
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - fake_live_delta_samples (worst, 10 samples)
      - detect.delta_mv
      - at least 25.0 mV
-     - 56.91
+     - 41.32
      - 
      - 
      - 
@@ -447,33 +449,143 @@ judged over ten fixed-seed samples at tt. The limits of ``air_swing_margin``,
    * - holder_efficiency
      - detect.holder_efficiency
      - at least 0.9
-     - 1.47
-     - 1.51
-     - 1.45
-     - 1.59
-     - 1.50
+     - 1.33
+     - 1.41
+     - 1.34
+     - 1.30
+     - 1.41
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - rest_window_drift
      - main.rest_window_drift_mv
      - at most 1.0 mV
-     - 0.346
-     - 0.255
-     - 0.506
-     - 0.189
-     - 0.625
+     - 0.335
+     - 0.233
+     - 0.491
+     - 0.169
+     - 0.610
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_delta
      - model.delta_mv
      - at least 25.0 mV
-     - 59.47
-     - 55.14
-     - 56.68
-     - 42.17
-     - 73.04
+     - 41.45
+     - 39.62
+     - 39.37
+     - 36.67
+     - 45.67
      - met
      - model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic
+   * - standby_current
+     - standby.standby_ua
+     - at most 1.0 uA
+     - 0.00067
+     - 8.2e-05
+     - 0.127
+     - 0.0014
+     - 0.00075
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - ref_it_en_high
+     - ref.it_ua
+     - 5.0 to 20.0 uA
+     - 10.00
+     - 8.61
+     - 11.95
+     - 9.22
+     - 11.11
+     - met
+     - schematic
+   * - ref_it_dip
+     - ref.it_dip_ua
+     - 5.0 to 20.0 uA
+     - 10.00
+     - 8.61
+     - 11.95
+     - 9.22
+     - 11.11
+     - met
+     - schematic
+   * - ref_vbg_en_high
+     - ref.vbg_mv
+     - 800.0 to 910.0 mV
+     - 855.3
+     - 853.7
+     - 855.4
+     - 853.1
+     - 854.0
+     - met
+     - schematic
+   * - ref_vbg_dip
+     - ref.vbg_dip_mv
+     - 800.0 to 910.0 mV
+     - 855.3
+     - 853.7
+     - 855.4
+     - 853.1
+     - 854.0
+     - met
+     - schematic
+   * - ref_settle
+     - ref.settle_error_pct
+     - at most 1.0 %
+     - 0.018
+     - 0.049
+     - 0.0026
+     - 0.003
+     - 0.0036
+     - met
+     - schematic
+   * - ref_vbg_tc
+     - ref.vbg_tc_ppm
+     - at most 50.0 ppm/K
+     - 17.83
+     - 20.91
+     - 24.21
+     - 20.91
+     - 24.21
+     - met
+     - schematic
+   * - ref_vbg_supply
+     - ref.vbg_supply_move_pct
+     - at most 0.3 %
+     - 0.011
+     - 0.0049
+     - 0.020
+     - 0.017
+     - 0.0062
+     - met
+     - schematic
+   * - ref_it_supply
+     - ref.it_supply_move_pct
+     - at most 0.3 %
+     - 0.008
+     - 0.013
+     - 0.0025
+     - 0.0037
+     - 0.012
+     - met
+     - schematic
+   * - temp_drift
+     - drift.temp_drift_pct
+     - at most 3.0 %
+     - 1.59
+     - 2.57
+     - 2.54
+     - 
+     - 
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - supply_drift
+     - drift.supply_drift_pct
+     - at most 3.0 %
+     - 2.71
+     - 2.30
+     - 3.98
+     - 
+     - 
+     - missed
+     - extracted amp, resistors, peak, testload; rest schematic
 
 Figures of the same run that no row bounds, read from each bench's log:
 
@@ -489,63 +601,68 @@ Figures of the same run that no row bounds, read from each bench's log:
      - ff_cold
    * - Held amplitude, fake, 10 us after DONE (mV)
      - main
-     - 454.0
-     - 410.5
-     - 450.8
-     - 279.2
-     - 629.7
+     - 444.3
+     - 388.7
+     - 482.1
+     - 394.1
+     - 491.9
    * - Held amplitude, live, 10 us after DONE (mV)
      - main
-     - 392.8
-     - 352.7
-     - 393.1
-     - 234.4
-     - 556.4
+     - 401.7
+     - 347.8
+     - 441.9
+     - 356.5
+     - 446.5
    * - Fake minus live, 2 us after DONE (mV)
      - main
-     - 61.1
-     - 57.7
-     - 57.7
-     - 44.8
-     - 73.3
+     - 42.6
+     - 40.9
+     - 40.2
+     - 37.7
+     - 45.4
    * - Droop of the held peak over the read window (mV)
      - main
      - 0.39
-     - 0.30
+     - 0.29
      - 0.55
-     - 0.21
-     - 0.70
+     - 0.22
+     - 0.68
    * - Supply current over a sweep (mA)
      - main
-     - 1.65
-     - 1.20
-     - 2.38
+     - 1.61
+     - 1.16
+     - 2.36
      - 1.54
-     - 1.86
+     - 1.77
    * - Oscillator amplitude at code 9 (mV peak)
      - osc
-     - 279.9
-     - 258.5
-     - 289.9
-     - 254.1
-     - 297.8
+     - 219.3
+     - 209.0
+     - 228.8
+     - 228.4
+     - 206.8
    * - Air-load swing at resonance (mV peak)
      - ripple
-     - 476.5
-     - 419.5
-     - 499.3
-     - 368.6
-     - 575.5
+     - 373.2
+     - 335.8
+     - 398.7
+     - 346.1
+     - 401.9
 
-The air load's held amplitude over a full sweep at tt is 522.4 mV, from the ``sweep_air``
-record (``signoff sim benches/records.toml sweep_air --corner tt``, outside CI, on commit
-5c989c0 with the core leaves extracted).
+The air load's held amplitude over a full sweep at tt was 522.4 mV on commit 5c989c0,
+before the reference, from the ``sweep_air`` record (``signoff sim benches/records.toml
+sweep_air --corner tt``, outside CI, with the core leaves extracted); it was not rerun on
+this release.
 
 The droop is the same in both readings of an amplitude and cancels in it; the REST reading
-moves by at most 0.63 mV between 2 and 10 us after DONE (row ``rest_window_drift``). The
-live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of
-3.6% of their mean against the stretch goal of 1%, while every sample keeps a fake-to-live
-step of at least 56.9 mV.
+moves by at most 0.61 mV between 2 and 10 us after DONE (row ``rest_window_drift``). When
+DONE freezes the holder, the normal reading steps by -6.4 to -16.3 mV and the REST
+reading by -0.8 to +10.6 mV over the corners (read from each corner's VPEAK record of the
+main bench), so an amplitude read after DONE is 15.1 to 17.5 mV under the held difference
+before it; the fake coil's reading steps 0.1 to 0.5 mV further than the live one's. The
+live amplitudes of the ten mismatch samples at tt run from 400.2 to 443.8 mV, a sigma of
+3.3% of their mean against the stretch goal of 1%, while every sample keeps a fake-to-live
+step of at least 41.3 mV.
 
 Each drawn leaf is also judged alone on its extracted netlist, in the same CI run, by a
 configuration of its own; each passed DRC and LVS:
@@ -583,11 +700,11 @@ configuration of its own; each passed DRC and LVS:
      - 1.25
    * - ``romvik_peak``: held step over a 30 mV step at its input
      - at least 0.9
-     - 2.03
      - 1.96
-     - 2.09
-     - 2.20
-     - 1.86
+     - 1.89
+     - 2.03
+     - 2.14
+     - 1.79
 
 .. image:: core_layout.png
 
@@ -603,13 +720,14 @@ vertical PNP, as the sum of a PTAT and a CTAT mirror output. Their split sets IT
 oscillator's slopes. The code frequencies hold within 1% over temperature, so the coil's
 resonance stays at one phase of the code grid. The holder's follower is supplied only while
 a sine is detected, so the REST reading is its preset and no longer creeps with
-temperature.
+temperature, and while DONE is high its drain is held at VDD, so that the REST reading
+droops by the bleed alone.
 
 The ``drift`` bench runs one part at its corner's process and passives: the three-code
 detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 1.89 V at
 27 C. A move is the difference of the two ends over their mean.
 
-.. list-table:: Held amplitude's move, ``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit 179ae31 (extracted core leaves, the rest schematic)
+.. list-table:: Held amplitude's move, drift bench of the CI run of commit 2d41b2d (extracted core leaves, the rest schematic)
    :header-rows: 1
 
    * - Corner
@@ -618,19 +736,19 @@ detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 
      - Fake, 1.71 to 1.89 V (%)
      - Live, 1.71 to 1.89 V (%)
    * - tt
-     - +1.33
+     - +1.32
      - +1.59
      - +2.71
      - +2.66
    * - ss (1.71 V, passives high)
-     - +1.77
+     - +1.73
      - +2.57
      - +2.30
      - +2.20
    * - ff (1.89 V, passives low)
      - -2.54
      - -2.12
-     - +3.92
+     - +3.91
      - +3.98
 
 The temperature move is within the 3% of the project's row ``temp_drift`` at every judged
@@ -693,47 +811,48 @@ transistors' resonant code (amplitudes in mV):
      - Model full-sweep step
    * - tt
      - 8
-     - 488.65
-     - 492.95
-     - 427.42
-     - 432.58
-     - 1.21
-     - 59.47
+     - 463.52
+     - 469.02
+     - 419.88
+     - 425.72
+     - 1.39
+     - 41.45
    * - ss_cold
      - 5
-     - 439.32
-     - 434.08
-     - 382.13
-     - 378.88
-     - 1.19
-     - 55.14
+     - 411.94
+     - 412.02
+     - 370.87
+     - 371.94
+     - 0.29
+     - 39.62
    * - ff_hot
-     - 12
-     - 485.06
-     - 491.71
-     - 425.79
-     - 432.31
-     - 1.53
-     - 56.68
+     - 13
+     - 499.73
+     - 503.87
+     - 455.34
+     - 459.66
+     - 0.95
+     - 39.37
    * - ss_hot
      - 5
-     - 336.05
-     - 329.02
-     - 287.80
-     - 282.65
-     - 2.09
-     - 42.17
+     - 419.25
+     - 417.45
+     - 380.52
+     - 378.85
+     - 0.44
+     - 36.67
    * - ff_cold
      - 13
-     - 656.99
-     - 667.57
-     - 583.20
-     - 593.71
+     - 512.59
+     - 521.22
+     - 465.03
+     - 473.39
      - 1.80
-     - 73.04
+     - 45.67
 
-The transistors' full sweep (``main``) gives a step of 61.1, 57.7, 57.7, 44.8 and 73.3 mV at
-the same corners. The model reads low at the slow corners and high at the fast ones; its
+The transistors' full sweep (``main``) gives a step of 42.6, 40.9, 40.2, 37.7 and 45.4 mV at
+the same corners. The model reads high at tt and the fast corners and within 0.5% at the
+slow ones; its
 holder is fitted on bursts at 10 MHz from the preset level (see the limitations below).
 
 Sequencer
@@ -761,7 +880,7 @@ timing the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries togethe
 5% derate on cell and net delays and a 1000 ns clock. It reads the figures from the flow's
 own reports.
 
-In the CI run of commit ed7a5fe the bench counted 0 failures and the reset test 0 unknown
+In the CI run of commit 2d41b2d the bench counted 0 failures and the reset test 0 unknown
 outputs. The flow ended with 0 detailed-route violations and this slack after extraction of
 the routed layout:
 
@@ -784,8 +903,8 @@ Test mode
 With TEST high the coil is not needed. The bridge then sees a flat resistive load, so every
 code gives the same swing, and the ratio of the two held amplitudes (each less its own REST
 reading, since the DC output with a resistive load depends on the load) would be 1.25 for
-an ideal holder. The CI run of commit ed7a5fe gives 1.29 to 1.33 over the five corners
-(row ``test_ratio``, 1.325 at ss_hot), inside 1.125 to 1.375. Each held amplitude loses
+an ideal holder. The CI run of commit 2d41b2d gives 1.22 to 1.24 over the five corners
+(row ``test_ratio``, 1.224 at ff_hot), inside 1.125 to 1.375. Each held amplitude loses
 about the same fixed amount, the follower's dead zone at the end of a code, and a fixed
 loss from both stretches their ratio. The on-chip loads themselves, judged alone on their
 extracted netlist, are 1.25 apart at every corner.
@@ -851,7 +970,7 @@ model-records`` on commit da23caa, drawn by ``make plots PLOTS=held``).
 .. image:: osc_codes.png
 
 Oscillator frequency against code at the five corners, from the model bench's block
-simulations in the CI run of commit ed7a5fe (the oscillator and Rref driver from the
+simulations in the CI run of commit 2d41b2d (the oscillator and Rref driver from the
 schematic, loaded by the extracted core and the fake coil), drawn by ``make plots
 PLOTS=codes PLOT_CODES='build/signoff/romvik/spec/model/{corner}/osc_codes.csv'`` from that
 run's folders. The dashed lines are 7 and 14 MHz, which the sweep must reach at its two ends.
@@ -861,7 +980,7 @@ run's folders. The dashed lines are 7 and 14 MHz, which the sweep must reach at 
 Bridge loop gain and phase at tt with each load of the loop bench, with the bridge
 amplifier, Rref and Rd, the holder and the test loads extracted and the rest from the
 schematic, from the loop bench's folder ``build/signoff/romvik/spec/loop/tt`` of the CI run
-of commit ed7a5fe (``make plots PLOTS=loop``). Read from the plotted data, the three coils
-give the same crossing, 140.7 MHz with 74.1 degrees of margin, as Rd sets the feedback
-factor there. Without Rd the loop crosses at 162.4 MHz with 62.2 degrees, with a 250 Ohm Rd
-at 120.7 MHz with 82.6 degrees, and with a 1 kOhm Rd at 151.5 MHz with 68.6 degrees.
+of commit 2d41b2d (``make plots PLOTS=loop``). Read from the plotted data, the three coils
+give the same crossing, 140.5 MHz with 73.8 degrees of margin, as Rd sets the feedback
+factor there. Without Rd the loop crosses at 161.8 MHz with 62.0 degrees, with a 250 Ohm Rd
+at 120.7 MHz with 82.3 degrees, and with a 1 kOhm Rd at 151.2 MHz with 68.3 degrees.

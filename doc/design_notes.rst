@@ -297,6 +297,16 @@ REST reading drooped at ff_hot through the follower's drain
   reads 0.49 mV, the bleed alone, and the main bench at ff_hot 0.49 mV (``signoff sim
   signoff/romvik.toml main --corner ff_hot --samples 0`` on commit ab04a7b, extracted core
   leaves, the rest schematic).
+  The fix moves the step that FREEZE leaves on the readings. At FREEZE the REST reading's
+  fd now rises from about 0.5 V to VDD and lifts the hold node through the follower's
+  drain-body capacitance while x's fall pulls it down, so in the CI run of commit 2d41b2d
+  the REST reading steps by -0.8 to +10.6 mV and the normal reading by -6.4 to -16.3 mV
+  over the corners (each corner's VPEAK record of the main bench, 0.2 us before against
+  1 us after DONE). An amplitude read after DONE is therefore 15.1 to 17.5 mV under the
+  difference held before it, and 1.0 to 1.3 mV of that moves between the cold and the hot
+  corner of one process. The normal reading of the fake coil steps 0.1 to 0.5 mV further
+  than the live one's, which the fake-to-live step loses. The drift bench reads before any
+  FREEZE and does not include it.
 
 Oscillator
 ----------
@@ -655,7 +665,7 @@ The stretch row ``live_amp_sigma`` asks for a mismatch sigma of the live-load am
 under 1% of its value. Before the holder's clamp it read 1.21% at tt (``signoff sim
 signoff/romvik.toml detect --corner tt -j 2``, 10 samples, amplitudes 221.1 to 230.2 mV)
 and 5.4% at ss_hot, where the samples split between resonant codes 4 and 5. The amplitude
-is VOSC |Z| / Rref times the holder's gain, so the table takes each device's sigma from the
+is ``VOSC |Z| / Rref`` times the holder's gain, so the table takes each device's sigma from the
 kit's mismatch coefficients (sw_mm_vth0 over the root of W L for transistors, 2.06% over
 the root of W L for a res_high_po body and 6.3% over the root of W for its head) and its
 share of the amplitude by hand.
@@ -707,6 +717,24 @@ One sized attempt
   repeated on commit f44af20, whose figures are the same, was read: all ten resonate at code 8, converge without the transient fallback, start
   with the bias running, keep a holder efficiency of 1.46 to 1.53 and a fake-to-live step
   of 56.9 to 62.6 mV.
+
+With the reference
+  In the CI run of commit 2d41b2d, where IT comes from ``romvik_ref`` and the holder is
+  detector-supplied, the row reads 3.3% at tt (live amplitudes 400.2 to 443.8 mV over the
+  ten samples). Outside CI, the same commit's oscillator bench with ten samples at tt
+  (``signoff sim signoff/romvik.toml osc --corner tt --samples 10``) gives VOSC 208.9 to
+  227.7 mV (sigma 2.5%) and 8.99 to 9.46 MHz at code 9 (sigma 1.4%), and the reference
+  bench (``signoff sim signoff/romvik.toml ref --corner tt --samples 10``) gives IT 9.56 to
+  10.29 uA (sigma 2.3%). The samples of different benches draw different values, so these
+  spreads are not paired with the detect samples. By those runs and the hand reckoning of
+  the table above, the largest contributors are now, in order: IT itself, whose PTAT half
+  is VT ln 8 (54 mV) over 51.5 kOhm, so that the PTAT amplifier's input offset (lvt pair of
+  32/3, load mirror 14/3) and the PTAT mirror pair (lvt PMOS 14/6) each move it by about
+  1% a millivolt; the limiter's IT mirror in the oscillator (xnl 43/3 against xt 120/3,
+  0.75 to 1.5% of the tail); the code frequencies through the code grid (1.4%); and Rref
+  (0.7%). The holder's replica against its follower (lvt, L = 0.15, W = 112 and 80) adds
+  about 2 mV of offset, under 0.5% of the amplitude. A larger PTAT amplifier pair and
+  mirror would be the first change to try; none was made, and the stretch row stays unmet.
 
 What Rd does here
 -----------------
@@ -884,8 +912,9 @@ Reference-fed channel with the creeping holder
 The release
   Commit ab04a7b brings back the reference-fed oscillator and the detector-supplied holder
   of commit 533b2c8, with IT at +670 ppm/K, and adds the FREEZE pull-down on det. The
-  temperature move is the one in the table above, within ``temp_drift``. The supply move is
-  within ``supply_drift`` at tt and ss_cold and 3.98% at ff_hot, which stays open in
+  CI run of commit 2d41b2d reads a temperature move of 1.59% (tt), 2.57% (ss_cold) and
+  2.54% (ff_hot) at the worse load, within ``temp_drift``. The supply move is 2.71% and
+  2.30% at tt and ss_cold, within ``supply_drift``, and 3.98% at ff_hot, which stays open in
   ``signoff/pending`` after four recorded attempts (the three above and this one, which
   does not change it): VOSC and the code frequencies still follow VDD inside the
   oscillator, through the lvt mirrors in triode, the bias current's own 3.5% move and the
@@ -899,13 +928,20 @@ Known weaknesses
 
 Operating points from the transient fallback
   With the nodesets of the benches (see Benches above), the CI runs of commits 5c989c0 and
-  ed7a5fe noted the transient fallback in one run only: the loop bench at ss_cold, for both AC runs with
-  the 250 Ohm Rd, a record that no row reads. Its margin there is 84.6 degrees; a rerun
-  with other guesses, in which one of the two runs fell back, gave 86.1, and no fully
-  converged run of that record was made. Every other operating point of that
-  run converged, at all five corners and in every mismatch sample. Which nodesets let
-  Newton converge was found by trial, so a change to a block can bring the fallback back;
-  the sign-off run notes every bench where it happens.
+  ed7a5fe noted the transient fallback in one run only, the loop bench at ss_cold. With the
+  reference beside the oscillator, the CI run of commit 2d41b2d noted it in the detect,
+  detect_midway, osc, ripple and testmode benches at ss_cold (four of eight operating
+  points in each of detect, detect_midway and testmode, four of seven in osc, five of ten
+  in ripple), in the drift bench at tt (three of 26) and ss_cold (four of 26), and in one
+  of the loop bench's 21 analyses at ff_cold. Each fallback was the transient operating
+  point after source stepping failed, and each finished. Every row read from those runs
+  was met, and ``model_match`` at ss_cold, whose transistor side is the detect run, reads
+  0.29%. The transient fallback settles the circuit by a ramped transient, so a node that
+  only leakage defines may stand off its true level; the fake amplitude at ss_cold once
+  read 13 mV higher from a fallback than from a true operating point (see the holder's
+  entries). Which nodesets let Newton converge was found by trial, so a change to a block
+  can bring the fallback back or take it away; the sign-off run notes every bench where it
+  happens.
 
 Slow supply ramp at ss_cold
   On a supply ramp from 0 to 1.71 V in 100 us with EN tied to the supply, the core at ss_cold

@@ -73,44 +73,55 @@ make plots         # datasheet plots, in a virtual environment under build/ that
 make test          # the tests: signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench takes about 15 minutes a corner on one thread. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone took about 24 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench takes about 15 minutes a corner on one thread. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone took about 27 minutes on 8 cores. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit ed7a5fe, on 8 cores, which took 24 minutes and ended in `SIGNOFF PASS` for every configuration. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the bias, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift` and `model_delta` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, and the mismatch rows are judged over ten fixed-seed samples at tt.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 2d41b2d, on 8 cores, which took 27 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose only failing row, `supply_drift` at ff_hot, stands in `signoff/pending`. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift` and `model_delta` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| sweep_low_end | osc.f_low_mhz | at most 7.0 MHz | 5.07 | 4.01 | 6.52 | 3.87 | 6.79 | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_high_end | osc.f_high_mhz | at least 14.0 MHz | 19.94 | 16.22 | 24.62 | 15.57 | 26.00 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bridge_pm_air | loop.pm_air_deg | at least 50.0 deg | 74.14 | 78.32 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 74.14 | 78.32 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 74.14 | 78.31 | 72.11 | 75.11 | 73.35 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta | detect.delta_mv | at least 25.0 mV | 61.23 | 57.19 | 59.27 | 48.25 | 73.79 | met | extracted amp, resistors, peak, testload; rest schematic |
-| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.075 | 0.244 | 0.090 | 0.032 | 0.150 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_low_end | osc.f_low_mhz | at most 7.0 MHz | 5.11 | 3.98 | 6.65 | 4.01 | 6.65 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_high_end | osc.f_high_mhz | at least 14.0 MHz | 19.86 | 16.08 | 24.92 | 16.03 | 24.98 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_air | loop.pm_air_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 73.83 | 78.09 | 71.87 | 74.81 | 73.19 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta | detect.delta_mv | at least 25.0 mV | 43.63 | 41.07 | 44.39 | 38.73 | 47.55 | met | extracted amp, resistors, peak, testload; rest schematic |
+| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.024 | 0.027 | 0.060 | 0.002 | 0.051 | met | extracted amp, resistors, peak, testload; rest schematic |
 | bias_settle | bias.settle_error_pct | at most 1.0 % | 3e-05 | 0.004 | 7e-05 | 2.1e-05 | 0.00046 | met | schematic |
 | bias_startup | bias.iref_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
-| vmid_pm | vmid.pm_deg | at least 50.0 deg | 74.07 | 85.45 | 67.56 | 80.90 | 71.91 | met | extracted amp, resistors, peak, testload; rest schematic |
-| drive_pm | drive.pm_deg | at least 50.0 deg | 75.73 | 78.30 | 73.61 | 77.46 | 73.64 | met | extracted amp, resistors, peak, testload; rest schematic |
-| supply_current | main.idd_ma | at most 3.0 mA | 1.65 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.30 | 1.29 | 1.31 | 1.33 | 1.29 | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 61.14 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta | main.delta_mv | at least 25.0 mV | 61.14 | 57.74 | 57.70 | 44.84 | 73.30 | met | extracted amp, resistors, peak, testload; rest schematic |
-| model_match | model.amp_error_pct | at most 3.0 % | 1.21 | 1.19 | 1.53 | 2.09 | 1.80 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
-| live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.036 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
+| vmid_pm | vmid.pm_deg | at least 50.0 deg | 74.51 | 85.64 | 68.69 | 81.17 | 72.61 | met | extracted amp, resistors, peak, testload; rest schematic |
+| drive_pm | drive.pm_deg | at least 50.0 deg | 75.71 | 78.28 | 73.32 | 77.45 | 73.63 | met | extracted amp, resistors, peak, testload; rest schematic |
+| supply_current | main.idd_ma | at most 3.0 mA | 1.61 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.24 | 1.24 | 1.22 | 1.24 | 1.23 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 42.57 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta | main.delta_mv | at least 25.0 mV | 42.57 | 40.90 | 40.19 | 37.66 | 45.38 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_match | model.amp_error_pct | at most 3.0 % | 1.39 | 0.288 | 0.949 | 0.439 | 1.80 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.033 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
 | sequencer_bench | seq.failures | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
 | sequencer_reset | seq.unknown_outputs | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
 | flow_setup_slack | flow.setup_slack_ns | at least 0.0 ns | 797.9 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | flow_hold_slack | flow.hold_slack_ns | at least 0.0 ns | 0.196 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
-| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 98.33 | 130.4 | 100.4 | 181.2 | 24.27 | met | extracted amp, resistors, peak, testload; rest schematic |
-| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 60.94 | 55.07 | 59.06 | 46.08 | 73.92 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 56.91 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 201.6 | 214.0 | 201.0 | 203.7 | 197.9 | met | extracted amp, resistors, peak, testload; rest schematic |
+| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 43.51 | 42.04 | 42.99 | 38.49 | 46.79 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 41.32 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
 | bias_en_high | bias.iref_en_high_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
 | bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
-| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.47 | 1.51 | 1.45 | 1.59 | 1.50 | met | extracted amp, resistors, peak, testload; rest schematic |
-| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.346 | 0.255 | 0.506 | 0.189 | 0.625 | met | extracted amp, resistors, peak, testload; rest schematic |
-| model_delta | model.delta_mv | at least 25.0 mV | 59.47 | 55.14 | 56.68 | 42.17 | 73.04 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.33 | 1.41 | 1.34 | 1.30 | 1.41 | met | extracted amp, resistors, peak, testload; rest schematic |
+| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.335 | 0.233 | 0.491 | 0.169 | 0.610 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_delta | model.delta_mv | at least 25.0 mV | 41.45 | 39.62 | 39.37 | 36.67 | 45.67 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| standby_current | standby.standby_ua | at most 1.0 uA | 0.00067 | 8.2e-05 | 0.127 | 0.0014 | 0.00075 | met | extracted amp, resistors, peak, testload; rest schematic |
+| ref_it_en_high | ref.it_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
+| ref_it_dip | ref.it_dip_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
+| ref_vbg_en_high | ref.vbg_mv | 800.0 to 910.0 mV | 855.3 | 853.7 | 855.4 | 853.1 | 854.0 | met | schematic |
+| ref_vbg_dip | ref.vbg_dip_mv | 800.0 to 910.0 mV | 855.3 | 853.7 | 855.4 | 853.1 | 854.0 | met | schematic |
+| ref_settle | ref.settle_error_pct | at most 1.0 % | 0.018 | 0.049 | 0.0026 | 0.003 | 0.0036 | met | schematic |
+| ref_vbg_tc | ref.vbg_tc_ppm | at most 50.0 ppm/K | 17.83 | 20.91 | 24.21 | 20.91 | 24.21 | met | schematic |
+| ref_vbg_supply | ref.vbg_supply_move_pct | at most 0.3 % | 0.011 | 0.0049 | 0.020 | 0.017 | 0.0062 | met | schematic |
+| ref_it_supply | ref.it_supply_move_pct | at most 0.3 % | 0.008 | 0.013 | 0.0025 | 0.0037 | 0.012 | met | schematic |
+| temp_drift | drift.temp_drift_pct | at most 3.0 % | 1.59 | 2.57 | 2.54 |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| supply_drift | drift.supply_drift_pct | at most 3.0 % | 2.71 | 2.30 | 3.98 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
 
 Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), run in the same CI run on its extracted netlist alone; each passed DRC and LVS:
 
@@ -119,10 +130,10 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 | romvik_amp | amp_gbw, open-loop unity-gain frequency into the bridge load (MHz) | at least 80 | 131.0 | 94.4 | 171.2 | 106.6 | 176.7 | 2100 |
 | romvik_resistors | rref_rd_ratio | 1.96 to 2.04 | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 | 157 |
 | romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
-| romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 2.03 | 1.96 | 2.09 | 2.20 | 1.86 | 13697 |
+| romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 1.96 | 1.89 | 2.03 | 2.14 | 1.79 | 15210 |
 
-Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 454.0, 410.5, 450.8, 279.2 and 629.7, live 392.8, 352.7, 393.1, 234.4 and 556.4 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The model's full sweeps give a step of 59.5, 55.1, 56.7, 42.2 and 73.0 mV at the same corners, against 61.1, 57.7, 57.7, 44.8 and 73.3 mV on transistors. The air load holds 522.4 mV over a full sweep at tt (`sweep_air` record, `signoff sim benches/records.toml sweep_air --corner tt` outside CI on commit 5c989c0, extracted core leaves). The supply current over a sweep is 1.20, 2.38, 1.54 and 1.86 mA at the four corners that the specification does not bound. The live amplitudes of the ten mismatch samples at tt run from 390.0 to 435.6 mV, a sigma of 3.6% of their mean against the stretch goal of 1%; the clamp ahead of the follower doubles every crest difference, so this spread is about three times the 1.2% measured before it (`doc/design_notes.rst`, "Spread of the live amplitude"). The sequencer's flow left 797.87 ns of setup slack and 0.65 ns of hold slack at the slow corner, and 799.25 and 0.20 ns at the fast one.
+Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 444.3, 388.7, 482.1, 394.1 and 491.9, live 401.7, 347.8, 441.9, 356.5 and 446.5 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The model's full sweeps give a step of 41.5, 39.6, 39.4, 36.7 and 45.7 mV at the same corners, against 42.6, 40.9, 40.2, 37.7 and 45.4 mV on transistors. The supply current over a sweep is 1.16, 2.36, 1.54 and 1.77 mA at the four corners that the specification does not bound. The drift bench's amplitudes move by +1.32 and +1.59% (fake, live) from -20 to 85 C at tt, +1.73 and +2.57% at ss_cold and -2.54 and -2.12% at ff_hot, and by +2.71 and +2.66%, +2.30 and +2.20%, and +3.91 and +3.98% from 1.71 to 1.89 V. The live amplitudes of the ten mismatch samples at tt run from 400.2 to 443.8 mV, a sigma of 3.3% of their mean against the stretch goal of 1% (`doc/design_notes.rst`, "Spread of the live amplitude"). The sequencer's flow left 797.87 ns of setup slack and 0.196 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
 
-The four planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air` 16.8 degrees at ss_hot), the oscillator's loss resistors at half length (the model's `model_delta` 5.5 mV at ss_hot, under 25 mV at four corners), the EN wait counting to one (`sequencer_bench`, 4 failures), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio` 1.920).
+The four planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air` 16.9 degrees at ss_hot), the oscillator's loss resistors at half length (the model's `model_delta` 0 mV at ff_hot, under 25 mV at four corners), the EN wait counting to one (`sequencer_bench`, 4 failures), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio` 1.920 at ss_hot).
 
-Open items, printed by CI from `signoff/pending`: the VDD/2 buffer's crossing run at ss transistors, -20 C, 1.89 V and high passives, which gave no figure (`doc/crossings.rst`). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run only the loop bench at ss_cold took ngspice's transient fallback for an operating point, in its two records with a 250 Ohm Rd, which no row reads. On the model (`make model-records`, written into `doc/model_records.rst`), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
+Open items, printed by CI from `signoff/pending`: `supply_drift` at ff_hot (3.98% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the detect, detect_midway, osc, ripple and testmode benches at ss_cold, in the drift bench at tt and ss_cold, and in one of the loop bench's 21 analyses at ff_cold; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
