@@ -262,9 +262,10 @@ After the reference and the detector-supplied holder
 Once VOSC came from the reference it no longer rose with VDD, so the air load at 1.71 V with
 low passives became the swing's binding case. The ripple bench at ff transistors, -20 C,
 1.71 V and low passives (``signoff sim signoff/romvik.toml ripple --corner ff_cold --at
-vdd=1.71 --samples 0``, commit 179ae31's circuit, extracted core, the rest schematic) gives
-an air swing of 385.1 mV and a margin of 164.7 mV against the 0.55 V allowed, and a ripple
-shift of 0.042 mV. The smallest fake-to-live step of the full sweep is at ss_hot: the main
-bench there gives 37.8 mV (``signoff sim signoff/romvik.toml main --corner ss_hot
---samples 0``, same circuit), against 25 mV. The other benches were not rerun at the four
-crossings above on this circuit.
+vdd=1.71 --samples 0``, commit 8ec3980, extracted core, the rest schematic) gives an air
+swing of 384.4 mV and a margin of 165.3 mV against the 0.55 V allowed, and a ripple shift
+of 0.011 mV. On commit 179ae31's circuit, before the FREEZE hold on the holder's follower
+drain, the same run gave 385.1 mV, 164.7 mV and 0.042 mV. The smallest fake-to-live step
+of the full sweep is at ss_hot: the main bench there gives 37.7 mV in the CI run of commit
+2d41b2d (37.8 mV on commit 179ae31), against 25 mV. The other benches were not rerun at
+the four crossings above on this circuit.
