@@ -74,6 +74,7 @@ alterparam kres=$code_value
 * a new plot, so readings are carried in lists of shell variables. A reset restores the
 * deck's own temperature, so each run sets its own after it.
 set fakes = ( )
+set freqs = ( )
 set lives = ( )
 foreach condition 1 2 3 4
   set temp_run = 27
@@ -108,6 +109,19 @@ foreach condition 1 2 3 4
   let held = -9
   meas tran held find v(vpeak) at=6u
   set fake = $&held
+  * oscillator frequency at the resonant code, from five periods of the fake run's
+  * bridge output in the code's second half (the code runs from 2 to 3 us)
+  let centre = -9
+  let periods = -9
+  meas tran centre avg v(dut_out) from=2.4u to=2.9u
+  set centre_level = $&centre
+  meas tran periods trig v(dut_out) val=$centre_level td=2.4u rise=1 targ v(dut_out) val=$centre_level td=2.4u rise=6
+  if periods <= 0
+    echo "drift: no frequency at the resonant code at $temp_run C and $vdd_run V"
+    quit 1
+  end
+  let freq = 5 / periods / 1e6
+  set freqs = ( $freqs $&freq )
 
   alterparam rp_load=1.62k
   reset
@@ -151,7 +165,19 @@ let supply_fake = 200 * (amp_fake_high - amp_fake_low) / (amp_fake_high + amp_fa
 let supply_live = 200 * (amp_live_high - amp_live_low) / (amp_live_high + amp_live_low)
 let temp_worst = max(abs(temp_fake), abs(temp_live))
 let supply_worst = max(abs(supply_fake), abs(supply_live))
+let freq_cold = $freqs[1]
+let freq_hot = $freqs[2]
+let freq_low = $freqs[3]
+let freq_high = $freqs[4]
+let freq_temp = 200 * (freq_hot - freq_cold) / (freq_hot + freq_cold)
+let freq_supply = 200 * (freq_high - freq_low) / (freq_high + freq_low)
 echo "resonant_code = $code_value"
+echo "code_freq_cold_mhz = $&freq_cold"
+echo "code_freq_hot_mhz = $&freq_hot"
+echo "code_freq_low_vdd_mhz = $&freq_low"
+echo "code_freq_high_vdd_mhz = $&freq_high"
+echo "code_freq_temp_move_pct = $&freq_temp"
+echo "code_freq_supply_move_pct = $&freq_supply"
 echo "amp_fake_cold_mv = $&amp_fake_cold"
 echo "amp_fake_hot_mv = $&amp_fake_hot"
 echo "amp_live_cold_mv = $&amp_live_cold"
