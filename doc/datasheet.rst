@@ -751,6 +751,12 @@ detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 
      - +3.91
      - +3.98
 
+The bench also prints the oscillator's frequency at the resonant code, from five periods
+of the fake run's bridge output. From -20 to 85 C it moves by +0.10% (tt, code 8),
++0.73% (ss, code 5) and +0.18% (ff, code 13), and from 1.71 to 1.89 V by +1.55%, +1.63%
+and +1.51% (``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit
+9e19ea0, outside CI, extracted core leaves, the rest schematic).
+
 The temperature move is within the 3% of the project's row ``temp_drift`` at every judged
 corner. The supply move misses the 3% of ``supply_drift`` at ff, which stands open in
 ``signoff/pending``: VOSC and the code frequencies still follow VDD inside the oscillator.

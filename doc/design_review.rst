@@ -278,7 +278,8 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
        holds the follower's drain at VDD so that the REST reading droops by the bleed alone.
      - ``drift`` bench, row ``temp_drift`` (tt, ss_cold, ff_hot, both loads); ``main``, row
        ``rest_window_drift`` at every corner; the
-       ``osc_temp`` bench for the code frequencies; the ``holder_offset`` bench for the
+       resonant code's frequency printed by the ``drift`` bench (0.1 to 0.73% over
+       temperature) and the ``osc_temp`` record for every code; the ``holder_offset`` bench for the
        holder's offset over temperature.
    * - G2
      - The fake amplitude rose by 21.7% from 1.71 to 1.89 V, because VOSC followed VDD and
