@@ -58,7 +58,9 @@ XMpull det IB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42
 * floating, it followed x down through the follower's gate-drain capacitance when
 * FREEZE pulled x to VSS, fell under the hold node and forward-biased the follower's
 * drain-body junction, which drooped the REST reading 0.7 mV more over the read window
-* at ff_hot. The follower is off with its gate at VSS, so the supply does not move it.
+* at ff_hot. The follower is off with its gate at VSS, so no current flows through it
+* from the supplied drain. The drain's rise at FREEZE lifts the REST reading by up to
+* 11 mV through the drain-body capacitance, a step that each amplitude carries.
 XMdet_freeze det FREEZE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The preset lands where a crest reading would sit for the same x, so the offset of the
 * follower at the crests cancels against it. Its density, about 2 nA/um, was set on the
