@@ -735,6 +735,9 @@ With the reference
   (0.7%). The holder's replica against its follower (lvt, L = 0.15, W = 112 and 80) adds
   about 2 mV of offset, under 0.5% of the amplitude. A larger PTAT amplifier pair and
   mirror would be the first change to try; none was made, and the stretch row stays unmet.
+  Every detect sample of the CI run of commit e7b7dbf was read: all ten resonate at code 8
+  and converge without the transient fallback, with fake amplitudes of 441.6 to 490.2 mV,
+  a holder efficiency of 1.33 to 1.41 and a fake-to-live step of 41.3 to 46.3 mV.
 
 What Rd does here
 -----------------
