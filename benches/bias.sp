@@ -1,4 +1,4 @@
-Romvik bias start-up from the zero-current state
+Romvik bias start-up from the zero-current state, behind the analog supply switch
 .option num_threads=1
 
 .include $ROOT/benches/fixture/supply.sp
@@ -21,19 +21,23 @@ Xsupply vdd dip_node romvik_supply vdc={vdd}
 Ven en_source dip_node pwl(0 {en0} 1u {en0} 1.0005u {vdd})
 Ren en_source en 200
 
-Xdut vdd 0 en ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
+* behind the analog supply switch, as in the part, so the settling counts its turn-on
+Xbuf_en en en_buf vdd 0 romvik_dbuf
+Xpower vdd 0 en_buf vdda romvik_power
+Xdut vdda 0 en_buf ib_osc ib_drv ib_amp ib_vmid ib_peak romvik_bias
 
 * receiving diodes, ammeter on the amplifier's sink
 Vsense load_amp ib_amp 0
-XMamp load_amp load_amp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMosc ib_osc ib_osc vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdrv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvmid ib_vmid ib_vmid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpeak ib_peak ib_peak vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMamp load_amp load_amp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMosc ib_osc ib_osc vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdrv ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvmid ib_vmid ib_vmid vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpeak ib_peak ib_peak vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* zero-current state, with the enable inverters where EN leaves them
-.ic v(xdut.vgn)=0 v(xdut.vgp)={vdd} v(xdut.src)=0 v(vdd)={vdd} v(xsupply.wire)={vdd}
-.ic v(en)={en0} v(xdut.en_b)={vdd - en0} v(xdut.en_i)={en0}
+* zero-current state, with the switch and the enable inverters where EN leaves them
+.ic v(xdut.vgn)=0 v(xdut.vgp)={en0} v(xdut.src)=0 v(vdd)={vdd} v(xsupply.wire)={vdd}
+.ic v(vdda)={en0} v(xpower.gate)={vdd - en0} v(en_buf)={en0} v(xbuf_en.mid)={vdd - en0}
+.ic v(en)={en0} v(xdut.en_b)=0 v(xdut.en_i)={en0}
 
 .control
 save i(vsense)

@@ -1,4 +1,4 @@
-Romvik standby: supply current with EN and every control pin low
+Romvik standby: supply current with EN and every control pin low, then the wake-up at EN's rise
 .include $ROOT/spice/romvik_core.spice
 .include $ROOT/spice/romvik.spice
 .include $ROOT/benches/fixture/coil.sp
@@ -10,7 +10,8 @@ vmeter vdd_pin vdd 0
 
 * every control pin held low behind 100 Ohm
 vlow low_src 0 0
-ren low_src en 100
+ven en_src 0 pwl(0 0 20u 0 20.0003u {vdd})
+ren en_src en 100
 rtest low_src test 100
 rtsel low_src tsel 100
 rosc low_src osc_en 100
@@ -47,18 +48,34 @@ cadc vpeak 0 2p
 .include $ROOT/benches/fixture/guess_chip.sp
 
 .control
-save i(vmeter)
+save i(vmeter) v(xchip.vdda)
 
 * The operating point is only a start: a failed one falls back to a transient,
-* so the current is read from 20 us of transient after it.
-tran 10n 20u
+* so the standby current is read from the last 5 us before EN rises at 20 us.
+tran 5n 24u
 let idd = -1
+let peak = -1
+let vdda_final = -1
+let t_low = -1
+let t_high = -1
 meas tran idd avg i(vmeter) from=15u to=20u
-if idd < -0.5
-  echo "standby: the measure did not run"
+meas tran peak max i(vmeter) from=20u to=24u
+meas tran vdda_final avg v(xchip.vdda) from=23u to=24u
+let v_low = 0.1 * vdda_final
+let v_high = 0.9 * vdda_final
+meas tran t_low when v(xchip.vdda)=v_low rise=1 from=20u
+meas tran t_high when v(xchip.vdda)=v_high rise=1 from=20u
+if idd < -0.5 or peak < -0.5 or vdda_final < 0 or t_low < 0 or t_high < 0
+  echo "standby: a measure did not run"
   quit 1
 end
 let idd_ua = idd * 1e6
+let peak_ma = 1000 * peak
+let rise_ns = 1e9 * (t_high - t_low)
+let delay_ns = 1e9 * (t_high - 20u)
 echo "standby_ua = $&idd_ua"
+echo "enable_peak_ma = $&peak_ma"
+echo "vdda_rise_ns = $&rise_ns"
+echo "vdda_ready_ns = $&delay_ns"
 .endc
 .end

@@ -4,7 +4,9 @@
 * gate driver, on the always-on supply
 * L=0.5 keeps the off device's leakage low at ff and 85 C
 XMdrvp gate EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdrvn gate EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* starved pull-down: about 20 uA into the header's 4 pF of gate, so VDDA rises
+* over about 100 ns and charges its 50 pC at under 1 mA rather than in one spike
+XMdrvn gate EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * header
 * hvt, because every regular and lvt device of the analog blocks together leaks about
