@@ -11,9 +11,10 @@ stage=sky130hd/romvik_seq/base
 cores=$(nproc)
 jobs=$(( cores < 2 ? cores : 2 ))
 
-# Fresh run
-rm -rf "$work"/{logs,objects,reports,results}/$stage
+# Fresh run, in an absolute folder because the flow runs from inside it
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
+rm -rf "$work"/{logs,objects,reports,results}/$stage
 
 # The flow starts in the work folder, so that nothing the tools drop lands in the sources
 if ! (cd "$work" && make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \

@@ -157,12 +157,12 @@ def solve_target(slope, start_level, time, level):
 
 
 def fit_holder(levels):
-    """levels: (amplitude, V at 1, 2, 3, 4, 6, 6.5, 8.5 us). Burst from 1 to 4 us, freeze from 6.5 us."""
+    """levels: (amplitude, V at 1, 2, 3, 4, 6, 6.5, 8.5, 10.5 us). Burst from 1 to 4 us, freeze from 6.5 us."""
     best = None
     for step in range(121):
         slope = 0.02 + step * 0.0005
         targets, error = [], 0.0
-        for amp, v1, v2, v3, v4, v6, v65, v85 in levels:
+        for amp, v1, v2, v3, v4, v6, v65, v85, v105 in levels:
             if amp == 0.0:
                 # rest: fitted on the creep from 1 to 6 us
                 target = solve_target(slope, v1, 5e-6, v6)
@@ -176,7 +176,8 @@ def fit_holder(levels):
     error, slope, targets = best
     rms_mv = 1000 * math.sqrt(error / (2 * len(levels)))
     preset = levels[0][1]
-    bleed = sum((row[6] - row[7]) / 2e-6 for row in levels) / len(levels)
+    # FREEZE steps the hold node and it settles over about 2 us, so the droop is read after that
+    bleed = sum((row[7] - row[8]) / 2e-6 for row in levels) / len(levels)
     return slope, targets, preset, bleed, rms_mv
 
 
@@ -214,6 +215,8 @@ def main():
 
     # blocks
     osc = start("osc", work, deck("osc", work, header, netlist))
+    conversion = start("cdac", work, deck("cdac", work, header, netlist,
+                                          open(os.path.join(ROOT, "benches", "cdac.sp")).read()))
     amp_text = run("amp", work, deck("amp", work, header, netlist))
     resistor_text = run("resistors", work, deck("resistors", work, header, netlist))
     holder_text = run("holder", work, deck("holder", work, header, netlist))
@@ -228,6 +231,18 @@ def main():
             continue
         f, _, _, av_re, av_im, zo_re, zo_im = (number(x) for x in fields)
         params["grid"].append((f, complex(av_re, av_im), complex(zo_re, zo_im)))
+
+    # conversion range from the array's own bench and its linearity script
+    finish("cdac", work, conversion)
+    result = subprocess.run(["tclsh", os.path.join(ROOT, "benches", "linearity.tcl"),
+                             os.path.join(work, "readings.txt")], capture_output=True, text=True)
+    array = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(floor_mv|lsb_mv) = (\S+)$", line)
+        if match:
+            array[match.group(1)] = number(match.group(2))
+    if result.returncode != 0 or len(array) != 2:
+        raise BenchError("linearity: " + result.stdout + result.stderr)
 
     freqs, amps, drive_dc = oscillator(work)
     with open(os.path.join(work, "osc_codes.csv"), "w") as out:
@@ -281,6 +296,8 @@ def main():
         out.write("attack_ref_hz 0 1.0e7\nbleed_v_per_s 0 {:.6e}\n".format(bleed))
         for i, (row, target) in enumerate(zip(levels, targets)):
             out.write("level_amp_v {} {:.4f}\nlevel_target_v {} {:.6f}\n".format(i, row[0], i, target))
+        out.write("dac_floor_v 0 {:.6f}\ndac_lsb_v 0 {:.7f}\ncomp_offset_v 0 {:.6f}\n".format(
+            array["floor_mv"] / 1000, array["lsb_mv"] / 1000, COMP_OFFSET_V))
 
     # transistors
     detect_text = finish("detect", work, detect)

@@ -14,13 +14,16 @@ module detect_tb;
     int          code;
 
     romvik_model #(.RP_OHM(RP_FAKE)) rest_board (
-        .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(1'b0), .hold_rst(hold_rst), .done(1'b0), .sw(sw), .vpeak(vpeak_rest)
+        .clk(1'b0), .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(1'b0), .hold_rst(hold_rst), .freeze(1'b0), .sw(sw),
+        .adc_en(1'b0), .dac_rst(1'b0), .dac(9'd0), .vpeak(vpeak_rest), .comp()
     );
     romvik_model #(.RP_OHM(RP_FAKE)) fake_board (
-        .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .done(1'b0), .sw(sw), .vpeak(vpeak_fake)
+        .clk(1'b0), .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .freeze(1'b0), .sw(sw),
+        .adc_en(1'b0), .dac_rst(1'b0), .dac(9'd0), .vpeak(vpeak_fake), .comp()
     );
     romvik_model #(.RP_OHM(RP_LIVE)) live_board (
-        .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .done(1'b0), .sw(sw), .vpeak(vpeak_live)
+        .clk(1'b0), .en(1'b1), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .freeze(1'b0), .sw(sw),
+        .adc_en(1'b0), .dac_rst(1'b0), .dac(9'd0), .vpeak(vpeak_live), .comp()
     );
 
     function automatic logic [22:0] thermometer(input int k);

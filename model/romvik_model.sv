@@ -1,7 +1,8 @@
 // Real-number model of the Romvik analog channel, stepped every 5 ns.
 // Each code sets the oscillator's frequency and the drive amplitude at DRV, the bridge turns that into an
 // output amplitude through the coil's impedance and the amplifier's finite loop gain, and the peak holder
-// follows the crest with an exponential attack law. Every parameter comes from block simulations at one
+// follows the crest with an exponential attack law. The comparator weighs the held peak against the
+// array's top plate at each falling edge of CLK. Every parameter comes from block simulations at one
 // corner (model/characterise.py) and is read from the file named by +model_params.
 
 `timescale 1ns / 1ps
@@ -11,14 +12,19 @@ module romvik_model #(
     parameter real L_H    = 6.37e-6,
     parameter real C_F    = 39.8e-12
 ) (
+    input  logic        clk,
     input  logic        en,
     input  logic        test,
     input  logic        tsel,
     input  logic        osc_en,
     input  logic        hold_rst,
-    input  logic        done,
+    input  logic        freeze,
     input  logic [22:0] sw,
-    output real         vpeak
+    input  logic        adc_en,
+    input  logic        dac_rst,
+    input  logic [8:0]  dac,
+    output real         vpeak,
+    output logic        comp
 );
 
     localparam real Pi       = 3.141592653589793;
@@ -47,6 +53,10 @@ module romvik_model #(
     real preset_v, attack_rate_v_per_s, attack_slope_v, attack_ref_hz, bleed_v_per_s;
     real level_amp_v [0:MaxLevel-1], level_target_v [0:MaxLevel-1];
     int  levels;
+
+    // array and comparator
+    real dac_floor_v, dac_lsb_v, comp_offset_v;
+    bit  dac_floor_read = 1'b0, dac_lsb_read = 1'b0, comp_offset_read = 1'b0;
 
     // state
     real  freq_hz, drive_v, bridge_target_v, bridge_amp_v, bridge_tau_s;
@@ -106,6 +116,18 @@ module romvik_model #(
                 if (index >= levels) levels = index + 1;
             end
             else if (name == "level_target_v") level_target_v[index] = value;
+            else if (name == "dac_floor_v") begin
+                dac_floor_v = value;
+                dac_floor_read = 1'b1;
+            end
+            else if (name == "dac_lsb_v") begin
+                dac_lsb_v = value;
+                dac_lsb_read = 1'b1;
+            end
+            else if (name == "comp_offset_v") begin
+                comp_offset_v = value;
+                comp_offset_read = 1'b1;
+            end
             else begin
                 $display("romvik_model: unknown parameter %s in %s", name, file_name);
                 $fatal(1);
@@ -223,7 +245,7 @@ module romvik_model #(
 
         if (hold_rst) begin
             vpeak = preset_v;
-        end else if (done) begin
+        end else if (freeze) begin
             vpeak = vpeak - bleed_v_per_s * StepS;
         end else begin
             // Attack law dV/dt = r exp((T - V) / s), stepped exactly; r scales with the crest rate
@@ -232,6 +254,28 @@ module romvik_model #(
             overdrive = target - vpeak;
             overdrive = -attack_slope_v * $ln($exp(-overdrive / attack_slope_v) + rate * StepS / attack_slope_v);
             vpeak = target - overdrive;
+        end
+    end
+
+    // Array and comparator
+    // The files that model/characterise.py writes hold no array parameters and its benches never
+    // convert, so the array's parameters are demanded at the first conversion, not when the file is read.
+
+    function automatic real dac_voltage();
+        return dac_floor_v + (dac_rst ? 512.0 : real'(dac)) * dac_lsb_v;
+    endfunction
+
+    initial comp = 1'b0;
+
+    always @(negedge clk or negedge adc_en) begin
+        if (adc_en !== 1'b1) begin
+            comp <= 1'b0;
+        end else begin
+            if (!(dac_floor_read && dac_lsb_read && comp_offset_read)) begin
+                $display("romvik_model: the parameter file lacks dac_floor_v, dac_lsb_v or comp_offset_v");
+                $fatal(1);
+            end
+            comp <= vpeak > dac_voltage() + comp_offset_v;
         end
     end
 

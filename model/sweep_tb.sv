@@ -14,23 +14,28 @@ module sweep_tb;
     logic        en    = 1'b1;
     logic        start = 1'b0;
     logic        rest  = 1'b0;
-    logic        osc_en, hold_rst, done;
+    logic        osc_en, hold_rst, freeze, adc_en, dac_rst, done, live;
     logic [22:0] sw;
+    logic [8:0]  dac, amp;
     real         vpeak_fake, vpeak_live;
     real         rest_fake, rest_live, held_fake, held_live;
 
     always #500 clk = !clk;
 
     romvik_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .en(en), .start(start), .rest(rest),
-        .osc_en(osc_en), .hold_rst(hold_rst), .sw(sw), .done(done)
+        .clk(clk), .rst_n(rst_n), .en(en), .start(start), .rest(rest), .test(1'b0), .decide(1'b0),
+        .th(9'd0), .floor_code(9'd0), .comp(1'b0),
+        .osc_en(osc_en), .hold_rst(hold_rst), .sw(sw), .freeze(freeze), .adc_en(adc_en), .dac_rst(dac_rst),
+        .dac(dac), .done(done), .amp(amp), .live(live)
     );
 
     romvik_model #(.RP_OHM(RP_FAKE), .L_H(L_H), .C_F(C_F)) fake_board (
-        .en(en), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .done(done), .sw(sw), .vpeak(vpeak_fake)
+        .clk(clk), .en(en), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .freeze(freeze),
+        .sw(sw), .adc_en(adc_en), .dac_rst(dac_rst), .dac(dac), .vpeak(vpeak_fake), .comp()
     );
     romvik_model #(.RP_OHM(RP_LIVE), .L_H(L_H), .C_F(C_F)) live_board (
-        .en(en), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .done(done), .sw(sw), .vpeak(vpeak_live)
+        .clk(clk), .en(en), .test(1'b0), .tsel(1'b0), .osc_en(osc_en), .hold_rst(hold_rst), .freeze(freeze),
+        .sw(sw), .adc_en(adc_en), .dac_rst(dac_rst), .dac(dac), .vpeak(vpeak_live), .comp()
     );
 
     // one sweep from a START pulse to 2 us after DONE

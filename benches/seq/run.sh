@@ -9,7 +9,7 @@ if [ -z "$work" ]; then
 fi
 params="$root/model/params_tt.txt"
 
-for file in rtl/romvik_seq.sv model/romvik_model.sv model/params_tt.txt \
+for file in rtl/romvik_seq.sv model/romvik_model.sv model/params_tt.txt benches/cosim/romvik_seq_cosim.sv \
             benches/seq/romvik_seq_tb.sv benches/seq/romvik_seq_reset_tb.sv; do
     if [ ! -f "$root/$file" ]; then
         echo "seq: $file is missing" >&2
@@ -19,7 +19,8 @@ done
 
 # Compile
 iverilog -g2012 -o "$work/romvik_seq_tb.vvp" -s romvik_seq_tb \
-    "$root/rtl/romvik_seq.sv" "$root/model/romvik_model.sv" "$root/benches/seq/romvik_seq_tb.sv" \
+    "$root/rtl/romvik_seq.sv" "$root/benches/cosim/romvik_seq_cosim.sv" "$root/model/romvik_model.sv" \
+    "$root/benches/seq/romvik_seq_tb.sv" \
     || { echo "seq: the bench did not compile" >&2; exit 1; }
 iverilog -g2012 -o "$work/romvik_seq_reset_tb.vvp" -s romvik_seq_reset_tb \
     "$root/rtl/romvik_seq.sv" "$root/benches/seq/romvik_seq_reset_tb.sv" \

@@ -34,7 +34,7 @@ alterparam vcen = $&vout_dc
 foreach level 0 0.15 0.25 0.35 0.45 0.55
   alterparam amp = $level
   reset
-  tran 2n 8.5u
+  tran 2n 10.5u
   let v1 = -9
   let v2 = -9
   let v3 = -9
@@ -42,6 +42,7 @@ foreach level 0 0.15 0.25 0.35 0.45 0.55
   let v6 = -9
   let v65 = -9
   let v85 = -9
+  let v105 = -9
   meas tran v1 find v(vpeak) at=1u
   meas tran v2 find v(vpeak) at=2u
   meas tran v3 find v(vpeak) at=3u
@@ -49,7 +50,8 @@ foreach level 0 0.15 0.25 0.35 0.45 0.55
   meas tran v6 find v(vpeak) at=6u
   meas tran v65 find v(vpeak) at=6.5u
   meas tran v85 find v(vpeak) at=8.5u
-  echo "holder $level $&v1 $&v2 $&v3 $&v4 $&v6 $&v65 $&v85"
+  meas tran v105 find v(vpeak) at=10.5u
+  echo "holder $level $&v1 $&v2 $&v3 $&v4 $&v6 $&v65 $&v85 $&v105"
 end
 .endc
 .end
