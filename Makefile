@@ -39,6 +39,7 @@ flow:
 
 # The whole sign-off run: each drawn leaf, then the channel
 test: rtl layout
+	tclsh tests/test_linearity.tcl
 	signoff run signoff/romvik_amp.toml -j $(JOBS)
 	signoff run signoff/romvik_resistors.toml -j $(JOBS)
 	signoff run signoff/romvik_testload.toml -j $(JOBS)

@@ -58,8 +58,17 @@ Xbuf_d8 d8_pin d8 vdd 0 romvik_dbuf
 
 Xdut vdd_cdac 0 en vbg rst d0 d1 d2 d3 d4 d5 d6 d7 d8 top romvik_cdac
 
-* comparator input
-ccomp top 0 20f
+* the comparator on TOP, strobed by a 1 MHz clock whose falling edges come 500 ns after
+* each code switch, where the readings are taken; the hold node sits at mid-range
+vclk clk_src 0 pulse(0 {vdd} 0 {tr} {tr} {0.5u - tr} 1u)
+rclk clk_src clk_pin 100
+Xbuf_clk clk_pin clk vdd 0 romvik_dbuf
+vhold hold_src 0 0.7
+rhold hold_src hold 1meg
+XChold hold 0 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+chold_board hold 0 2p
+Xcomp vdd_cdac 0 en clk hold top comp_out romvik_comp
+Xbuf_comp comp_out comp vdd 0 romvik_dbuf
 
 .control
 save v(top) v(rst) i(vmeter)

@@ -16,7 +16,7 @@ rtest low_src test 100
 rtsel low_src tsel 100
 rosc low_src osc_en 100
 rhold low_src hold_rst 100
-rdone low_src done 100
+rfreeze low_src freeze 100
 rsw0 low_src sw0 100
 rsw1 low_src sw1 100
 rsw2 low_src sw2 100
@@ -41,7 +41,7 @@ rsw20 low_src sw20 100
 rsw21 low_src sw21 100
 rsw22 low_src sw22 100
 
-Xchip vdd 0 en test tsel osc_en hold_rst done sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 dut_in dut_out vpeak romvik
+Xchip vdd 0 en test tsel osc_en hold_rst freeze sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 dut_in dut_out vpeak 0 0 0 0 0 0 0 0 0 0 0 0 comp romvik
 Xcoil dut_in dut_out 0 romvik_coil rp=2k
 cadc vpeak 0 2p
 

@@ -217,6 +217,8 @@ def main():
     osc = start("osc", work, deck("osc", work, header, netlist))
     conversion = start("cdac", work, deck("cdac", work, header, netlist,
                                           open(os.path.join(ROOT, "benches", "cdac.sp")).read()))
+    comparator = start("comp", work, deck("comp", work, header, netlist,
+                                          open(os.path.join(ROOT, "benches", "comp.sp")).read()))
     amp_text = run("amp", work, deck("amp", work, header, netlist))
     resistor_text = run("resistors", work, deck("resistors", work, header, netlist))
     holder_text = run("holder", work, deck("holder", work, header, netlist))
@@ -243,6 +245,13 @@ def main():
             array[match.group(1)] = number(match.group(2))
     if result.returncode != 0 or len(array) != 2:
         raise BenchError("linearity: " + result.stdout + result.stderr)
+
+    # comparator's offset at mid-range, from its own bench
+    offsets = [number(line.split("=")[1]) for line in finish("comp", work, comparator).splitlines()
+               if line.startswith("offset_070_mv = ")]
+    if len(offsets) != 1:
+        raise BenchError("comp printed {} offset_070_mv lines, not one".format(len(offsets)))
+    comp_offset_v = offsets[0] / 1000
 
     freqs, amps, drive_dc = oscillator(work)
     with open(os.path.join(work, "osc_codes.csv"), "w") as out:
@@ -297,7 +306,7 @@ def main():
         for i, (row, target) in enumerate(zip(levels, targets)):
             out.write("level_amp_v {} {:.4f}\nlevel_target_v {} {:.6f}\n".format(i, row[0], i, target))
         out.write("dac_floor_v 0 {:.6f}\ndac_lsb_v 0 {:.7f}\ncomp_offset_v 0 {:.6f}\n".format(
-            array["floor_mv"] / 1000, array["lsb_mv"] / 1000, COMP_OFFSET_V))
+            array["floor_mv"] / 1000, array["lsb_mv"] / 1000, comp_offset_v))
 
     # transistors
     detect_text = finish("detect", work, detect)

@@ -12,8 +12,6 @@ module romvik_seq_tb;
     localparam int  Bits           = 9;
     localparam int  DecisionClocks = 72;
     localparam int  CutTrials      = 4;
-    localparam int  ThNum          = 51;
-    localparam int  FloorNum       = 32;
     localparam real ReadDelay      = 2000.0;
     localparam real MinStep        = 0.025;
     localparam real Watchdog       = 6.0e6;
@@ -142,18 +140,14 @@ module romvik_seq_tb;
 
     // Three boards in the co-simulation wrapper: fake coil, live coil, and a 1.70 kOhm resistor
     // The calibration board's coil has so large an inductance and so small a capacitance that its
-    // impedance is the resistor alone. Its flat impedance reads about 212 LSB at tt, against 178 and
-    // 162 LSB for the fake and live coils, so TH sits at 51/64 of it, between the two.
+    // impedance is the resistor alone. TH and FLOOR come from its AMP by the wrapper's calibration rule.
     localparam int Fake = 0;
     localparam int Live = 1;
     localparam int Cal  = 2;
 
     logic [143:0] trio_status;
 
-    romvik_seq_cosim #(
-        .TH_NUM    (ThNum),
-        .FLOOR_NUM (FloorNum)
-    ) trio_sequencers (
+    romvik_seq_cosim trio_sequencers (
         .controls    ({clk, rst_n, en, start, rest, test, decide, trio[Fake].comp, trio[Live].comp, trio[Cal].comp}),
         .sweep_fake  (trio_status[143:119]),
         .result_fake (trio_status[118:96]),
@@ -480,8 +474,8 @@ module romvik_seq_tb;
                 fail($sformatf("%s, board %0d: DONE %b AMP %b, expected DONE 1 and a result", name, index,
                                board.done, board.amp));
         end
-        th_board    = (results[Cal] * ThNum + 32) >> 6;
-        floor_board = (results[Cal] * FloorNum + 32) >> 6;
+        th_board    = (results[Cal] * trio_sequencers.TH_NUM + 32) >> 6;
+        floor_board = (results[Cal] * trio_sequencers.FLOOR_NUM + 32) >> 6;
 
         for (int index = 0; index < 3; index++) begin
             held  = (readings_board[index][1] - readings_board[index][0]) / fake.dac_lsb_v;
