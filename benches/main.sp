@@ -8,7 +8,9 @@ Romvik main bench: decision runs under the sequencer on the fake and live coils 
 .include $ROOT/benches/fixture/coil.sp
 .include $ROOT/benches/fixture/supply.sp
 .include $ROOT/benches/fixture/sequence.sp
-.option num_threads=1
+* KLU and a 10 ns print step: three boards took about 35 minutes at tt with the sparse
+* solver and a 2 ns step, and 13.5 minutes this way, amplitudes within 0.25 mV
+.option num_threads=1 klu
 
 * CPU pins
 * EN rises at t = 0 from standby. START is first taken at the rising edge of CLK at 10.5 us, the
@@ -55,7 +57,7 @@ Xprecision dut_in_cal dut_out_cal 0 romvik_precision rcal=1.7k
 .control
 save v(vpeak_fake) v(xfake.xchip.dac_top) v(vpeak_live) v(xlive.xchip.dac_top) v(vpeak_cal) v(xcal.xchip.dac_top) v(freeze_fake) v(dac_rst_fake) v(done_fake) v(done_live) v(done_cal) v(live_fake) v(live_live) i(v.xfake.xsupply.vsource)
 save v(amp0_fake) v(amp1_fake) v(amp2_fake) v(amp3_fake) v(amp4_fake) v(amp5_fake) v(amp6_fake) v(amp7_fake) v(amp8_fake) v(amp0_live) v(amp1_live) v(amp2_live) v(amp3_live) v(amp4_live) v(amp5_live) v(amp6_live) v(amp7_live) v(amp8_live) v(amp0_cal) v(amp1_cal) v(amp2_cal) v(amp3_cal) v(amp4_cal) v(amp5_cal) v(amp6_cal) v(amp7_cal) v(amp8_cal)
-tran 2n 88u
+tran 10n 88u
 
 * run's events on the fake board; the three boards run in step
 let t_rest_end = -1

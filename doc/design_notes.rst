@@ -926,6 +926,63 @@ The release
   ff_hot but moved the temperature balance to 3.56% and failed the vmid bench's operating
   point at ss_cold.
 
+Conversion and decision
+-----------------------
+
+Array's code 0 lifted by the comparator's gates
+  The array was trimmed for code 0 near 44 mV with 20 fF standing for the comparator on its
+  top plate. Loaded by the first comparator instead, whose input followers were 40 by 20 um
+  (PMOS) and 40 by 5 um (NMOS) for matching, the array's own bench read code 0 at 185 mV, an
+  LSB of 2.37 mV and a DNL of 0.70 LSB at tt, because those gates put about 2 pF of
+  level-dependent capacitance on TOP. The REST reading at ss_cold sits near 0.09 V, under that
+  floor. The array bench now carries the real comparator on TOP, strobed as in a conversion,
+  and the followers were cut to 8 by 4 um and 8 by 2 um, which brought code 0 to 50 mV and
+  the DNL to 0.15 LSB with the same trim.
+
+MSB decided wrongly after the reset level
+  In the first main run with decision mode the fake board's normal reading (0.808 V) stood
+  14 mV above the MSB trial, and the comparator decided low, so the code came out 255-ish and
+  AMP 6.4 LSB short. The trial follows 1.4 V of reset level on INN, and the large followers
+  had not recovered 500 ns later.
+
+Co-simulation port wider than 32 bits
+  The wrapper's first output was one vector of 144 bits, and ngspice never finished its
+  first time step. The Icarus shim of d_cosim carries at most 32 bits a port, so the wrapper
+  now gives each board's outputs as two ports of 25 and 23 bits. Icarus keeps the ports in
+  declared order, so the bench's node list is unchanged.
+
+A relational operator read as a redirect
+  The main bench's first full run (35 minutes) lost every conversion figure because
+  ``let live = v > 0.9`` is an output redirect in ngspice's control language ("ambiguous
+  output redirect"). The decks use ``gt`` inside ``let``.
+
+Main bench time with three boards
+  Three front ends with the array and the comparator took about 35 minutes at tt with the
+  sparse solver and the 2 ns maximum step. With KLU and a 10 ns print step the same run
+  took 13.5 minutes, and every amplitude moved by under 0.25 mV.
+
+Droop of the model's frozen holder
+  The model's bleed was fitted from 6.5 to 8.5 us of the holder's block deck, which starts
+  at FREEZE and so holds the FREEZE step as it settles, about 4.3 mV/us at tt. Over a
+  conversion that is 14 LSB, and the sequencer bench's AMP came out 6 LSB off. The block
+  deck now runs to 10.5 us and the bleed is read from 8.5 to 10.5 us.
+
+Wake-up current spike
+  The header's gate inverter pulled 2000 um of gate down in about 2 ns, so VDDA and its
+  50 pC charged in one spike (36 to 47 mA from an ideal supply). The pull-down is now a
+  W = 0.42, L = 4 NMOS, about 20 uA into the gate, so VDDA is up 74 to 159 ns after EN and
+  the standby bench's peak supply current is 1.4 to 2.7 mA over the five corners. The bias
+  bench now runs the bias behind the switch from EN, and the reference current is within
+  1% of its final value by 0.5 us after EN at tt.
+
+Reference dead when EN rises on a live supply
+  The array's bench first took its operating point with VDD up and EN low. At ff_hot the
+  reference's start-up sense node then charged by leakage to 1.25 V, and when EN rose VBG
+  stayed at 2.5 mV. In the part the reference sits behind the supply switch, which is off
+  while EN is low, so it always starts with its supply; the bench now ramps its supply from
+  0 over 200 ns with the reference enabled. A reference moved to VDD with its own enable
+  would meet this case.
+
 Known weaknesses
 ----------------
 
