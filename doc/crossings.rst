@@ -238,8 +238,8 @@ VDD/2 buffer margin not measured at ss_cold_1v89 (mended)
   to a transient operating point after gmin and source stepping failed, while the second
   converged by source stepping. Tian's method combines the two runs, so the loop gain came
   out with no unity crossing. The buffer itself is unchanged, and a lone operating point of
-  the same netlist converges by gmin stepping. This case is listed in ``signoff/pending``.
-  Reproduce with ``signoff sim signoff/romvik.toml vmid --corner ss_cold --at vdd=1.89``.
+  the same netlist converges by gmin stepping. This case stood in ``signoff/pending`` until
+  the rerun below. Reproduce with ``signoff sim signoff/romvik.toml vmid --corner ss_cold --at vdd=1.89``.
   With the operating-point guesses now in the benches, a rerun with ``--schematic`` on
   commit 848e834 still fell back in all four AC runs. Further guesses on the buffer's and
   the bridge's main nets made it converge (77.4 degrees, one crossing), but brought the

@@ -256,7 +256,9 @@ The signed-off channel was read again with its CI run repeated in a fresh clone,
 plotted at every corner, and the detect and testmode benches rerun across temperature and
 supply. Its findings showed that the reading moved more with temperature and supply than
 with the finger, and that the part did not sleep. A later reading of the plan's next steps
-(B1 to B5) checked the budgets of the fixes before they were built.
+(B1 to B5) checked the budgets of the fixes before they were built. The review of the
+reading that holds, with the reference and the supply switch in (J1 to J5), and the review
+of the plan's repairs and its regulated rail (K1 to K5) follow in the same table.
 
 .. list-table::
    :header-rows: 1
@@ -302,14 +304,19 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
    * - G4
      - The 1.5 pF hold node cannot feed a sampling ADC that connects only to sample.
      - medium
-     - An on-chip comparator and conversion (the plan's step 2).
-     - Not built yet. The datasheet still asks the ADC's sampler to track VPEAK from START.
+     - An on-chip comparator and conversion (the plan's step 2): DECIDE converts each
+       reading where it is held, and only the comparator's gate touches the hold node.
+     - ``main`` bench in decision mode at every corner (rows ``conversion_error``,
+       ``decision_fake``, ``decision_live``, ``rest_level``); ``comp`` and ``cdac`` benches.
+       VPEAK stays readable for an external ADC, whose sampler must still track it from START.
    * - G5
      - One layout script drew four leaves, and START reached the sequencer with no
        synchroniser.
      - low
      - One script a leaf with shared helpers, and a two-flop START synchroniser.
-     - Not built yet.
+     - START synchroniser: built, with REST, TEST and DECIDE behind the same two stages;
+       ``seq`` bench (row ``sequencer_bench``), whose EN-wait case places START at the first
+       clock that counts. One script a leaf: not built yet (it goes with drawing every block).
    * - B1
      - The temperature budget booked each term at under 1% while the grid's share (-6%) and
        the holder's (-13%) stayed, and every term counts about 1.3 times in the amplitude.
@@ -321,14 +328,20 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
    * - B2
      - A capacitive array on the hold node would share its charge with it.
      - high
-     - Only a comparator's gate is to touch the hold node.
-     - Not built yet (conversion).
+     - Only the comparator's gate touches the hold node; each reading is converted where it
+       is held, against ``romvik_cdac``, whose top plate is reset from its own buffered
+       reference.
+     - ``comp`` bench (row ``comp_kick``, the hold node's move through a conversion at five
+       levels); ``main`` (rows ``conversion_error`` and ``rest_window_drift``, the REST
+       reading's move across its conversion).
    * - B3
      - A run that holds no amplitude would read live.
      - high
-     - DECIDE refused with REST or TEST high, lock-out and abort over the conversions, and a
-       lower threshold.
-     - Not built yet (decision).
+     - DECIDE refused with REST or TEST high, lock-out and abort over the conversions, LIVE
+       only for FLOOR <= AMP < TH, and LIVE cleared by any START, abort or reset.
+     - ``seq`` bench (row ``sequencer_bench``): REST and TEST refusals, EN and RST_N low in
+       each conversion, START in a conversion, START held high, LIVE cleared after each;
+       fault ``seq_sar_bit_stuck``.
    * - B4
      - A supply-independent VOSC of 0.25 V clips the air load at 1.71 V with low passives.
      - medium
@@ -340,5 +353,68 @@ with the finger, and that the part did not sleep. A later reading of the plan's 
      - medium
      - The decision runs inside the main bench; every bench is timed before the 30-minute
        aim is relied on.
-     - The CI run's time, in the README. The decision mode and the extracted leaves are not
-       built yet.
+     - The CI run's time, in the README. The decision sequence is main's only sequence; main
+       runs on KLU with a 10 ns step. The extracted leaves are not built yet.
+   * - J1
+     - EN's rise drew 36 to 47 mA for about a nanosecond, because the header's gate fell in
+       2 ns and VDDA's 50 pC charged at once.
+     - medium
+     - A starved gate pull-down (W = 0.42, L = 4), so VDDA is up 74 to 159 ns after EN.
+     - ``standby`` bench run on through EN's rise (row ``enable_peak_current``); ``bias``
+       bench with the bias behind the switch (row ``bias_settle``).
+   * - J2
+     - The drift rows read VPEAK before FREEZE, while the CPU reads after DONE.
+     - checked
+     - None: the FREEZE step is common to both loads and moves the drift by under 0.4%.
+       In decision mode the conversions read after FREEZE by construction.
+     - ``drift`` bench as it stands.
+   * - J3
+     - VBG is within 1% only 4 to 9 us after EN, and AMP needs the reference steady to about
+       0.1% across the two conversions.
+     - low
+     - The main bench raises EN at t = 0 and START at the first clock that the lock-out
+       accepts, so the first conversion comes about 39.5 us after EN.
+     - ``main`` prints ``vref_move_pct``, the array's reset level at the second conversion
+       against the first, at every corner.
+   * - J4
+     - The supply move of the held amplitude stays 3.98% at ff_hot after four attempts.
+     - medium
+     - A rail regulated from VBG for the analog blocks (the plan's step 4).
+     - Not built yet. ``supply_drift`` stays in ``signoff/pending``.
+   * - J5
+     - Seven benches take their operating point from the transient fallback at ss_cold.
+     - low
+     - With the regulated rail: each such bench is compared once with a run from EN low.
+     - Not built yet (goes with the rail).
+   * - K1
+     - A rail that follows VBG starts the bias late, and the bias bench fed the bias from the
+       fixture supply.
+     - high
+     - The header turns on over about 100 ns; the bias bench runs the bias behind the switch
+       from EN. The rail and its reference tap are not built yet.
+     - ``bias`` bench (row ``bias_settle``), behind ``romvik_power``.
+   * - K2
+     - The REST reading sits under the planned conversion range (80 mV at ss_cold).
+     - high
+     - The array's code 0 sits at 19 to 26 mV, and a project row holds the REST reading at
+       least 10 LSB above it.
+     - ``main`` (row ``rest_level``, figure ``rest_margin_lsb``); ``cdac`` (row
+       ``cdac_floor``).
+   * - K3
+     - VBG's sigma of 1.43% over 10 samples would spread a rail scaled from it by about
+       70 mV.
+     - medium
+     - A larger VT ln N and larger input pairs and mirrors in the reference.
+     - Not built yet (goes with the rail). For the conversion, VBG's spread is a gain that the
+       production calibration takes out.
+   * - K4
+     - A decision bench of its own would add as much CPU time as main.
+     - medium
+     - The decision sequence is main's only sequence.
+     - The CI run's time, in the README.
+   * - K5
+     - Step 4 as first written tightened ``supply_drift``.
+     - low
+     - ``supply_drift`` stays at 3%; a project row ``supply_drift_tight`` will read the same
+       figure at 1%.
+     - Not built yet (goes with the rail).

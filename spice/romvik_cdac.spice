@@ -1,8 +1,10 @@
 * Romvik conversion array: binary MIM array on a buffered reference from VBG
 
-* array unit, 4 x 4 um, about 34 fF
+* array unit, 5.66 x 5.66 um, about 68 fF
+* Twice the area of a 32 fF unit, so the comparator's level-dependent gate load on TOP
+* is a small share of the array: with 4 x 4 um units it cost 0.48 LSB of DNL at tt.
 .subckt romvik_cdac_unit T B
-XC T B sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC T B sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
 .ends romvik_cdac_unit
 
 * binary cells
@@ -180,10 +182,9 @@ X6 TOP b6 romvik_cdac_u64
 X7 TOP b7 romvik_cdac_u128
 X8 TOP b8 romvik_cdac_u256
 
-* floor trim
-* With the wiring and the comparator's gate it puts about 0.58 pF on TOP,
-* which sets the code 0 level near 44 mV.
-XCtrim TOP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* no floor trim
+* The comparator's followers and the wiring put about 0.4 pF on TOP, which sets code 0
+* at 19 to 26 mV over the corners.
 
 * wire estimates
 cwire_top TOP VSS 30f
