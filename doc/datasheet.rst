@@ -5,7 +5,8 @@ Romvik is an eddy-current liveness front end in SKY130 at 1.8 V for a biometric 
 microcontroller. It sweeps a sensing coil from about 19.5 MHz down to 5 MHz in 24 steps,
 measures the coil's impedance in a type-II auto-balancing bridge stabilised by a
 de-sensitive resistor Rd, and holds the largest swing. A live finger lowers the coil's
-parallel resistance Rp and so the held peak, which the CPU reads with its ADC.
+parallel resistance Rp and so the held peak. In decision mode the part converts its own
+readings and tells live from fake on chip, so the CPU needs no ADC.
 
 The four leaves of the core (bridge amplifier, Rref and Rd, peak holder, test loads) are
 drawn, and every bench that holds them simulates their extracted netlists. The bias, the
@@ -20,15 +21,20 @@ Block diagram
 
 ::
 
-   VDD --[divider + RC]-- vmid_ref --+--> VDD/2 buffer --> vmid (Rd return, oscillator loss)
-                                     |
-   bias (beta multiplier)            +--> bridge amp (+), Rref driver reference
-                                                  DUT_IN        coil (off chip)       DUT_OUT
-   OTA-C quadrature osc --> Rref driver --Rref---+----||---- L Cp Rp ----||---------+
-       ^ SW[22:0]                                |  2.0k / 1.6k test loads (TEST)   |
-       |                           vmid --Rd-----+                                  |
-   sequencer (CLK, EN, START, REST)              +--(-) bridge amp (two-stage)------+--> peak holder --> VPEAK
-       -> SW, OSC_EN, HOLD_RST, DONE                (+) vmid_ref
+   VDD --[header, EN]-- VDDA (every analog block)
+   VDDA --[divider + RC]-- vmid_ref --+--> VDD/2 buffer --> vmid (Rd return, oscillator loss)
+                                      |
+   bias (beta multiplier)             +--> bridge amp (+), Rref driver reference
+   reference (bandgap) --> IT (limiter tail), VBG
+                                                   DUT_IN        coil (off chip)       DUT_OUT
+   OTA-C quadrature osc --> Rref driver --Rref----+----||---- L Cp Rp ----||---------+
+       ^ SW[22:0]                                 |  2.0k / 1.6k test loads (TEST)   |
+       |                            vmid --Rd-----+                                  |
+       |                                          +--(-) bridge amp (two-stage)------+--> peak holder --> VPEAK
+       |                                             (+) vmid_ref                                           |
+   sequencer (CLK, EN, START, REST, TEST, DECIDE, TH, FLOOR)                                                |
+       -> SW, OSC_EN, HOLD_RST, FREEZE, DONE, AMP, LIVE     VBG --> VREF buffer --> 512-unit array --(-) comparator (+)--+
+       <- comparator's decision <-------------------------------------------------------------------------'
 
 The oscillator drives Rref into the bridge's inverting node, which the amplifier holds at
 vmid_ref, so the output is ``VOUT = vmid - VOSC Z(f) / Rref`` with the coil's impedance
@@ -75,6 +81,74 @@ PLOT_SWEEP=build/signoff/romvik/spec/main/tt/sweep.txt`` from that run): the RES
 13.5 us, its DONE at 38.5 us, and the normal sweep from 49.5 us with the fake and the live
 coil.
 
+Decision mode
+-------------
+
+With DECIDE high at an accepted START, the sequencer runs a REST sweep, converts the held
+reading, runs a normal sweep, converts again, and raises DONE with AMP, the normal code
+less the REST code, and LIVE. LIVE is high for ``FLOOR <= AMP < TH``, with TH and FLOOR
+set by the CPU from the production calibration below. A live finger draws more eddy current
+than a copy, so it reads below TH; a stopped oscillator, an open coil held at the preset or
+a shorted coil reads below FLOOR, and an open coil that drives the bridge to its rails
+reads above TH. Either way it reads not live.
+
+Each conversion is nine bits of successive approximation, one bit a clock, in the read
+window of its own reading. The comparator (``romvik_comp``) is the only load that the
+conversion puts on the hold node: its inputs are the gates of complementary source
+followers, so the latch's kickback stays behind them and the hold node keeps its charge.
+Its other input is the top plate of ``romvik_cdac``, a binary array of 512 MIM units whose
+bottom plates switch between VSS and VREF, a 1.40 V reference buffered from VBG. The top
+plate is reset to VREF with every bottom plate at VREF, then the trial codes follow, MSB
+first, and the top plate reads ``code 0 + code x LSB``.
+
+::
+
+   CLK        _|"|_|"|_ ... _|"|_|"|_|"|_|"|_|"|_ ... _|"|_|"|_ ... _|"|_ ... _|"|_|"|_
+   START      |"""|______ ... _________________________________________________________
+   DECIDE     |"""""""|__ ... _________________________________________________________
+   HOLD_RST   ___|"|_____ ... __________________ ... ___|"|____ ... _______ ... _______
+   OSC_EN     ___________ ... (REST sweep: low) ... ______|"""" ... """|___ ... _______
+   FREEZE     ___________ ... ___|"""""""""""""" ... ""|________ ... __|""" ... """""""
+   DAC_RST    """""""""""" ... """"""""|________ ... ""|""""""" ... """"""|_ ... ___|"""
+   trials                               | 8 7 ... 0 |                      | 8 ... 0 |
+   DONE       ___________ ... __________________ ... __________ ... _______ ... _|"""""
+              <-25 clocks--> <-2-> <--9 clocks-->  <-25 clocks-->  <-2-> <--9-->
+
+The run takes 72 clocks from the clock after START is taken: 25 for each sweep, then 2
+for the FREEZE step to settle with the array held in reset, then 9 trials, twice. AMP and
+LIVE are valid from DONE until the next START, and any START, an abort (EN or RST_N low) or
+a reset clears LIVE. DECIDE is refused while REST or TEST is high: nothing runs and DONE
+stays low. START, REST, TEST and DECIDE pass two synchroniser flops, so START needs no
+timing to CLK.
+
+The earliest START is taken at the eleventh rising edge of CLK after EN rises, about
+10.5 us after EN, and the first conversion begins 27 clocks later, about 39.5 us after EN.
+VBG is within 1% of its final value 4.1 to 9.3 us after EN, so the least time from EN to
+START is the ten-clock lock-out itself. The main bench runs exactly this case at every
+corner and prints the array's reset level at both conversions (``vref_move_pct``).
+
+Production calibration
+~~~~~~~~~~~~~~~~~~~~~~
+
+AMP scales with the part's own Rref, IT and holder gain, and with VBG, which sets the code
+size (VBG's mismatch sigma is 1.43% over 10 samples at tt). The tester takes this out with
+one decision run on each part with a precision resistor of 1.70 kOhm (0.1%) across DUT_IN
+and DUT_OUT in place of the coil, TEST low, and reads its AMP as ``AMP_cal``. The CPU then
+stores
+
+- ``TH = (AMP_cal x 52 + 32) / 64``, rounded down, and
+- ``FLOOR = (AMP_cal x 32 + 32) / 64``, rounded down.
+
+The resistor gives the same swing at every code, so AMP_cal does not depend on where the
+code grid falls. A coil at resonance keeps less than the resistor of equal value because
+the bridge's loop gain is lowest there and the grid samples the peak off its top, so the
+ratio 52/64 sits between the fake coil's and the live coil's AMP over AMP_cal
+(@@RATIOS@@ in the main bench's calibration board). The calibration leaves the drift over
+temperature and supply (rows ``temp_drift`` and ``supply_drift``), the coil's own
+tolerance and Q, and where the coil's resonance falls between two codes. The main bench
+applies the same rule to its calibration board in every run, and rows ``decision_fake`` and
+``decision_live`` hold the result.
+
 Pins
 ----
 
@@ -98,8 +172,8 @@ Pins
      - logic reset, active low
    * - START
      - in
-     - a rising edge starts a sweep; ignored until EN has been high for ten clocks, and
-       while a sweep runs
+     - a rising edge starts a sweep, or a decision run with DECIDE; ignored until EN has been
+       high for ten clocks, and while a run is going on
    * - REST
      - in
      - sampled with START; high keeps the oscillator stopped for that sweep
@@ -115,7 +189,24 @@ Pins
      - held peak, for a 2 pF sampler
    * - DONE
      - out
-     - high from the end of a sweep to the next START; low after an aborted sweep
+     - high from the end of a sweep or decision run to the next START; low after an aborted
+       run
+   * - DECIDE
+     - in
+     - taken with START: REST sweep and conversion, normal sweep and conversion, decision;
+       refused while REST or TEST is high
+   * - TH[8:0]
+     - in
+     - upper threshold code, from the production calibration
+   * - FLOOR[8:0]
+     - in
+     - lower threshold code: an AMP under it is no finger at all
+   * - AMP[8:0]
+     - out
+     - normal code less REST code, valid with DONE after a decision run, 0 otherwise
+   * - LIVE
+     - out
+     - ``FLOOR <= AMP < TH`` after a decision run; cleared by any START, abort or reset
 
 Operating conditions
 --------------------
@@ -138,7 +229,7 @@ Operating conditions
    * - VPEAK load
      - 2 pF sampler that tracks VPEAK from START to the read, without a precharge
    * - Logic inputs
-     - CMOS levels at VDD; START must meet setup and hold to CLK
+     - CMOS levels at VDD; START, REST, TEST and DECIDE are synchronised to CLK
 
 The judged corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and
 capacitors high), ff_hot (ff, 1.89 V, 85 C, low), ss_hot (ss, 1.71 V, 85 C, high) and
@@ -762,14 +853,10 @@ corner. The supply move misses the 3% of ``supply_drift`` at ff, which stands op
 ``signoff/pending``: VOSC and the code frequencies still follow VDD inside the oscillator.
 
 Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain
-(about 0.41 to 0.51 V for the fake load over the corners). A one-point calibration at
-production test takes it out. With TEST low and no coil, a precision resistor Rcal of
-1.8 kOhm (0.1%) is placed across DUT_IN and DUT_OUT, and a REST sweep and a normal sweep
-are run as usual. The bridge then sees a flat load, so every code gives the same swing and
-the reading A_cal does not depend on the code grid. The CPU stores A_cal and sets its
-threshold as ``TH = k A_cal``, with k the ratio of a live finger's amplitude to A_cal found
-once on characterised parts. The on-chip test loads cannot serve as the calibration,
-because they are res_high_po like Rref and give a ratio only.
+(about 0.41 to 0.51 V for the fake load over the corners). The one-point production
+calibration of the decision mode (see Production calibration above) takes it out. The
+on-chip test loads cannot serve as the calibration, because they are res_high_po like Rref
+and give a ratio only.
 
 Real-number model
 -----------------
@@ -864,18 +951,26 @@ holder is fitted on bursts at 10 MHz from the preset level (see the limitations 
 Sequencer
 ---------
 
-``rtl/romvik_seq.sv`` holds the EN synchroniser and its ten-clock wait, the START edge
-detector, and a three-state machine (idle, preset, step) with the code counter. It runs on
-CLK at 1 MHz and resets asynchronously on RST_N.
+``rtl/romvik_seq.sv`` holds the EN synchroniser and its ten-clock wait, the synchronisers
+of START, REST, TEST and DECIDE with the START edge detector, a five-state machine (idle,
+preset, step, settle, convert) with the code counter, and the successive-approximation
+register with the stored REST code, AMP and LIVE. It runs on CLK at 1 MHz and resets
+asynchronously on RST_N.
 
 Its self-checking testbench (``benches/seq/romvik_seq_tb.sv``, run by
 ``benches/seq/run.sh`` as the ``seq`` command of ``signoff/romvik.toml``) drives the
-sequencer and two model boards (fake 1.8 kOhm, live 1.62 kOhm, parameters of
-``model/params_tt.txt``). It checks the thermometer code and one code a clock at every
-falling edge, the preset period with HOLD_RST and OSC_EN and SW at zero, OSC_EN low all
-through a REST sweep, DONE from the end of a sweep to the next START, a START before EN
-has been high for ten clocks, a START during a sweep, a START held high, EN and RST_N
-falling at code 10 (no DONE), and the model's full-sweep fake-to-live step against 25 mV.
+sequencer and model boards (fake 1.8 kOhm, live 1.62 kOhm and the 1.70 kOhm calibration
+resistor, parameters of ``model/params_tt.txt``). For plain sweeps it checks the
+thermometer code and one code a clock at every falling edge, the preset period with
+HOLD_RST and OSC_EN and SW at zero, OSC_EN low all through a REST sweep, DONE from the end
+of a sweep to the next START, a START before EN has been high for ten clocks, a START
+during a sweep, a START held high, EN and RST_N falling at code 10 (no DONE), and the
+model's full-sweep fake-to-live step against 25 mV. For decision runs it checks the order
+of sweeps and conversions, the trial codes MSB first with the kept bits following the
+comparator, DAC_RST and the bottom plates during sweeps, FREEZE during conversions, the
+refusal with REST or TEST high, EN and RST_N low in each conversion, START during a
+conversion and held high, LIVE cleared after each, and on the model boards AMP within 1 LSB
+of the held readings and LIVE for each coil with TH and FLOOR from the calibration board.
 It prints the count of failed checks. The reset test (``benches/seq/romvik_seq_reset_tb.sv``)
 counts output bits that are unknown or floating after reset, with the inputs and the
 clock unknown and under every combination of EN, START and REST.
@@ -923,8 +1018,8 @@ Limitations and open items
   the oscillator, the Rref driver and the logic buffers are schematic with estimated wire
   loads, so a figure of any bench that holds them is partly schematic. The sequencer is
   routed by the stock flow, but its layout is not merged with the analog core.
-- START is sampled on CLK without a synchroniser, so it must meet setup and hold to CLK.
-- The ADC's 2 pF sampler must track VPEAK from START to the read, without a precharge.
+- Without DECIDE, an external ADC's 2 pF sampler must track VPEAK from START to the read,
+  without a precharge.
   A sampler that connects only to sample shares charge with the 1.5 pF hold capacitor and
   scales every amplitude down (finding H1 in ``doc/design_review.rst``).
 - The REST reading is the level that the holder's follower has reached from its preset when
@@ -950,8 +1045,8 @@ Limitations and open items
 - In the model records, one coil of the 48 (7 MHz, Q of 3) keeps a step of 21.0 mV, under
   25 mV, and 20 push the bridge crest past the holder's characterised range.
 - The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
-  passives gave no figure (``doc/crossings.rst``); this is the one item in
-  ``signoff/pending``.
+  passives converged once the configuration allowed 500 Newton iterations (77.5 degrees,
+  ``doc/crossings.rst``).
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.

@@ -1,19 +1,24 @@
 # Romvik
 
-Romvik is an eddy-current liveness front end for a biometric smart-card microcontroller, in SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It sweeps a small sensing coil from about 19.5 MHz down to 5 MHz in 24 steps and holds the peak of the coil's impedance. A live finger draws more eddy current than a silicone-graphite or polyvinyl copy, which lowers the coil's parallel resistance Rp and so the held peak. The CPU reads the held peak with its ADC and tells the two apart.
+Romvik is an eddy-current liveness front end for a biometric smart-card microcontroller, in SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It sweeps a small sensing coil from about 19.5 MHz down to 5 MHz in 24 steps and holds the peak of the coil's impedance. A live finger draws more eddy current than a silicone-graphite or polyvinyl copy, which lowers the coil's parallel resistance Rp and so the held peak. In decision mode the part converts its own readings and raises LIVE for a live finger, so the CPU needs no ADC; without it, the CPU reads the held peak with its own ADC.
 
 The coil sits in the feedback path of a type-II auto-balancing bridge whose virtual ground is at VDD/2. An OTA-C quadrature oscillator drives a reference resistor Rref into that virtual ground, so the bridge output is `VOUT = VMID - VOSC Z(f) / Rref`, linear in |Z|. Across the band the coil swings the loop's feedback factor by tens of dB, and the bridge amplifier is kept stable by a de-sensitive resistor Rd from its inverting input to VDD/2, which lowers the feedback factor and leaves the closed-loop gain alone. The scheme follows *RF Sensor-Based Liveness Detection Scheme With Loop Stability Compensation Circuit for a Capacitive Fingerprint System*, sections II and III.
 
 ```
- VDD --[divider + RC]-- vmid_ref (gates only) --+--> VDD/2 buffer --> vmid (Rd return, oscillator loss)
-                                               |
-  bias (beta multiplier) -> tails              +--> bridge amp (+), Rref driver reference, amplitude reference
+ VDD --[header, EN]-- VDDA (every analog block)
+ VDDA --[divider + RC]-- vmid_ref (gates only) --+--> VDD/2 buffer --> vmid (Rd return, oscillator loss)
+                                                |
+  bias (beta multiplier) -> tails               +--> bridge amp (+), Rref driver reference, amplitude reference
+  reference (bandgap) -> IT (limiter tail), VBG
                                                           DUT_IN            coil (off chip)          DUT_OUT
   OTA-C quadrature osc --> Rref driver --/\/\ Rref --------+-----||--- L Cp Rp ---||------------+
-      ^  SW[22:0]                                          |   [TG] 2.0k / [TG] 1.6k (TEST)     |
+      ^  SW[22:0]                                          |   [TG] 2.0k / 1.6k (TEST)     |
       |                                   vmid --/\/\ Rd --+                                    |
-  sequencer (EN, CLK, START, REST)                         +--(-) bridge amp (two-stage Miller)-+--> peak holder --> VPEAK
-      -> SW, OSC_EN, HOLD_RST, DONE                           (+) vmid_ref
+      |                                                    +--(-) bridge amp (two-stage Miller)-+--> peak holder --> VPEAK
+      |                                                       (+) vmid_ref                                           |
+  sequencer (EN, CLK, START, REST, TEST, DECIDE, TH, FLOOR)                                                          |
+      -> SW, OSC_EN, HOLD_RST, FREEZE, DONE, AMP, LIVE        VBG -> VREF buffer -> 512-unit MIM array -(-) comparator (+)-+
+      <- the comparator's decision, one bit a clock
 ```
 
 The oscillator's amplitude is set by a limiter whose tail current IT comes from `romvik_ref`, a current-mode bandgap on the kit's vertical PNP, so the reading follows VDD far less than before (the drift bench moves it by 2.3 to 4.0% over 1.71 to 1.89 V, over the 3% of its row at ff). IT's temperature slope (+670 ppm/K) is set by the split of its PTAT and CTAT mirror outputs so that the held amplitude holds within 3% from -20 to 85 C at each process corner. The integrators' Rs is drawn as short strips, whose heads the kit models without a temperature coefficient, and a small share of their tail rises with temperature, so the code frequencies hold within about 1%. With EN low every analog block runs from a supply switched off by an hvt header (`romvik_power`), and the part draws about 0.13 uA at ff and 85 C.
@@ -26,36 +31,43 @@ The sequencer runs a sweep on a rising edge of START from the CPU, so a START le
 
 An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. The follower's drain is supplied only while a small detector sees that swing, so with the oscillator stopped the reading is the holder's preset, which sits where a crest reading's own offset would and so cancels most of it. While DONE is high the holder is frozen: the clamp is cut off, the follower's gate is pulled low and its drain is held at VDD, so both readings droop by the holder's constant bleed alone and the droop cancels. 
 
+In decision mode (DECIDE high with START) the sequencer runs a REST sweep and converts its reading, runs a normal sweep and converts its reading, and raises DONE with AMP, the normal code less the REST code, and LIVE for `FLOOR <= AMP < TH`. Each conversion is nine bits of successive approximation, one bit a clock, against `romvik_cdac`, a binary array of 512 MIM units whose top plate is reset from VREF, a 1.40 V reference buffered from VBG. The comparator `romvik_comp` compares the top plate with the hold node through complementary source followers, so its gates are all the conversion puts on the hold node. The run takes 72 clocks. TH and FLOOR come from one decision run at production test with a precision resistor of 1.70 kOhm in place of the coil: `TH = (AMP_cal x 52 + 32) / 64` and `FLOOR = (AMP_cal x 32 + 32) / 64`, rounded down (`doc/datasheet.rst`, "Production calibration"). DECIDE is refused while REST or TEST is high, and any START, abort or reset clears LIVE, so a run that holds no amplitude never reads live.
+
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | EN | in | enables the bias, the VDD/2 buffer and the analog blocks; the sequencer also sees it |
 | CLK | in | step clock, 1 MHz |
 | RST_N | in | logic reset, active low |
-| START | in | a rising edge starts a sweep |
+| START | in | a rising edge starts a sweep, or a decision run with DECIDE; synchronised to CLK |
 | REST | in | when high, the sweep runs with the oscillator stopped, so VPEAK gives the rest level |
 | TEST | in | test mode: a test load is switched across DUT_IN and DUT_OUT in place of the coil |
 | TSEL | in | test load: low selects 2.0 kOhm, high selects 1.6 kOhm |
 | DUT_IN | analog | coil terminal at the bridge's inverting input |
 | DUT_OUT | analog | coil terminal at the bridge output |
 | VPEAK | analog out | held peak, read by the ADC, whose 2 pF sampler tracks it from START |
-| DONE | out | high from the end of a sweep to the next START |
+| DONE | out | high from the end of a sweep or decision run to the next START |
+| DECIDE | in | taken with START: REST sweep and conversion, normal sweep and conversion, decision; refused while REST or TEST is high |
+| TH[8:0] | in | upper threshold code, set by the CPU from the production calibration |
+| FLOOR[8:0] | in | lower threshold code: an AMP under it is no finger at all |
+| AMP[8:0] | out | normal code less REST code, valid with DONE after a decision run |
+| LIVE | out | `FLOOR <= AMP < TH` after a decision run; cleared by any START, abort or reset |
 
-START is ignored until EN has been high for ten clocks and while a sweep runs. EN or RST_N going low ends a sweep without DONE. VPEAK must be read between 2 and 10 us after DONE.
+START is ignored until EN has been high for ten clocks and while a run is going on. EN or RST_N going low ends a run without DONE. Without DECIDE, VPEAK must be read between 2 and 10 us after DONE. EN switches the analog supply on over about 100 ns, so the wake-up draws under 3 mA from VDD.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit per block: `romvik_power` (the analog supply switch), `romvik_bias`, `romvik_ref` (IT and VBG), `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
+| `spice/` | one subcircuit per block: `romvik_power` (the analog supply switch), `romvik_bias`, `romvik_ref` (IT and VBG), `romvik_vmid`, `romvik_osc`, `romvik_drive`, `romvik_amp`, `romvik_resistors` (Rref and Rd), `romvik_peak`, `romvik_testload`, `romvik_comp` (the comparator), `romvik_cdac` (the array and its reference buffer), `romvik_dbuf`, and the wiring in `romvik_core` and `romvik` |
 | `layout/core.tcl` | Magic script that draws the four leaves of the core (`romvik_amp`, `romvik_resistors`, `romvik_peak`, `romvik_testload`) from the kit's device generators into `build/layout` |
 | `rtl/romvik_seq.sv` | the sequencer |
 | `model/` | the real-number SystemVerilog model (`romvik_model.sv`), its testbenches, the block decks and script of the `model` bench (`characterise.py`), and the parameter file at tt that the script generated |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script of the `flow` bench |
-| `benches/` | ngspice decks, one per bench, the fixtures they share (coil, supply, board and sequence, code source), and under `benches/seq/` the sequencer's self-checking bench and reset test |
+| `benches/` | ngspice decks, one per bench, the fixtures they share (coil, supply, board and calibration resistor, code source), the array's linearity script `linearity.tcl` (run after each `cdac` run), the co-simulation wrapper of three sequencers under `benches/cosim/`, and under `benches/seq/` the sequencer's self-checking bench and reset test |
 | `signoff/` | the sign-off configurations (`romvik.toml` for the channel, one of kind analog for each drawn leaf), the copy of the locked limits and the list of open items |
 | `doc/` | datasheet, design review table, design notes, the crossing record, the plot and layout-picture generators, and `results.tcl`, which makes the results table below from a run's `values.csv` |
-| `tests/faults/` | planted faults, applied to a copy by the sign-off run |
+| `tests/` | planted faults under `faults/`, applied to a copy by the sign-off run, and the tests of the linearity script (`test_linearity.tcl`) with their inputs under `cases/linearity/` |
 
 ## Commands
 
@@ -70,7 +82,7 @@ make flow          # the sequencer through the stock OpenROAD flow: slack and ro
 make model-params  # model/params_tt.txt from the model bench's block simulations at tt
 make model-records # records on the model (Rp, coils, mismatch spread) into doc/model_records.rst
 make plots         # datasheet plots, in a virtual environment under build/ that it sets up
-make test          # the tests: signoff run on every configuration in signoff/, whole
+make test          # the tests: the linearity script's tests, then signoff run on every configuration in signoff/, whole
 ```
 
 `make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench takes about 15 minutes a corner on one thread. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone took 27 to 30 minutes on 8 cores (30 minutes for commit e7b7dbf, whose figures are those of the table below). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
