@@ -326,7 +326,7 @@ if 1000 * (peak_live - peak_end_live) > droop
 end
 let live_on_fake = live_fake_v gt 0.9
 let live_on_live = live_live_v gt 0.9
-let th = floor((code_cal * 52 + 32) / 64)
+let th = floor((code_cal * 53 + 32) / 64)
 let floor_code = floor((code_cal * 32 + 32) / 64)
 let lsb_mv = 1000 * lsb_fake
 let idd = -1000 * idd_avg

@@ -935,15 +935,49 @@ Array's code 0 lifted by the comparator's gates
   (PMOS) and 40 by 5 um (NMOS) for matching, the array's own bench read code 0 at 185 mV, an
   LSB of 2.37 mV and a DNL of 0.70 LSB at tt, because those gates put about 2 pF of
   level-dependent capacitance on TOP. The REST reading at ss_cold sits near 0.09 V, under that
-  floor. The array bench now carries the real comparator on TOP, strobed as in a conversion,
-  and the followers were cut to 8 by 4 um and 8 by 2 um, which brought code 0 to 50 mV and
-  the DNL to 0.15 LSB with the same trim.
+  floor. The array bench now carries the real comparator on TOP, strobed as in a conversion.
+  Three sizes were tried with the same array at tt: followers of 20 by 10 and 20 by 5 um gave
+  a DNL of 0.44 LSB (0.50 at ss_cold), 10 by 10 and 10 by 2.5 um gave 0.36 LSB but offsets up
+  to 3.0 mV over ten samples, and 20 by 10 and 20 by 2.5 um gave 0.48 LSB with the 4 by 4 um
+  units. The comparator keeps 20 by 10 and 20 by 2.5 um, and the array's unit went to 5.66 by
+  5.66 um (68 fF) with its floor trim removed, so the gates are a smaller share of TOP: code 0
+  at 19 to 26 mV and a DNL of 0.09 to 0.41 LSB over the five corners, 0.26 to 0.33 LSB over
+  ten samples at tt. The comparator's largest offset over ten samples is then 2.44 mV against
+  2.5 mV, and its change over the input range up to 3.0 mV in one sample.
 
 MSB decided wrongly after the reset level
   In the first main run with decision mode the fake board's normal reading (0.808 V) stood
-  14 mV above the MSB trial, and the comparator decided low, so the code came out 255-ish and
-  AMP 6.4 LSB short. The trial follows 1.4 V of reset level on INN, and the large followers
-  had not recovered 500 ns later.
+  14 mV above the MSB trial, and the comparator decided low, so the code came out near 255
+  and AMP 6.4 LSB short. The trial follows 1.4 V of reset level on INN, and the comparator's
+  own bench had decided only after small steps of INN; the cause inside the comparator was
+  not traced further. With the smaller followers the same run at tt gives AMP within
+  0.56 LSB of the held readings on all three boards, and the fake board's MSB right.
+
+Wrong decisions at ss_hot near the crossover
+  The first CI run of the decision mode (commit 03fb474) converted every board within
+  0.84 LSB at four corners, but at ss_hot the fake board's normal reading (0.751 V, 44 mV
+  above the MSB trial) converted with its MSB low and the REST reading (0.356 V, 6.8 mV
+  under the bit-7 trial) with bit 7 high, so AMP read 127 on both coils, 20 LSB short, and the
+  fake coil read live. A deck of the comparator alone with the array's reset level, the MSB
+  trial and two more trials reproduced the wrong MSB at ss_hot and not at tt. At 0.7 V both
+  input paths run near the ends of their followers' headroom, where each follower carried
+  1 to 2 uA through its 100 kOhm at ss and 85 C, and the pairs' tails follow those currents.
+  With the followers' resistors at 25 kOhm, four times the current, the same deck decided
+  all three trials right at ss_hot, tt, ss_cold and ff_cold, but the array's bench, which
+  carries the comparator, read a DNL of 0.46 LSB at tt (0.28 before), because the followers'
+  gate capacitance on the top plate moves with their operating point. At 50 kOhm the deck
+  decided the MSB wrong at ss_cold instead. The part keeps 100 kOhm, and the row stands in
+  ``signoff/pending``: the crossover of the two input paths needs a design of its own, not
+  a current.
+
+Temperature drift after the comparator joined the hold node
+  With the comparator's gates on the hold node the drift bench moved the held amplitude by
+  -3.06% (fake) from -20 to 85 C at ff_hot, against -2.54% before, and by +2.79% (live) at
+  ss_cold against +2.57%, so ``temp_drift`` misses 3% at ff_hot by 0.06%. The bench runs
+  with ADC_EN low, so only the followers' gate capacitance (about 1.5 pF of gate oxide on
+  INP) acts. The two ends move apart, so IT's slope alone cannot take it out. The row stands
+  in ``signoff/pending`` until the hold node's capacitance is brought back (a smaller hold
+  MIM in the drawn holder, or a smaller input follower with its offset recovered elsewhere).
 
 Co-simulation port wider than 32 bits
   The wrapper's first output was one vector of 144 bits, and ngspice never finished its

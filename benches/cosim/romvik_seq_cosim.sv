@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module romvik_seq_cosim #(
-    parameter int unsigned TH_NUM    = 52,
+    parameter int unsigned TH_NUM    = 53,
     parameter int unsigned FLOOR_NUM = 32
 ) (
     input  logic [9:0]  controls,
