@@ -136,16 +136,19 @@ one decision run on each part with a precision resistor of 1.70 kOhm (0.1%) acro
 and DUT_OUT in place of the coil, TEST low, and reads its AMP as ``AMP_cal``. The CPU then
 stores
 
-- ``TH = (AMP_cal x 52 + 32) / 64``, rounded down, and
+- ``TH = (AMP_cal x 53 + 32) / 64``, rounded down, and
 - ``FLOOR = (AMP_cal x 32 + 32) / 64``, rounded down.
 
 The resistor gives the same swing at every code, so AMP_cal does not depend on where the
 code grid falls. A coil at resonance keeps less than the resistor of equal value because
 the bridge's loop gain is lowest there and the grid samples the peak off its top, so the
-ratio 52/64 sits between the fake coil's and the live coil's AMP over AMP_cal
-(@@RATIOS@@ in the main bench's calibration board). The calibration leaves the drift over
-temperature and supply (rows ``temp_drift`` and ``supply_drift``), the coil's own
-tolerance and Q, and where the coil's resonance falls between two codes. The main bench
+ratio 53/64 sits between the fake coil's and the live coil's AMP over AMP_cal where it can:
+in the CI run of commit 03fb474 the fake coil read 0.86, 0.86, 0.85 and 0.90 of AMP_cal at
+tt, ss_cold, ff_hot and ff_cold, and the live coil 0.77, 0.76, 0.78 and 0.82. At ss_hot the
+held readings put the fake coil at 0.80, under the ratio, so the decision there is open
+(``signoff/pending``). The calibration leaves the drift over temperature and supply (rows
+``temp_drift`` and ``supply_drift``), the coil's own tolerance and Q, and where the coil's
+resonance falls between two codes, which is what moves the ratio between corners. The main bench
 applies the same rule to its calibration board in every run, and rows ``decision_fake`` and
 ``decision_live`` hold the result.
 

@@ -979,6 +979,18 @@ Temperature drift after the comparator joined the hold node
   in ``signoff/pending`` until the hold node's capacitance is brought back (a smaller hold
   MIM in the drawn holder, or a smaller input follower with its offset recovered elsewhere).
 
+Calibration ratio across the corners
+  TH is a fixed fraction of AMP_cal, the AMP of a 1.70 kOhm resistor in place of the coil.
+  The first fraction, 52/64, came from the main bench at tt (fake 0.86 and live 0.78 of
+  AMP_cal). In the CI run of commit 03fb474 the live coil at ff_cold read 167 against a TH of
+  167 and so not live, because there the ratios were 0.90 and 0.82. The fraction went to
+  53/64, which separates the two coils at tt, ss_cold, ff_hot and ff_cold. At ss_hot the
+  held readings give the fake coil 0.80 of AMP_cal (147 of 184 LSB), under 53/64, so a flat
+  resistor cannot serve as the only calibration at every corner: the coil's share of the
+  resistor's amplitude moves with where its resonance falls on the code grid and with the
+  holder's offset. A calibration on the sensor's own coil with no finger (air), whose ratio
+  to the fake and live coils follows Rp alone, is the next attempt.
+
 Co-simulation port wider than 32 bits
   The wrapper's first output was one vector of 144 bits, and ngspice never finished its
   first time step. The Icarus shim of d_cosim carries at most 32 bits a port, so the wrapper
