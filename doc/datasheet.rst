@@ -242,20 +242,20 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
-test``) in a fresh clone of commit 2d41b2d, which ended in ``SIGNOFF PASS`` for the four
-leaf configurations and ``SIGNOFF OPEN`` for ``romvik``, whose only failing row,
-``supply_drift`` at ff_hot, stands in ``signoff/pending``, at the five judged corners
-listed under Operating conditions. A bench that holds the core simulates the
-bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted
-layouts (capacitance only) and the other blocks from the schematic with estimated wire
-loads; the source column says which. The ``model`` rows come from the real-number model,
-the ``seq`` rows from logic simulation in Icarus and the ``flow`` rows from the routed
-layout of the stock OpenROAD flow. The table is written by ``tclsh doc/results.tcl
+test``) in a fresh clone of commit b65960a, which ended in ``SIGNOFF PASS`` for the four
+leaf configurations and ``SIGNOFF OPEN`` for ``romvik``, whose failing rows all stand in
+``signoff/pending``, at the five judged corners listed under Operating conditions. A bench
+that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the
+test loads from their extracted layouts (capacitance only) and the other blocks, the
+comparator and the array among them, from the schematic with estimated wire loads; the
+source column says which. The ``model`` rows come from the real-number model, the ``seq``
+rows from logic simulation in Icarus and the ``flow`` rows from the routed layout of the
+stock OpenROAD flow. The table is written by ``tclsh doc/results.tcl
 build/signoff/romvik/spec/values.csv rst``. Supply current and ``sweep_delta_typical`` are
-bounded at tt only, the logic and flow rows are judged once, the mismatch rows are
-judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot. The limits of ``air_swing_margin``,
-``midway_delta``, ``fake_live_delta_samples``, ``bias_en_high``, ``bias_dip``,
-``holder_efficiency``, ``rest_window_drift`` and ``model_delta`` are the project's own.
+bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged
+over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot. The
+specification's rows are those of ``signoff/romvik.limits.toml``; every other row's limit
+is the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -323,38 +323,38 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - fake_live_delta
      - detect.delta_mv
      - at least 25.0 mV
-     - 43.63
-     - 41.07
-     - 44.39
-     - 38.73
-     - 47.55
+     - 43.71
+     - 40.82
+     - 44.45
+     - 38.77
+     - 47.59
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - ripple_shift
      - ripple.shift_mv
      - at most 10.0 mV
-     - 0.024
-     - 0.027
+     - 0.423
+     - 0.124
      - 0.060
-     - 0.002
-     - 0.051
+     - 0.347
+     - 1.51
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bias_settle
      - bias.settle_error_pct
      - at most 1.0 %
-     - 3e-05
-     - 0.004
-     - 7e-05
-     - 2.1e-05
-     - 0.00046
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - met
      - schematic
    * - bias_startup
      - bias.iref_ua
      - 5.0 to 200.0 uA
      - 9.84
-     - 7.24
+     - 7.23
      - 14.19
      - 9.39
      - 10.78
@@ -383,7 +383,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - supply_current
      - main.idd_ma
      - at most 3.0 mA
-     - 1.61
+     - 1.74
      - 
      - 
      - 
@@ -395,7 +395,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
      - 1.125 to 1.375
      - 1.24
      - 1.24
-     - 1.22
+     - 1.23
      - 1.24
      - 1.23
      - met
@@ -403,7 +403,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - sweep_delta_typical
      - main.delta_mv
      - at least 25.0 mV
-     - 42.57
+     - 42.69
      - 
      - 
      - 
@@ -413,27 +413,27 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - sweep_delta
      - main.delta_mv
      - at least 25.0 mV
-     - 42.57
-     - 40.90
-     - 40.19
-     - 37.66
-     - 45.38
+     - 42.69
+     - 41.17
+     - 40.22
+     - 37.83
+     - 45.62
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_match
      - model.amp_error_pct
      - at most 3.0 %
-     - 1.39
-     - 0.288
-     - 0.949
-     - 0.439
-     - 1.80
+     - 1.59
+     - 0.681
+     - 1.91
+     - 0.283
+     - 2.18
      - met
      - model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic
    * - live_amp_sigma (sigma/mean, 10 samples)
      - detect.amp_live_mv
      - at most 0.01
-     - 0.033
+     - 0.032
      - 
      - 
      - 
@@ -463,7 +463,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - flow_setup_slack
      - flow.setup_slack_ns
      - at least 0.0 ns
-     - 797.9
+     - 293.7
      - 
      - 
      - 
@@ -473,7 +473,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - flow_hold_slack
      - flow.hold_slack_ns
      - at least 0.0 ns
-     - 0.196
+     - 0.207
      - 
      - 
      - 
@@ -493,8 +493,8 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - air_swing_margin
      - ripple.swing_margin_mv
      - at least 0.0 mV
-     - 201.6
-     - 214.0
+     - 201.8
+     - 213.6
      - 201.0
      - 203.7
      - 197.9
@@ -503,17 +503,17 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - midway_delta
      - detect_midway.delta_mv
      - at least 25.0 mV
-     - 43.51
-     - 42.04
-     - 42.99
-     - 38.49
-     - 46.79
+     - 43.64
+     - 42.13
+     - 43.02
+     - 38.64
+     - 46.87
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - fake_live_delta_samples (worst, 10 samples)
      - detect.delta_mv
      - at least 25.0 mV
-     - 41.32
+     - 41.80
      - 
      - 
      - 
@@ -524,7 +524,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
      - bias.iref_en_high_ua
      - 5.0 to 200.0 uA
      - 9.84
-     - 7.24
+     - 7.23
      - 14.19
      - 9.39
      - 10.78
@@ -534,7 +534,7 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
      - bias.iref_dip_ua
      - 5.0 to 200.0 uA
      - 9.84
-     - 7.24
+     - 7.23
      - 14.19
      - 9.39
      - 10.78
@@ -544,20 +544,20 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
      - detect.holder_efficiency
      - at least 0.9
      - 1.33
-     - 1.41
+     - 1.39
      - 1.34
      - 1.30
-     - 1.41
+     - 1.40
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - rest_window_drift
      - main.rest_window_drift_mv
      - at most 1.0 mV
-     - 0.335
-     - 0.233
-     - 0.491
-     - 0.169
-     - 0.610
+     - 0.322
+     - 0.242
+     - 0.368
+     - 0.171
+     - 0.514
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_delta
@@ -573,11 +573,21 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - standby_current
      - standby.standby_ua
      - at most 1.0 uA
-     - 0.00067
-     - 8.2e-05
+     - 0.00068
+     - 8.4e-05
      - 0.127
      - 0.0014
-     - 0.00075
+     - 0.00077
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - enable_peak_current
+     - standby.enable_peak_ma
+     - at most 5.0 mA
+     - 1.96
+     - 1.53
+     - 2.69
+     - 1.64
+     - 2.35
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - ref_it_en_high
@@ -663,25 +673,175 @@ judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and 
    * - temp_drift
      - drift.temp_drift_pct
      - at most 3.0 %
-     - 1.59
-     - 2.57
-     - 2.54
-     - 
-     - 
-     - met
-     - extracted amp, resistors, peak, testload; rest schematic
-   * - supply_drift
-     - drift.supply_drift_pct
-     - at most 3.0 %
-     - 2.71
-     - 2.30
-     - 3.98
+     - 1.25
+     - 2.79
+     - 3.06
      - 
      - 
      - missed
      - extracted amp, resistors, peak, testload; rest schematic
+   * - supply_drift
+     - drift.supply_drift_pct
+     - at most 3.0 %
+     - 2.58
+     - 2.34
+     - 3.77
+     - 
+     - 
+     - missed
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - comp_offset
+     - comp.offset_mv
+     - at most 2.5 mV
+     - 0.041
+     - 0.041
+     - 0.041
+     - 0.041
+     - 0.041
+     - met
+     - schematic
+   * - comp_offset_samples (worst, 10 samples)
+     - comp.offset_mv
+     - at most 2.5 mV
+     - 2.44
+     - 
+     - 
+     - 
+     - 
+     - met
+     - schematic
+   * - comp_decision
+     - comp.decision_ns
+     - at most 200.0 ns
+     - 0.610
+     - 0.800
+     - 0.490
+     - 0.800
+     - 0.460
+     - met
+     - schematic
+   * - comp_kick
+     - comp.kick_mv
+     - at most 1.3 mV
+     - 0.213
+     - 0.061
+     - 0.288
+     - 0.293
+     - 0.104
+     - met
+     - schematic
+   * - cdac_dnl
+     - cdac.dnl_lsb
+     - at most 0.5 LSB
+     - 0.280
+     - 0.306
+     - 0.093
+     - 0.222
+     - 0.413
+     - met
+     - schematic
+   * - cdac_dnl_samples (worst, 10 samples)
+     - cdac.dnl_lsb
+     - at most 0.5 LSB
+     - 0.326
+     - 
+     - 
+     - 
+     - 
+     - met
+     - schematic
+   * - cdac_inl
+     - cdac.inl_lsb
+     - at most 1.0 LSB
+     - 0.141
+     - 0.154
+     - 0.057
+     - 0.127
+     - 0.208
+     - met
+     - schematic
+   * - cdac_inl_samples (worst, 10 samples)
+     - cdac.inl_lsb
+     - at most 1.0 LSB
+     - 0.164
+     - 
+     - 
+     - 
+     - 
+     - met
+     - schematic
+   * - cdac_floor
+     - cdac.floor_mv
+     - at most 50.0 mV
+     - 22.22
+     - 18.83
+     - 26.43
+     - 19.47
+     - 25.46
+     - met
+     - schematic
+   * - cdac_top
+     - cdac.top_v
+     - at least 1.35 V
+     - 1.40
+     - 1.39
+     - 1.40
+     - 1.39
+     - 1.39
+     - met
+     - schematic
+   * - cdac_lsb
+     - cdac.lsb_mv
+     - at most 3.0 mV
+     - 2.69
+     - 2.68
+     - 2.69
+     - 2.68
+     - 2.68
+     - met
+     - schematic
+   * - conversion_error
+     - main.conversion_error_lsb
+     - at most 1.0 LSB
+     - 0.844
+     - 0.656
+     - 0.461
+     - 19.95
+     - 0.590
+     - missed
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - decision_fake
+     - main.live_fake
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 1.00
+     - 0
+     - missed
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - decision_live
+     - main.live_live
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - rest_level
+     - main.rest_margin_lsb
+     - at least 10.0 LSB
+     - 126.3
+     - 28.10
+     - 251.4
+     - 125.4
+     - 158.9
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
 
-Figures of the same run that no row bounds, read from each bench's log:
+Figures of the same run that no row bounds, read from each bench's log (schematic with the extracted core leaves):
 
 .. list-table::
    :header-rows: 1
@@ -693,41 +853,83 @@ Figures of the same run that no row bounds, read from each bench's log:
      - ff_hot
      - ss_hot
      - ff_cold
-   * - Held amplitude, fake, 10 us after DONE (mV)
+   * - Held amplitude, fake, at the end of its conversion (mV)
      - main
-     - 444.3
-     - 388.7
-     - 482.1
-     - 394.1
-     - 491.9
-   * - Held amplitude, live, 10 us after DONE (mV)
+     - 444.0
+     - 387.4
+     - 479.2
+     - 394.4
+     - 491.2
+   * - Held amplitude, live, at the end of its conversion (mV)
      - main
-     - 401.7
-     - 347.8
-     - 441.9
-     - 356.5
-     - 446.5
-   * - Fake minus live, 2 us after DONE (mV)
+     - 401.3
+     - 346.3
+     - 439.0
+     - 356.6
+     - 445.6
+   * - Held amplitude, 1.70 kOhm calibration resistor (mV)
      - main
-     - 42.6
-     - 40.9
-     - 40.2
-     - 37.7
-     - 45.4
-   * - Droop of the held peak over the read window (mV)
+     - 521.0
+     - 452.2
+     - 565.4
+     - 494.5
+     - 549.4
+   * - AMP, fake coil (LSB)
      - main
-     - 0.39
-     - 0.29
-     - 0.55
-     - 0.22
-     - 0.68
-   * - Supply current over a sweep (mA)
+     - 165
+     - 145
+     - 178
+     - 127
+     - 184
+   * - AMP, live coil (LSB)
      - main
-     - 1.61
-     - 1.16
-     - 2.36
-     - 1.54
-     - 1.77
+     - 149
+     - 129
+     - 163
+     - 127
+     - 167
+   * - AMP, calibration resistor (LSB)
+     - main
+     - 193
+     - 169
+     - 210
+     - 181
+     - 205
+   * - TH from the calibration rule (LSB)
+     - main
+     - 160
+     - 140
+     - 174
+     - 150
+     - 170
+   * - Code size from the array's MSB step (mV)
+     - main
+     - 2.688
+     - 2.684
+     - 2.687
+     - 2.684
+     - 2.678
+   * - REST reading (V)
+     - main
+     - 0.363
+     - 0.094
+     - 0.703
+     - 0.356
+     - 0.453
+   * - Array reset level, move between the conversions (%)
+     - main
+     - 7.1e-05
+     - 0.0e+00
+     - 7.1e-05
+     - 0.0e+00
+     - 7.2e-05
+   * - Supply current over the normal sweep (mA)
+     - main
+     - 1.74
+     - 1.26
+     - 2.52
+     - 1.64
+     - 1.93
    * - Oscillator amplitude at code 9 (mV peak)
      - osc
      - 219.3
@@ -735,13 +937,34 @@ Figures of the same run that no row bounds, read from each bench's log:
      - 228.8
      - 228.4
      - 206.8
-   * - Air-load swing at resonance (mV peak)
-     - ripple
-     - 373.2
-     - 335.8
-     - 398.7
-     - 346.1
-     - 401.9
+   * - Peak supply current at EN's rise (mA)
+     - standby
+     - 1.96
+     - 1.53
+     - 2.69
+     - 1.64
+     - 2.35
+   * - EN to VDDA at 90% (ns)
+     - standby
+     - 110
+     - 142
+     - 89
+     - 160
+     - 74
+   * - Comparator supply current, enabled (uA)
+     - comp
+     - 42.2
+     - 35.3
+     - 54.4
+     - 36.9
+     - 50.0
+   * - Array reference buffer, enabled (uA)
+     - cdac
+     - 126.6
+     - 103.0
+     - 158.0
+     - 104.3
+     - 157.7
 
 The air load's held amplitude over a full sweep at tt was 522.4 mV on commit 5c989c0,
 before the reference, from the ``sweep_air`` record (``signoff sim benches/records.toml
@@ -753,10 +976,9 @@ moves by at most 0.61 mV between 2 and 10 us after DONE (row ``rest_window_drift
 DONE freezes the holder, the normal reading steps by -6.4 to -16.3 mV and the REST
 reading by -0.8 to +10.6 mV over the corners (read from each corner's VPEAK record of the
 main bench), so an amplitude read after DONE is 15.1 to 17.5 mV under the held difference
-before it; the fake coil's reading steps 0.1 to 0.5 mV further than the live one's. The
-live amplitudes of the ten mismatch samples at tt run from 400.2 to 443.8 mV, a sigma of
-3.3% of their mean against the stretch goal of 1%, while every sample keeps a fake-to-live
-step of at least 41.3 mV.
+before it; the fake coil's reading steps 0.1 to 0.5 mV further than the live one's. The live amplitudes of the ten detect mismatch samples at tt run from 399.1 to 442.6 mV, a
+sigma of 3.2% of their mean against the stretch goal of 1%, while every sample keeps a
+fake-to-live step of at least 41.8 mV.
 
 Each drawn leaf is also judged alone on its extracted netlist, in the same CI run, by a
 configuration of its own; each passed DRC and LVS:
@@ -821,7 +1043,7 @@ The ``drift`` bench runs one part at its corner's process and passives: the thre
 detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 1.89 V at
 27 C. A move is the difference of the two ends over their mean.
 
-.. list-table:: Held amplitude's move, drift bench of the CI run of commit 2d41b2d (extracted core leaves, the rest schematic)
+.. list-table:: Held amplitude's move, drift bench of the CI run of commit b65960a (extracted core leaves, the rest schematic)
    :header-rows: 1
 
    * - Corner
@@ -830,20 +1052,20 @@ detect with both loads at -20 and 85 C at the corner's supply, then at 1.71 and 
      - Fake, 1.71 to 1.89 V (%)
      - Live, 1.71 to 1.89 V (%)
    * - tt
-     - +1.32
-     - +1.59
-     - +2.71
-     - +2.66
+     - +1.00
+     - +1.25
+     - +2.58
+     - +2.52
    * - ss (1.71 V, passives high)
-     - +1.73
-     - +2.57
-     - +2.30
-     - +2.20
+     - +2.03
+     - +2.79
+     - +2.34
+     - +2.25
    * - ff (1.89 V, passives low)
-     - -2.54
-     - -2.12
-     - +3.91
-     - +3.98
+     - -3.06
+     - -2.68
+     - +3.72
+     - +3.77
 
 The bench also prints the oscillator's frequency at the resonant code, from five periods
 of the fake run's bridge output. From -20 to 85 C it moves by +0.10% (tt, code 8),
@@ -851,9 +1073,11 @@ of the fake run's bridge output. From -20 to 85 C it moves by +0.10% (tt, code 8
 and +1.51% (``signoff sim signoff/romvik.toml drift --corner C --samples 0`` on commit
 9e19ea0, outside CI, extracted core leaves, the rest schematic).
 
-The temperature move is within the 3% of the project's row ``temp_drift`` at every judged
-corner. The supply move misses the 3% of ``supply_drift`` at ff, which stands open in
-``signoff/pending``: VOSC and the code frequencies still follow VDD inside the oscillator.
+The temperature move was within the 3% of the project's row ``temp_drift`` at every judged
+corner (2.54% at ff_hot) until the comparator's input gates joined the hold node; it now
+reads 3.06% at ff_hot, which stands open in ``signoff/pending``. The supply move misses the
+3% of ``supply_drift`` at ff, also open: VOSC and the code frequencies still follow VDD
+inside the oscillator.
 
 Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain
 (about 0.41 to 0.51 V for the fake load over the corners). The one-point production
@@ -984,22 +1208,12 @@ timing the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries togethe
 5% derate on cell and net delays and a 1000 ns clock. It reads the figures from the flow's
 own reports.
 
-In the CI run of commit 2d41b2d the bench counted 0 failures and the reset test 0 unknown
-outputs. The flow ended with 0 detailed-route violations and this slack after extraction of
-the routed layout:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Setup slack (ns)
-     - Hold slack (ns)
-   * - slow
-     - 797.87
-     - 0.65
-   * - fast
-     - 799.25
-     - 0.20
+In the CI run of commit b65960a the bench counted 0 failures and the reset test 0 unknown
+outputs. The flow ended with 0 detailed-route violations, 293.74 ns of setup slack and
+0.21 ns of hold slack at its worse corner after extraction of the routed layout (a run of
+``flow/run.sh`` on the same sources outside CI gave 293.74 and 298.26 ns of setup slack and
+0.53 and 0.21 ns of hold slack at the slow and fast corners). The comparator's decision,
+which the sequencer takes half a clock after the latch fires, is the critical input.
 
 Test mode
 ---------
@@ -1007,8 +1221,8 @@ Test mode
 With TEST high the coil is not needed. The bridge then sees a flat resistive load, so every
 code gives the same swing, and the ratio of the two held amplitudes (each less its own REST
 reading, since the DC output with a resistive load depends on the load) would be 1.25 for
-an ideal holder. The CI run of commit 2d41b2d gives 1.22 to 1.24 over the five corners
-(row ``test_ratio``, 1.224 at ff_hot), inside 1.125 to 1.375. Each held amplitude loses
+an ideal holder. The CI run of commit b65960a gives 1.23 to 1.24 over the five corners
+(row ``test_ratio``, 1.227 at ff_hot), inside 1.125 to 1.375. Each held amplitude loses
 about the same fixed amount, the follower's dead zone at the end of a code, and a fixed
 loss from both stretches their ratio. The on-chip loads themselves, judged alone on their
 extracted netlist, are 1.25 apart at every corner.

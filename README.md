@@ -89,7 +89,7 @@ make test          # the tests: the linearity script's tests, then signoff run o
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 2d41b2d, on 8 cores, which took 27 minutes; the run of commit e7b7dbf, whose drift bench also prints the resonant code's frequency, took 30 minutes with the same verdicts and figures and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose only failing row, `supply_drift` at ff_hot, stands in `signoff/pending`. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift` and `model_delta` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took @@MIN@@ minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. The figures of every row but the comparator's and the decision rows are the same as in the run of commit 03fb474 an hour earlier, which ran the same circuits. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live` and `rest_level` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -98,32 +98,33 @@ Every figure below comes from one whole run of `.ci/run` in a fresh clone of com
 | bridge_pm_air | loop.pm_air_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
 | bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
 | bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 73.83 | 78.09 | 71.87 | 74.81 | 73.19 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta | detect.delta_mv | at least 25.0 mV | 43.63 | 41.07 | 44.39 | 38.73 | 47.55 | met | extracted amp, resistors, peak, testload; rest schematic |
-| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.024 | 0.027 | 0.060 | 0.002 | 0.051 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bias_settle | bias.settle_error_pct | at most 1.0 % | 3e-05 | 0.004 | 7e-05 | 2.1e-05 | 0.00046 | met | schematic |
-| bias_startup | bias.iref_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
+| fake_live_delta | detect.delta_mv | at least 25.0 mV | 43.71 | 40.82 | 44.45 | 38.77 | 47.59 | met | extracted amp, resistors, peak, testload; rest schematic |
+| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.423 | 0.124 | 0.060 | 0.347 | 1.51 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bias_settle | bias.settle_error_pct | at most 1.0 % | 0 | 0 | 0 | 0 | 0 | met | schematic |
+| bias_startup | bias.iref_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
 | vmid_pm | vmid.pm_deg | at least 50.0 deg | 74.51 | 85.64 | 68.69 | 81.17 | 72.61 | met | extracted amp, resistors, peak, testload; rest schematic |
 | drive_pm | drive.pm_deg | at least 50.0 deg | 75.71 | 78.28 | 73.32 | 77.45 | 73.63 | met | extracted amp, resistors, peak, testload; rest schematic |
-| supply_current | main.idd_ma | at most 3.0 mA | 1.61 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.24 | 1.24 | 1.22 | 1.24 | 1.23 | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 42.57 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta | main.delta_mv | at least 25.0 mV | 42.57 | 40.90 | 40.19 | 37.66 | 45.38 | met | extracted amp, resistors, peak, testload; rest schematic |
-| model_match | model.amp_error_pct | at most 3.0 % | 1.39 | 0.288 | 0.949 | 0.439 | 1.80 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
-| live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.033 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
+| supply_current | main.idd_ma | at most 3.0 mA | 1.74 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.24 | 1.24 | 1.23 | 1.24 | 1.23 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 42.69 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta | main.delta_mv | at least 25.0 mV | 42.69 | 41.17 | 40.22 | 37.83 | 45.62 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_match | model.amp_error_pct | at most 3.0 % | 1.59 | 0.681 | 1.91 | 0.283 | 2.18 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.032 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
 | sequencer_bench | seq.failures | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
 | sequencer_reset | seq.unknown_outputs | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
-| flow_setup_slack | flow.setup_slack_ns | at least 0.0 ns | 797.9 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
-| flow_hold_slack | flow.hold_slack_ns | at least 0.0 ns | 0.196 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
+| flow_setup_slack | flow.setup_slack_ns | at least 0.0 ns | 293.7 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
+| flow_hold_slack | flow.hold_slack_ns | at least 0.0 ns | 0.207 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
-| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 201.6 | 214.0 | 201.0 | 203.7 | 197.9 | met | extracted amp, resistors, peak, testload; rest schematic |
-| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 43.51 | 42.04 | 42.99 | 38.49 | 46.79 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 41.32 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| bias_en_high | bias.iref_en_high_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
-| bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.24 | 14.19 | 9.39 | 10.78 | met | schematic |
-| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.33 | 1.41 | 1.34 | 1.30 | 1.41 | met | extracted amp, resistors, peak, testload; rest schematic |
-| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.335 | 0.233 | 0.491 | 0.169 | 0.610 | met | extracted amp, resistors, peak, testload; rest schematic |
+| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 201.8 | 213.6 | 201.0 | 203.7 | 197.9 | met | extracted amp, resistors, peak, testload; rest schematic |
+| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 43.64 | 42.13 | 43.02 | 38.64 | 46.87 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 41.80 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| bias_en_high | bias.iref_en_high_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
+| bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
+| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.33 | 1.39 | 1.34 | 1.30 | 1.40 | met | extracted amp, resistors, peak, testload; rest schematic |
+| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.322 | 0.242 | 0.368 | 0.171 | 0.514 | met | extracted amp, resistors, peak, testload; rest schematic |
 | model_delta | model.delta_mv | at least 25.0 mV | 41.45 | 39.62 | 39.37 | 36.67 | 45.67 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
-| standby_current | standby.standby_ua | at most 1.0 uA | 0.00067 | 8.2e-05 | 0.127 | 0.0014 | 0.00075 | met | extracted amp, resistors, peak, testload; rest schematic |
+| standby_current | standby.standby_ua | at most 1.0 uA | 0.00068 | 8.4e-05 | 0.127 | 0.0014 | 0.00077 | met | extracted amp, resistors, peak, testload; rest schematic |
+| enable_peak_current | standby.enable_peak_ma | at most 5.0 mA | 1.96 | 1.53 | 2.69 | 1.64 | 2.35 | met | extracted amp, resistors, peak, testload; rest schematic |
 | ref_it_en_high | ref.it_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
 | ref_it_dip | ref.it_dip_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
 | ref_vbg_en_high | ref.vbg_mv | 800.0 to 910.0 mV | 855.3 | 853.7 | 855.4 | 853.1 | 854.0 | met | schematic |
@@ -132,8 +133,23 @@ Every figure below comes from one whole run of `.ci/run` in a fresh clone of com
 | ref_vbg_tc | ref.vbg_tc_ppm | at most 50.0 ppm/K | 17.83 | 20.91 | 24.21 | 20.91 | 24.21 | met | schematic |
 | ref_vbg_supply | ref.vbg_supply_move_pct | at most 0.3 % | 0.011 | 0.0049 | 0.020 | 0.017 | 0.0062 | met | schematic |
 | ref_it_supply | ref.it_supply_move_pct | at most 0.3 % | 0.008 | 0.013 | 0.0025 | 0.0037 | 0.012 | met | schematic |
-| temp_drift | drift.temp_drift_pct | at most 3.0 % | 1.59 | 2.57 | 2.54 |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| supply_drift | drift.supply_drift_pct | at most 3.0 % | 2.71 | 2.30 | 3.98 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
+| temp_drift | drift.temp_drift_pct | at most 3.0 % | 1.25 | 2.79 | 3.06 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
+| supply_drift | drift.supply_drift_pct | at most 3.0 % | 2.58 | 2.34 | 3.77 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
+| comp_offset | comp.offset_mv | at most 2.5 mV | 0.041 | 0.041 | 0.041 | 0.041 | 0.041 | met | schematic |
+| comp_offset_samples (worst, 10 samples) | comp.offset_mv | at most 2.5 mV | 2.44 |  |  |  |  | met | schematic |
+| comp_decision | comp.decision_ns | at most 200.0 ns | 0.610 | 0.800 | 0.490 | 0.800 | 0.460 | met | schematic |
+| comp_kick | comp.kick_mv | at most 1.3 mV | 0.213 | 0.061 | 0.288 | 0.293 | 0.104 | met | schematic |
+| cdac_dnl | cdac.dnl_lsb | at most 0.5 LSB | 0.280 | 0.306 | 0.093 | 0.222 | 0.413 | met | schematic |
+| cdac_dnl_samples (worst, 10 samples) | cdac.dnl_lsb | at most 0.5 LSB | 0.326 |  |  |  |  | met | schematic |
+| cdac_inl | cdac.inl_lsb | at most 1.0 LSB | 0.141 | 0.154 | 0.057 | 0.127 | 0.208 | met | schematic |
+| cdac_inl_samples (worst, 10 samples) | cdac.inl_lsb | at most 1.0 LSB | 0.164 |  |  |  |  | met | schematic |
+| cdac_floor | cdac.floor_mv | at most 50.0 mV | 22.22 | 18.83 | 26.43 | 19.47 | 25.46 | met | schematic |
+| cdac_top | cdac.top_v | at least 1.35 V | 1.40 | 1.39 | 1.40 | 1.39 | 1.39 | met | schematic |
+| cdac_lsb | cdac.lsb_mv | at most 3.0 mV | 2.69 | 2.68 | 2.69 | 2.68 | 2.68 | met | schematic |
+| conversion_error | main.conversion_error_lsb | at most 1.0 LSB | 0.844 | 0.656 | 0.461 | 19.95 | 0.590 | missed | extracted amp, resistors, peak, testload; rest schematic |
+| decision_fake | main.live_fake | at most 0 | 0 | 0 | 0 | 1.00 | 0 | missed | extracted amp, resistors, peak, testload; rest schematic |
+| decision_live | main.live_live | at least 1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met | extracted amp, resistors, peak, testload; rest schematic |
+| rest_level | main.rest_margin_lsb | at least 10.0 LSB | 126.3 | 28.10 | 251.4 | 125.4 | 158.9 | met | extracted amp, resistors, peak, testload; rest schematic |
 
 Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), run in the same CI run on its extracted netlist alone; each passed DRC and LVS:
 
@@ -144,8 +160,8 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 | romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
 | romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 1.96 | 1.89 | 2.03 | 2.14 | 1.79 | 15210 |
 
-Held amplitudes of the main bench in the same run (mV, read 10 us after DONE): fake 444.3, 388.7, 482.1, 394.1 and 491.9, live 401.7, 347.8, 441.9, 356.5 and 446.5 at tt, ss_cold, ff_hot, ss_hot and ff_cold. The model's full sweeps give a step of 41.5, 39.6, 39.4, 36.7 and 45.7 mV at the same corners, against 42.6, 40.9, 40.2, 37.7 and 45.4 mV on transistors. The supply current over a sweep is 1.16, 2.36, 1.54 and 1.77 mA at the four corners that the specification does not bound. The drift bench's amplitudes move by +1.32 and +1.59% (fake, live) from -20 to 85 C at tt, +1.73 and +2.57% at ss_cold and -2.54 and -2.12% at ff_hot, and by +2.71 and +2.66%, +2.30 and +2.20%, and +3.91 and +3.98% from 1.71 to 1.89 V. The live amplitudes of the ten mismatch samples at tt run from 400.2 to 443.8 mV, a sigma of 3.3% of their mean against the stretch goal of 1% (`doc/design_notes.rst`, "Spread of the live amplitude"). The sequencer's flow left 797.87 ns of setup slack and 0.196 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
+In decision mode the main bench holds (mV, at the end of each conversion, 10 us after its sweep) 444.0, 387.4, 479.2, 394.4 and 491.2 with the fake coil, 401.3, 346.3, 439.0, 356.6 and 445.6 with the live coil and 521.0, 452.2, 565.4, 494.5 and 549.4 with the 1.70 kOhm calibration resistor at tt, ss_cold, ff_hot, ss_hot and ff_cold. AMP reads 165, 145, 178, 127 and 184 on the fake coil, 149, 129, 163, 127 and 167 on the live coil and 193, 169, 210, 181 and 205 on the resistor, so TH is 160, 140, 174, 150 and 170. The code size from the array's own MSB step is 2.68 to 2.69 mV, and the array's reset level moves by under 0.0001% between the two conversions at every corner, so VBG has settled by the first conversion, about 39.5 us after EN. The supply current over the normal sweep, with the comparator and the array's buffer on, is 1.26, 2.52, 1.64 and 1.93 mA at the four corners that the specification does not bound. The model's full sweeps give a step of 41.5, 39.6, 39.4, 36.7 and 45.7 mV, against 42.7, 41.2, 40.2, 37.8 and 45.6 mV on transistors. The drift bench's amplitudes move by +1.00 and +1.25% (fake, live) from -20 to 85 C at tt, +2.03 and +2.79% at ss_cold and -3.06 and -2.68% at ff_hot, and by +2.58 and +2.52%, +2.34 and +2.25%, and +3.72 and +3.77% from 1.71 to 1.89 V. The live amplitudes of the ten detect mismatch samples at tt run from 399.1 to 442.6 mV, a sigma of 3.2% of their mean against the stretch goal of 1%, and every sample keeps a step of 41.8 mV or more. The sequencer's flow left 293.74 ns of setup slack (the comparator's decision, taken at the falling edge, is its critical input) and 0.21 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
 
-The four planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air` 16.9 degrees at ss_hot), the oscillator's loss resistors at half length (the model's `model_delta` 0 mV at ff_hot, under 25 mV at four corners), the EN wait counting to one (`sequencer_bench`, 4 failures), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio` 1.920 at ss_hot).
+@@FAULTS@@
 
-Open items, printed by CI from `signoff/pending`: `supply_drift` at ff_hot (3.98% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the detect, detect_midway, osc, ripple and testmode benches at ss_cold, in the drift bench at tt and ss_cold, and in one of the loop bench's 21 analyses at ff_cold; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
+Open items, printed by CI from `signoff/pending`: `conversion_error` and `decision_fake` at ss_hot, where the comparator decides wrongly near the crossover of its two input paths and AMP reads 127 on both coils (`doc/design_notes.rst`, "Wrong decisions at ss_hot near the crossover"); beyond that, the calibration resistor's ratio to the coils moves between corners (fake 0.80 to 0.90, live 0.76 to 0.82 of AMP_cal), so one fraction cannot separate them everywhere ("Calibration ratio across the corners"); `temp_drift` at ff_hot (3.06% against 3%), since the comparator's gates joined the hold node; and `supply_drift` at ff_hot (3.77% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the osc, loop, detect, ripple, testmode, detect_midway and drift benches; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
