@@ -85,11 +85,11 @@ make plots         # datasheet plots, in a virtual environment under build/ that
 make test          # the tests: the linearity script's tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench takes about 15 minutes a corner on one thread. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone took 27 to 30 minutes on 8 cores (30 minutes for commit e7b7dbf, whose figures are those of the table below). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself and about 25 minutes in CI. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit b65960a took 45 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, about 25 minutes each while they share the cores, are its longest part, and the spec check took 35 minutes and the faults 10. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took @@MIN@@ minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. The figures of every row but the comparator's and the decision rows are the same as in the run of commit 03fb474 an hour earlier, which ran the same circuits. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live` and `rest_level` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took 45 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. Every figure is the same as in the run of commit 03fb474, which ran the same circuits with the calibration fraction at 52/64 and so read the live coil at ff_cold as not live. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live` and `rest_level` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -162,6 +162,6 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 
 In decision mode the main bench holds (mV, at the end of each conversion, 10 us after its sweep) 444.0, 387.4, 479.2, 394.4 and 491.2 with the fake coil, 401.3, 346.3, 439.0, 356.6 and 445.6 with the live coil and 521.0, 452.2, 565.4, 494.5 and 549.4 with the 1.70 kOhm calibration resistor at tt, ss_cold, ff_hot, ss_hot and ff_cold. AMP reads 165, 145, 178, 127 and 184 on the fake coil, 149, 129, 163, 127 and 167 on the live coil and 193, 169, 210, 181 and 205 on the resistor, so TH is 160, 140, 174, 150 and 170. The code size from the array's own MSB step is 2.68 to 2.69 mV, and the array's reset level moves by under 0.0001% between the two conversions at every corner, so VBG has settled by the first conversion, about 39.5 us after EN. The supply current over the normal sweep, with the comparator and the array's buffer on, is 1.26, 2.52, 1.64 and 1.93 mA at the four corners that the specification does not bound. The model's full sweeps give a step of 41.5, 39.6, 39.4, 36.7 and 45.7 mV, against 42.7, 41.2, 40.2, 37.8 and 45.6 mV on transistors. The drift bench's amplitudes move by +1.00 and +1.25% (fake, live) from -20 to 85 C at tt, +2.03 and +2.79% at ss_cold and -3.06 and -2.68% at ff_hot, and by +2.58 and +2.52%, +2.34 and +2.25%, and +3.72 and +3.77% from 1.71 to 1.89 V. The live amplitudes of the ten detect mismatch samples at tt run from 399.1 to 442.6 mV, a sigma of 3.2% of their mean against the stretch goal of 1%, and every sample keeps a step of 41.8 mV or more. The sequencer's flow left 293.74 ns of setup slack (the comparator's decision, taken at the falling edge, is its critical input) and 0.21 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
 
-@@FAULTS@@
+The six planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air`), the oscillator's loss resistors at half length (the model's `model_delta`), the EN wait counting to one and the stuck SAR bit (`sequencer_bench`), one unit of the array's bit 1 at twice its size (`cdac_dnl`), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio`).
 
 Open items, printed by CI from `signoff/pending`: `conversion_error` and `decision_fake` at ss_hot, where the comparator decides wrongly near the crossover of its two input paths and AMP reads 127 on both coils (`doc/design_notes.rst`, "Wrong decisions at ss_hot near the crossover"); beyond that, the calibration resistor's ratio to the coils moves between corners (fake 0.80 to 0.90, live 0.76 to 0.82 of AMP_cal), so one fraction cannot separate them everywhere ("Calibration ratio across the corners"); `temp_drift` at ff_hot (3.06% against 3%), since the comparator's gates joined the hold node; and `supply_drift` at ff_hot (3.77% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the osc, loop, detect, ripple, testmode, detect_midway and drift benches; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
