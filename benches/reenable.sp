@@ -3,27 +3,28 @@ Romvik re-enable: EN low for 3 us and for 1 ms after a settled enable, then high
 .include $ROOT/spice/romvik.spice
 .include $ROOT/benches/fixture/coil.sp
 .include $ROOT/benches/fixture/supply.sp
-* The 1 ms asleep sets a 100 ns maximum step, and trtol = 1 keeps the running
-* oscillator finely stepped: the three bridge swings of one run at tt agree within 0.02%.
+* The 1 ms asleep sets a 100 ns maximum step, so trtol = 1 keeps the running
+* oscillator finely stepped.
 .option num_threads=1 klu trtol=1
 
-* EN rises at t = 0 from standby and goes low twice: for 3 us from 28 us and for 1 ms from 50 us.
-* Ten clocks after each rise the oscillator runs at code 8 for 6 us, as after START.
+* EN rises at t = 0 from standby and goes low twice: for 3 us from 32 us and for 1 ms from 60 us.
+* Ten clocks after each rise the oscillator runs at code 8 for 12 us. A sweep reaches the
+* resonant code about 9 us after it starts the oscillator, so the swing is read from 9 us on.
 .param sleep=1m
 .param t_sleep={sleep}
-.param t_short=28u t_long=50u
+.param t_short=32u t_long=60u
 .param t_back_short={t_short + 3u} t_back_long={t_long + t_sleep}
 .param t_osc_first=10u t_osc_short={t_back_short + 10u} t_osc_long={t_back_long + 10u}
-.param t_stop={t_osc_long + 6u}
+.param t_stop={t_osc_long + 12u}
 
 Xsupply vdd 0 romvik_supply vdc={vdd}
 
 * CPU pins: 0.5 ns edges behind 1 kOhm
 ven en_src 0 pwl(0 0 10n 0 10.5n {vdd} {t_short} {vdd} {t_short + 0.5n} 0 {t_back_short} 0 {t_back_short + 0.5n} {vdd}
 + {t_long} {vdd} {t_long + 0.5n} 0 {t_back_long} 0 {t_back_long + 0.5n} {vdd})
-vosc osc_src 0 pwl(0 0 {t_osc_first} 0 {t_osc_first + 0.5n} {vdd} {t_osc_first + 6u} {vdd} {t_osc_first + 6.0005u} 0
-+ {t_osc_short} 0 {t_osc_short + 0.5n} {vdd} {t_osc_short + 6u} {vdd} {t_osc_short + 6.0005u} 0
-+ {t_osc_long} 0 {t_osc_long + 0.5n} {vdd} {t_osc_long + 6u} {vdd} {t_osc_long + 6.0005u} 0)
+vosc osc_src 0 pwl(0 0 {t_osc_first} 0 {t_osc_first + 0.5n} {vdd} {t_osc_first + 12u} {vdd} {t_osc_first + 12.0005u} 0
++ {t_osc_short} 0 {t_osc_short + 0.5n} {vdd} {t_osc_short + 12u} {vdd} {t_osc_short + 12.0005u} 0
++ {t_osc_long} 0 {t_osc_long + 0.5n} {vdd} {t_osc_long + 12u} {vdd} {t_osc_long + 12.0005u} 0)
 vlow low_src 0 0
 ren en_src en 1k
 rosc osc_src osc_en 1k
@@ -161,13 +162,13 @@ let it_first_pct = abs(it_first / it_settled - 1) * 100
 let it_short_pct = abs(it_short / it_settled - 1) * 100
 let it_long_pct = abs(it_long / it_settled - 1) * 100
 
-* bridge output and oscillator swing at code 8, 3 to 5.5 us after OSC_EN, as peak amplitudes
-let first_osc_from = t_osc_first + 3u
-let first_osc_to = t_osc_first + 5.5u
-let short_osc_from = t_osc_short + 3u
-let short_osc_to = t_osc_short + 5.5u
-let long_osc_from = t_osc_long + 3u
-let long_osc_to = t_osc_long + 5.5u
+* bridge output and oscillator swing at code 8, 9 to 11.5 us after OSC_EN, as peak amplitudes
+let first_osc_from = t_osc_first + 9u
+let first_osc_to = t_osc_first + 11.5u
+let short_osc_from = t_osc_short + 9u
+let short_osc_to = t_osc_short + 11.5u
+let long_osc_from = t_osc_long + 9u
+let long_osc_to = t_osc_long + 11.5u
 let swing_first = -1
 let swing_short = -1
 let swing_long = -1

@@ -77,9 +77,11 @@ XCc vc vddf sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 * start-up
 * Static: while sense is low and EN is high, Mstn lifts the amplifier bias and
 * Msta lifts Q1's emitter, so the PTAT amplifier pulls vp down. Ms charges
-* sense once the core runs, against the diode stack that holds it low in the
-* dead state, and both devices are then held off with sense near vddf. A
-* supply dip pulls sense down with the supply, so the start-up acts again.
+* sense once the core runs, against the diode stack, and both devices are then
+* held off with sense near vddf. The stack alone leaves sense near 1 V for
+* milliseconds, so Mclear empties it while EN is low and the start-up acts on
+* every rising EN, whatever charge the supply still holds. A supply dip pulls
+* sense down with the supply, so the start-up acts again.
 * The tie holds vc on vp until sense passes about 1 V, because the slow CTAT
 * loop would otherwise slew its large capacitor for several microseconds.
 XMstn vn sense en_i VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -93,6 +95,8 @@ XMs1 sense sense s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.
 XMs2 s1 s1 s2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs3 s2 s2 s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs4 s3 s3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L = 1 keeps its leakage far under Ms's 24 nA at ff and 85 C
+XMclear sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * disable
 XMoffp vp en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
