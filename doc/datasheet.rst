@@ -66,6 +66,9 @@ DONE.
 START is sampled on the rising edge of CLK, and the preset period begins at the first edge
 that sees it high after an edge that saw it low. START is ignored until EN has been high for
 ten clocks, and while a sweep runs. EN or RST_N falling during a sweep ends it without DONE.
+EN may fall and rise again at any time. The bias and the reference start on every rising
+EN, whatever charge the analog supply still holds, so the same ten clocks apply after each
+rise (``reenable`` bench, rows ``reenable_settle`` and ``reenable_swing``).
 
 A reading is the held peak after a normal sweep minus the held peak after a sweep with
 REST high. The REST sweep runs the same sequence with the oscillator stopped, so its reading
@@ -123,9 +126,12 @@ timing to CLK.
 
 The earliest START is taken at the eleventh rising edge of CLK after EN rises, about
 10.5 us after EN, and the first conversion begins 27 clocks later, about 39.5 us after EN.
-VBG is within 1% of its final value 4.1 to 9.3 us after EN, so the least time from EN to
-START is the ten-clock lock-out itself. The main bench runs exactly this case at every
-corner and prints the array's reset level at both conversions (``vref_move_pct``).
+VBG is within 1% of its final value 4.1 to 9.3 us after EN in the ``ref`` bench, and
+10.1 us after the first enable at ss_cold in the whole channel (``reenable`` bench run by
+``signoff sim`` on commit 3bd9bf2, extracted core leaves, the rest schematic), so the
+least time from EN to START is the ten-clock lock-out itself. The main bench runs exactly
+this case at every corner and prints the array's reset level at both conversions
+(``vref_move_pct``).
 
 Production calibration
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1264,6 +1270,12 @@ Limitations and open items
 - The VDD/2 buffer's phase margin at the crossing of ss transistors, -20 C, 1.89 V and high
   passives converged once the configuration allowed 500 Newton iterations (77.5 degrees,
   ``doc/crossings.rst``).
+- In the whole channel the reference settles more slowly than in its own bench. IT is
+  10.7% (tt), 53.4% (ss_cold) and 15.8% (ss_hot) short of its final value 2 us after the
+  first enable, and within 1% 5.8 us after it at ss_cold (``reenable`` bench run by
+  ``signoff sim`` at each corner on commit 3bd9bf2, extracted core leaves, the rest
+  schematic). The oscillator first runs 10.5 us after EN, so no reading is affected, but
+  the ``ref_settle`` row, read in the ``ref`` bench, does not describe the part.
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.

@@ -1024,10 +1024,31 @@ Wake-up current spike
 Reference dead when EN rises on a live supply
   The array's bench first took its operating point with VDD up and EN low. At ff_hot the
   reference's start-up sense node then charged by leakage to 1.25 V, and when EN rose VBG
-  stayed at 2.5 mV. In the part the reference sits behind the supply switch, which is off
-  while EN is low, so it always starts with its supply; the bench now ramps its supply from
-  0 over 200 ns with the reference enabled. A reference moved to VDD with its own enable
-  would meet this case.
+  stayed at 2.5 mV. The bench now ramps its supply from 0 over 200 ns with the reference
+  enabled. The part met the same case whenever EN fell and rose again while VDDA still
+  held its charge (next entry).
+
+Reference dead after EN low and high again
+  With EN low the header opens but nothing discharges VDDA, and the start-up's sense node
+  kept the charge that the running core had given it: 1.66 V at tt 3 us after EN fell.
+  When EN returned, the start-up devices (gates on sense, sources on en_i) stayed off and
+  the core stayed at zero current. Every bench had started the reference from a supply
+  ramp, a supply dip or an operating point with VDDA at 0 V. The ``reenable`` bench now
+  enables the whole channel, takes EN low for 3 us and then for 1 ms, and reads the bias
+  sinks 2 us after each rise and the bridge swing at code 8 ten clocks later. Before the
+  fix it read the swing 99.47 to 99.96% short of the first enable's at the five corners
+  (0.05 to 0.8 mV against 130 to 334 mV), with VBG under 1 mV. After 1 ms low VDDA still
+  held 0.68 V at tt, 0.92 V at ss_cold and 0.88 V at ff_cold, while leakage emptied it at
+  ff_hot (8 mV) and ss_hot (0.14 V), where the reference restarted. The five bias sinks
+  read within 0.007% of their settled currents 2 us after every rise, before the fix as
+  after it, since the beta multiplier's start-up holds no charge. An NMOS (W = 0.42,
+  L = 1) now clears sense from en_b while EN is low, so the start-up acts on every rising
+  EN. The swing then agrees with the first enable's within 0.08 (tt) to 0.39% (ff_hot), and
+  the bias sinks within 0.0052% (``signoff sim signoff/romvik.toml reenable`` at each
+  corner, extracted core leaves, the rest schematic). The first cut read the swing 3 to
+  5.5 us after OSC_EN, where the oscillator's amplitude was still rising and differed by up
+  to 0.7% between the three enables at ss_hot; the bench reads it 9 to 11.5 us after
+  OSC_EN, where a sweep reaches the resonant code.
 
 Known weaknesses
 ----------------
@@ -1048,6 +1069,19 @@ Operating points from the transient fallback
   entries). Which nodesets let Newton converge was found by trial, so a change to a block
   can bring the fallback back or take it away; the sign-off run notes every bench where it
   happens.
+
+Reference settling in the part
+  The ``ref`` bench starts the reference from forced zero-current node voltages on a supply
+  that is already up, and reads IT within 0.05% of its final value 2 us after EN. In the
+  whole channel, behind the supply switch and into the oscillator, the ``reenable`` bench
+  prints IT 2 us after each rise of EN against its settled value: 10.7% short at tt, 53.4%
+  at ss_cold and 15.8% at ss_hot on the first enable, and up to 34.8% at ss_cold after EN
+  returns (``it_first_pct``, ``it_short_pct``, ``it_long_pct``; ``signoff sim`` at each
+  corner on commit 3bd9bf2, extracted core leaves, the rest schematic). At ss_cold that run's waveforms put IT
+  within 1% 5.8 us after the first enable and VBG 10.1 us after it. The oscillator first
+  runs 10.5 us after EN and the first conversion starts about 39.5 us after it, so the
+  main bench's readings come from a settled reference, but the ``ref_settle`` row does not
+  describe the part. The cause has not been traced and nothing is mended yet.
 
 Slow supply ramp at ss_cold
   On a supply ramp from 0 to 1.71 V in 100 us with EN tied to the supply, the core at ss_cold

@@ -418,3 +418,9 @@ of the plan's repairs and its regulated rail (K1 to K5) follow in the same table
      - ``supply_drift`` stays at 3%; a project row ``supply_drift_tight`` will read the same
        figure at 1%.
      - Not built yet (goes with the rail).
+   * - E1
+     - EN low and high again after a settled enable: the reference's start-up node kept its
+       charge, so the reference stayed dead.
+     - high
+     - The start-up node is cleared while EN is low.
+     - ``reenable`` bench (rows ``reenable_settle``, ``reenable_swing``).

@@ -89,7 +89,7 @@ make test          # the tests: the linearity script's tests, then signoff run o
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took 45 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. Every figure is the same as in the run of commit 03fb474, which ran the same circuits with the calibration fraction at 52/64 and so read the live coil at ff_cold as not live. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live` and `rest_level` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took 45 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. Every figure is the same as in the run of commit 03fb474, which ran the same circuits with the calibration fraction at 52/64 and so read the live coil at ff_cold as not live. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle` and `reenable_swing` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
