@@ -95,8 +95,9 @@ XMs1 sense sense s1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.
 XMs2 s1 s1 s2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs3 s2 s2 s3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs4 s3 s3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* L = 1 keeps its leakage far under Ms's 24 nA at ff and 85 C
-XMclear sense en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its source is en_i, which is low whenever it conducts. To VSS, the device left ngspice's
+* gmin and source stepping without an operating point in the drift and testmode benches.
+XMclear sense en_b en_i VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * disable
 XMoffp vp en_i vddf vddf sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
