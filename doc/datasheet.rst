@@ -126,10 +126,11 @@ timing to CLK.
 
 The earliest START is taken at the eleventh rising edge of CLK after EN rises, about
 10.5 us after EN, and the first conversion begins 27 clocks later, about 39.5 us after EN.
-VBG is within 1% of its final value 4.1 to 9.3 us after EN in the ``ref`` bench, and
-10.1 us after the first enable at ss_cold in the whole channel (``reenable`` bench run by
-``signoff sim`` on commit 3bd9bf2, extracted core leaves, the rest schematic), so the
-least time from EN to START is the ten-clock lock-out itself. The main bench runs exactly
+VBG is within 1% of its final value 4.1 to 9.3 us after EN in the ``ref`` bench. In the
+whole channel at ss_cold it is still 1.1% short ten clocks after the first enable
+(``reenable`` bench in the CI run of commit 3c29854, extracted core leaves, the rest
+schematic), and long settled at the first conversion, so the least time from EN to START
+is the ten-clock lock-out itself. The main bench runs exactly
 this case at every corner and prints the array's reset level at both conversions
 (``vref_move_pct``).
 
@@ -248,7 +249,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
-test``) in a fresh clone of commit b65960a, which ended in ``SIGNOFF PASS`` for the four
+test``) in a fresh clone of commit 3c29854, which ended in ``SIGNOFF PASS`` for the four
 leaf configurations and ``SIGNOFF OPEN`` for ``romvik``, whose failing rows all stand in
 ``signoff/pending``, at the five judged corners listed under Operating conditions. A bench
 that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the
@@ -313,7 +314,7 @@ is the project's own.
      - 78.09
      - 71.88
      - 74.81
-     - 73.04
+     - 73.19
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bridge_pm_live
@@ -323,27 +324,27 @@ is the project's own.
      - 78.09
      - 71.87
      - 74.81
-     - 73.19
+     - 73.04
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - fake_live_delta
      - detect.delta_mv
      - at least 25.0 mV
      - 43.71
-     - 40.82
+     - 41.11
      - 44.45
      - 38.77
-     - 47.59
+     - 47.56
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - ripple_shift
      - ripple.shift_mv
      - at most 10.0 mV
      - 0.423
-     - 0.124
+     - 0.125
      - 0.060
-     - 0.347
-     - 1.51
+     - 0.348
+     - 1.52
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - bias_settle
@@ -400,7 +401,7 @@ is the project's own.
      - testmode.ratio
      - 1.125 to 1.375
      - 1.24
-     - 1.24
+     - 1.25
      - 1.23
      - 1.24
      - 1.23
@@ -409,7 +410,7 @@ is the project's own.
    * - sweep_delta_typical
      - main.delta_mv
      - at least 25.0 mV
-     - 42.69
+     - 42.68
      - 
      - 
      - 
@@ -419,18 +420,18 @@ is the project's own.
    * - sweep_delta
      - main.delta_mv
      - at least 25.0 mV
-     - 42.69
+     - 42.68
      - 41.17
-     - 40.22
-     - 37.83
-     - 45.62
+     - 40.24
+     - 37.82
+     - 45.63
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_match
      - model.amp_error_pct
      - at most 3.0 %
      - 1.59
-     - 0.681
+     - 0.419
      - 1.91
      - 0.283
      - 2.18
@@ -500,7 +501,7 @@ is the project's own.
      - ripple.swing_margin_mv
      - at least 0.0 mV
      - 201.8
-     - 213.6
+     - 214.0
      - 201.0
      - 203.7
      - 197.9
@@ -509,17 +510,17 @@ is the project's own.
    * - midway_delta
      - detect_midway.delta_mv
      - at least 25.0 mV
-     - 43.64
-     - 42.13
+     - 43.65
+     - 42.14
      - 43.02
      - 38.64
-     - 46.87
+     - 46.84
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - fake_live_delta_samples (worst, 10 samples)
      - detect.delta_mv
      - at least 25.0 mV
-     - 41.80
+     - 40.60
      - 
      - 
      - 
@@ -550,7 +551,7 @@ is the project's own.
      - detect.holder_efficiency
      - at least 0.9
      - 1.33
-     - 1.39
+     - 1.40
      - 1.34
      - 1.30
      - 1.40
@@ -559,18 +560,18 @@ is the project's own.
    * - rest_window_drift
      - main.rest_window_drift_mv
      - at most 1.0 mV
-     - 0.322
-     - 0.242
-     - 0.368
-     - 0.171
-     - 0.514
+     - 0.308
+     - 0.215
+     - 0.399
+     - 0.155
+     - 0.561
      - met
      - extracted amp, resistors, peak, testload; rest schematic
    * - model_delta
      - model.delta_mv
      - at least 25.0 mV
      - 41.45
-     - 39.62
+     - 39.75
      - 39.37
      - 36.67
      - 45.67
@@ -589,10 +590,10 @@ is the project's own.
    * - enable_peak_current
      - standby.enable_peak_ma
      - at most 5.0 mA
-     - 1.96
+     - 1.93
      - 1.53
-     - 2.69
-     - 1.64
+     - 2.67
+     - 1.60
      - 2.35
      - met
      - extracted amp, resistors, peak, testload; rest schematic
@@ -639,11 +640,11 @@ is the project's own.
    * - ref_settle
      - ref.settle_error_pct
      - at most 1.0 %
-     - 0.018
-     - 0.049
-     - 0.0026
-     - 0.003
-     - 0.0036
+     - 0.020
+     - 0.0012
+     - 0.0033
+     - 0.0058
+     - 0.0052
      - met
      - schematic
    * - ref_vbg_tc
@@ -680,7 +681,7 @@ is the project's own.
      - drift.temp_drift_pct
      - at most 3.0 %
      - 1.25
-     - 2.79
+     - 2.80
      - 3.06
      - 
      - 
@@ -690,7 +691,7 @@ is the project's own.
      - drift.supply_drift_pct
      - at most 3.0 %
      - 2.58
-     - 2.34
+     - 2.33
      - 3.77
      - 
      - 
@@ -740,16 +741,16 @@ is the project's own.
      - cdac.dnl_lsb
      - at most 0.5 LSB
      - 0.280
-     - 0.306
+     - 0.311
      - 0.093
-     - 0.222
+     - 0.231
      - 0.413
      - met
      - schematic
    * - cdac_dnl_samples (worst, 10 samples)
      - cdac.dnl_lsb
      - at most 0.5 LSB
-     - 0.326
+     - 0.323
      - 
      - 
      - 
@@ -760,16 +761,16 @@ is the project's own.
      - cdac.inl_lsb
      - at most 1.0 LSB
      - 0.141
-     - 0.154
+     - 0.157
      - 0.057
-     - 0.127
+     - 0.123
      - 0.208
      - met
      - schematic
    * - cdac_inl_samples (worst, 10 samples)
      - cdac.inl_lsb
      - at most 1.0 LSB
-     - 0.164
+     - 0.163
      - 
      - 
      - 
@@ -809,11 +810,11 @@ is the project's own.
    * - conversion_error
      - main.conversion_error_lsb
      - at most 1.0 LSB
-     - 0.844
-     - 0.656
-     - 0.461
-     - 19.95
-     - 0.590
+     - 0.853
+     - 1.01
+     - 0.472
+     - 20.02
+     - 0.589
      - missed
      - extracted amp, resistors, peak, testload; rest schematic
    * - decision_fake
@@ -846,6 +847,26 @@ is the project's own.
      - 158.9
      - met
      - extracted amp, resistors, peak, testload; rest schematic
+   * - reenable_settle
+     - reenable.settle_error_pct
+     - at most 1.0 %
+     - 0.0033
+     - 0.0031
+     - 0.0042
+     - 0.0025
+     - 0.0051
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
+   * - reenable_swing
+     - reenable.swing_error_pct
+     - at most 1.0 %
+     - 0.036
+     - 0.091
+     - 0.298
+     - 0.173
+     - 0.065
+     - met
+     - extracted amp, resistors, peak, testload; rest schematic
 
 Figures of the same run that no row bounds, read from each bench's log (schematic with the extracted core leaves):
 
@@ -861,36 +882,36 @@ Figures of the same run that no row bounds, read from each bench's log (schemati
      - ff_cold
    * - Held amplitude, fake, at the end of its conversion (mV)
      - main
-     - 444.0
+     - 443.9
      - 387.4
      - 479.2
-     - 394.4
-     - 491.2
+     - 394.5
+     - 491.3
    * - Held amplitude, live, at the end of its conversion (mV)
      - main
-     - 401.3
-     - 346.3
-     - 439.0
-     - 356.6
-     - 445.6
+     - 401.2
+     - 346.2
+     - 438.9
+     - 356.7
+     - 445.7
    * - Held amplitude, 1.70 kOhm calibration resistor (mV)
      - main
      - 521.0
-     - 452.2
+     - 452.1
      - 565.4
      - 494.5
      - 549.4
    * - AMP, fake coil (LSB)
      - main
      - 165
-     - 145
+     - 144
      - 178
      - 127
      - 184
    * - AMP, live coil (LSB)
      - main
      - 149
-     - 129
+     - 128
      - 163
      - 127
      - 167
@@ -924,11 +945,11 @@ Figures of the same run that no row bounds, read from each bench's log (schemati
      - 0.453
    * - Array reset level, move between the conversions (%)
      - main
-     - 7.1e-05
+     - 0.0e+00
      - 0.0e+00
      - 7.1e-05
      - 0.0e+00
-     - 7.2e-05
+     - 1.4e-04
    * - Supply current over the normal sweep (mA)
      - main
      - 1.74
@@ -939,16 +960,16 @@ Figures of the same run that no row bounds, read from each bench's log (schemati
    * - Oscillator amplitude at code 9 (mV peak)
      - osc
      - 219.3
-     - 209.0
+     - 209.2
      - 228.8
      - 228.4
      - 206.8
    * - Peak supply current at EN's rise (mA)
      - standby
-     - 1.96
+     - 1.93
      - 1.53
-     - 2.69
-     - 1.64
+     - 2.67
+     - 1.60
      - 2.35
    * - EN to VDDA at 90% (ns)
      - standby
@@ -1271,11 +1292,11 @@ Limitations and open items
   passives converged once the configuration allowed 500 Newton iterations (77.5 degrees,
   ``doc/crossings.rst``).
 - In the whole channel the reference settles more slowly than in its own bench. IT is
-  10.7% (tt), 53.4% (ss_cold) and 15.8% (ss_hot) short of its final value 2 us after the
-  first enable, and within 1% 5.8 us after it at ss_cold (``reenable`` bench run by
-  ``signoff sim`` at each corner on commit 3bd9bf2, extracted core leaves, the rest
-  schematic). The oscillator first runs 10.5 us after EN, so no reading is affected, but
-  the ``ref_settle`` row, read in the ``ref`` bench, does not describe the part.
+  10.8% (tt), 53.3% (ss_cold) and 15.6% (ss_hot) short of its final value 2 us after the
+  first enable (``reenable`` bench in the CI run of commit 3c29854, extracted core
+  leaves, the rest schematic). The oscillator first runs 10.5 us after EN, so no reading
+  is affected, but the ``ref_settle`` row, read in the ``ref`` bench, does not describe
+  the part.
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.

@@ -1042,13 +1042,27 @@ Reference dead after EN low and high again
   ff_hot (8 mV) and ss_hot (0.14 V), where the reference restarted. The five bias sinks
   read within 0.007% of their settled currents 2 us after every rise, before the fix as
   after it, since the beta multiplier's start-up holds no charge. An NMOS (W = 0.42,
-  L = 1) now clears sense from en_b while EN is low, so the start-up acts on every rising
-  EN. The swing then agrees with the first enable's within 0.08 (tt) to 0.39% (ff_hot), and
-  the bias sinks within 0.0052% (``signoff sim signoff/romvik.toml reenable`` at each
-  corner, extracted core leaves, the rest schematic). The first cut read the swing 3 to
+  L = 4), gate on en_b and source on en_i, now clears sense while EN is low, so the
+  start-up acts on every rising EN. The swing then agrees with the first enable's within
+  0.036 (tt) to 0.30% (ff_hot), and the bias sinks within 0.0051% (CI run of commit
+  3c29854, extracted core leaves, the rest schematic). The first cut read the swing 3 to
   5.5 us after OSC_EN, where the oscillator's amplitude was still rising and differed by up
   to 0.7% between the three enables at ss_hot; the bench reads it 9 to 11.5 us after
   OSC_EN, where a sweep reaches the resonant code.
+
+Operating points after the clearing device
+  The first clearing device (L = 1, source on VSS) passed every row in the CI run of
+  commit 27001cf, but some benches found their operating points another way. The testmode
+  bench at ff_cold fell back to ngspice's transient operating point in two of its four
+  runs, and the REST reading from that fallback stood 46 mV high, so ``test_ratio`` read
+  1.13 against 1.23 (limit 1.125). The drift bench's cold runs at ff_hot fell back as well
+  and ``temp_drift`` read 3.23% against 3.06%. With L = 4 the drift bench still fell back.
+  With the source on en_i, which is low whenever the device conducts, it converged, but
+  detect and detect_midway at ff_cold fell back instead (``holder_efficiency`` 1.27 against
+  1.40). Nodesets for the start-up stack (s1 to s3 and dead, at their running levels) in
+  ``benches/fixture/guesses.py`` let those converge. ``signoff sim`` of every bench but
+  main at the five corners then took the fallback in the same runs as before the device,
+  and in the drift bench, whose ``temp_drift`` at ff_hot read 3.056% as before.
 
 Known weaknesses
 ----------------
@@ -1070,18 +1084,30 @@ Operating points from the transient fallback
   can bring the fallback back or take it away; the sign-off run notes every bench where it
   happens.
 
+Conversion error at ss_cold
+  In the CI run of commit 3c29854 ``conversion_error`` read 1.007 LSB at ss_cold, where it
+  had read 0.656 LSB in the run of commit b65960a: the live board's AMP came out 128
+  against 129.007 from its held readings. The channel between the two runs changed only by
+  the reference's clearing device. AMP is the difference of two truncated codes, while the
+  row's expected figure comes from the held readings 2 us after each sweep, before the
+  droop during a conversion (0.30 mV, 0.11 LSB, at ss_cold) and the comparator's offset.
+  Where a reading sits just above a code edge the error therefore comes near 1 LSB, and a
+  move of a fraction of a millivolt in the readings takes it over. Not mended; the row
+  stays in ``signoff/pending`` with ss_hot.
+
 Reference settling in the part
   The ``ref`` bench starts the reference from forced zero-current node voltages on a supply
   that is already up, and reads IT within 0.05% of its final value 2 us after EN. In the
   whole channel, behind the supply switch and into the oscillator, the ``reenable`` bench
-  prints IT 2 us after each rise of EN against its settled value: 10.7% short at tt, 53.4%
-  at ss_cold and 15.8% at ss_hot on the first enable, and up to 34.8% at ss_cold after EN
-  returns (``it_first_pct``, ``it_short_pct``, ``it_long_pct``; ``signoff sim`` at each
-  corner on commit 3bd9bf2, extracted core leaves, the rest schematic). At ss_cold that run's waveforms put IT
-  within 1% 5.8 us after the first enable and VBG 10.1 us after it. The oscillator first
-  runs 10.5 us after EN and the first conversion starts about 39.5 us after it, so the
-  main bench's readings come from a settled reference, but the ``ref_settle`` row does not
-  describe the part. The cause has not been traced and nothing is mended yet.
+  prints IT 2 us after each rise of EN against its settled value: 10.8% short at tt, 53.3%
+  at ss_cold and 15.6% at ss_hot on the first enable, and up to 22.4% (ss_hot, after 1 ms
+  low) when EN returns (``it_first_pct``, ``it_short_pct``, ``it_long_pct``; CI run of
+  commit 3c29854, extracted core leaves, the rest schematic). Ten clocks after the first
+  enable at ss_cold VBG reads 844.7 mV, 1.1% under the ``ref`` bench's 853.7 mV. The
+  oscillator first runs 10.5 us after EN and the first conversion starts about 39.5 us
+  after it, so the main bench's readings come from a settled reference, but the
+  ``ref_settle`` row does not describe the part. The cause has not been traced and nothing
+  is mended yet.
 
 Slow supply ramp at ss_cold
   On a supply ramp from 0 to 1.71 V in 100 us with EN tied to the supply, the core at ss_cold

@@ -85,71 +85,73 @@ make plots         # datasheet plots, in a virtual environment under build/ that
 make test          # the tests: the linearity script's tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself and about 25 minutes in CI. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit b65960a took 45 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, about 25 minutes each while they share the cores, are its longest part, and the spec check took 35 minutes and the faults 10. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself and about 30 minutes in CI. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit 3c29854 took 67 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, 28 to 32 minutes each while they share the cores, are its longest part, and the spec check took 51 minutes and the faults 16. CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit b65960a, on 8 cores, which took 45 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. Every figure is the same as in the run of commit 03fb474, which ran the same circuits with the calibration fraction at 52/64 and so read the live coil at ff_cold as not live. A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle` and `reenable_swing` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 3c29854, on 8 cores, which took 67 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. `conversion_error` misses at ss_cold as well as at ss_hot in this run (1.007 LSB, a reading just above a code edge; `doc/design_notes.rst`, "Conversion error at ss_cold"). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle` and `reenable_swing` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
 | sweep_low_end | osc.f_low_mhz | at most 7.0 MHz | 5.11 | 3.98 | 6.65 | 4.01 | 6.65 | met | extracted amp, resistors, peak, testload; rest schematic |
 | sweep_high_end | osc.f_high_mhz | at least 14.0 MHz | 19.86 | 16.08 | 24.92 | 16.03 | 24.98 | met | extracted amp, resistors, peak, testload; rest schematic |
 | bridge_pm_air | loop.pm_air_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
-| bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 73.83 | 78.09 | 71.87 | 74.81 | 73.19 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta | detect.delta_mv | at least 25.0 mV | 43.71 | 40.82 | 44.45 | 38.77 | 47.59 | met | extracted amp, resistors, peak, testload; rest schematic |
-| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.423 | 0.124 | 0.060 | 0.347 | 1.51 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_fake | loop.pm_fake_deg | at least 50.0 deg | 73.83 | 78.09 | 71.88 | 74.81 | 73.19 | met | extracted amp, resistors, peak, testload; rest schematic |
+| bridge_pm_live | loop.pm_live_deg | at least 50.0 deg | 73.83 | 78.09 | 71.87 | 74.81 | 73.04 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta | detect.delta_mv | at least 25.0 mV | 43.71 | 41.11 | 44.45 | 38.77 | 47.56 | met | extracted amp, resistors, peak, testload; rest schematic |
+| ripple_shift | ripple.shift_mv | at most 10.0 mV | 0.423 | 0.125 | 0.060 | 0.348 | 1.52 | met | extracted amp, resistors, peak, testload; rest schematic |
 | bias_settle | bias.settle_error_pct | at most 1.0 % | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | bias_startup | bias.iref_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
 | vmid_pm | vmid.pm_deg | at least 50.0 deg | 74.51 | 85.64 | 68.69 | 81.17 | 72.61 | met | extracted amp, resistors, peak, testload; rest schematic |
 | drive_pm | drive.pm_deg | at least 50.0 deg | 75.71 | 78.28 | 73.32 | 77.45 | 73.63 | met | extracted amp, resistors, peak, testload; rest schematic |
 | supply_current | main.idd_ma | at most 3.0 mA | 1.74 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.24 | 1.24 | 1.23 | 1.24 | 1.23 | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 42.69 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
-| sweep_delta | main.delta_mv | at least 25.0 mV | 42.69 | 41.17 | 40.22 | 37.83 | 45.62 | met | extracted amp, resistors, peak, testload; rest schematic |
-| model_match | model.amp_error_pct | at most 3.0 % | 1.59 | 0.681 | 1.91 | 0.283 | 2.18 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| test_ratio | testmode.ratio | 1.125 to 1.375 | 1.24 | 1.25 | 1.23 | 1.24 | 1.23 | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta_typical | main.delta_mv | at least 25.0 mV | 42.68 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| sweep_delta | main.delta_mv | at least 25.0 mV | 42.68 | 41.17 | 40.24 | 37.82 | 45.63 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_match | model.amp_error_pct | at most 3.0 % | 1.59 | 0.419 | 1.91 | 0.283 | 2.18 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
 | live_amp_sigma (sigma/mean, 10 samples) | detect.amp_live_mv | at most 0.01 | 0.032 |  |  |  |  | missed (stretch) | extracted amp, resistors, peak, testload; rest schematic |
 | sequencer_bench | seq.failures | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
 | sequencer_reset | seq.unknown_outputs | at most 0 | 0 |  |  |  |  | met | logic simulation (Icarus), model at tt |
 | flow_setup_slack | flow.setup_slack_ns | at least 0.0 ns | 293.7 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | flow_hold_slack | flow.hold_slack_ns | at least 0.0 ns | 0.207 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  |  |  | met | routed layout of the stock OpenROAD flow |
-| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 201.8 | 213.6 | 201.0 | 203.7 | 197.9 | met | extracted amp, resistors, peak, testload; rest schematic |
-| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 43.64 | 42.13 | 43.02 | 38.64 | 46.87 | met | extracted amp, resistors, peak, testload; rest schematic |
-| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 41.80 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
+| air_swing_margin | ripple.swing_margin_mv | at least 0.0 mV | 201.8 | 214.0 | 201.0 | 203.7 | 197.9 | met | extracted amp, resistors, peak, testload; rest schematic |
+| midway_delta | detect_midway.delta_mv | at least 25.0 mV | 43.65 | 42.14 | 43.02 | 38.64 | 46.84 | met | extracted amp, resistors, peak, testload; rest schematic |
+| fake_live_delta_samples (worst, 10 samples) | detect.delta_mv | at least 25.0 mV | 40.60 |  |  |  |  | met | extracted amp, resistors, peak, testload; rest schematic |
 | bias_en_high | bias.iref_en_high_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
 | bias_dip | bias.iref_dip_ua | 5.0 to 200.0 uA | 9.84 | 7.23 | 14.19 | 9.39 | 10.78 | met | schematic |
-| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.33 | 1.39 | 1.34 | 1.30 | 1.40 | met | extracted amp, resistors, peak, testload; rest schematic |
-| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.322 | 0.242 | 0.368 | 0.171 | 0.514 | met | extracted amp, resistors, peak, testload; rest schematic |
-| model_delta | model.delta_mv | at least 25.0 mV | 41.45 | 39.62 | 39.37 | 36.67 | 45.67 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
+| holder_efficiency | detect.holder_efficiency | at least 0.9 | 1.33 | 1.40 | 1.34 | 1.30 | 1.40 | met | extracted amp, resistors, peak, testload; rest schematic |
+| rest_window_drift | main.rest_window_drift_mv | at most 1.0 mV | 0.308 | 0.215 | 0.399 | 0.155 | 0.561 | met | extracted amp, resistors, peak, testload; rest schematic |
+| model_delta | model.delta_mv | at least 25.0 mV | 41.45 | 39.75 | 39.37 | 36.67 | 45.67 | met | model; its parameters and the transistors' detect from extracted amp, resistors, peak, testload; rest schematic |
 | standby_current | standby.standby_ua | at most 1.0 uA | 0.00068 | 8.4e-05 | 0.127 | 0.0014 | 0.00077 | met | extracted amp, resistors, peak, testload; rest schematic |
-| enable_peak_current | standby.enable_peak_ma | at most 5.0 mA | 1.96 | 1.53 | 2.69 | 1.64 | 2.35 | met | extracted amp, resistors, peak, testload; rest schematic |
+| enable_peak_current | standby.enable_peak_ma | at most 5.0 mA | 1.93 | 1.53 | 2.67 | 1.60 | 2.35 | met | extracted amp, resistors, peak, testload; rest schematic |
 | ref_it_en_high | ref.it_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
 | ref_it_dip | ref.it_dip_ua | 5.0 to 20.0 uA | 10.00 | 8.61 | 11.95 | 9.22 | 11.11 | met | schematic |
 | ref_vbg_en_high | ref.vbg_mv | 800.0 to 910.0 mV | 855.3 | 853.7 | 855.4 | 853.1 | 854.0 | met | schematic |
 | ref_vbg_dip | ref.vbg_dip_mv | 800.0 to 910.0 mV | 855.3 | 853.7 | 855.4 | 853.1 | 854.0 | met | schematic |
-| ref_settle | ref.settle_error_pct | at most 1.0 % | 0.018 | 0.049 | 0.0026 | 0.003 | 0.0036 | met | schematic |
+| ref_settle | ref.settle_error_pct | at most 1.0 % | 0.020 | 0.0012 | 0.0033 | 0.0058 | 0.0052 | met | schematic |
 | ref_vbg_tc | ref.vbg_tc_ppm | at most 50.0 ppm/K | 17.83 | 20.91 | 24.21 | 20.91 | 24.21 | met | schematic |
 | ref_vbg_supply | ref.vbg_supply_move_pct | at most 0.3 % | 0.011 | 0.0049 | 0.020 | 0.017 | 0.0062 | met | schematic |
 | ref_it_supply | ref.it_supply_move_pct | at most 0.3 % | 0.008 | 0.013 | 0.0025 | 0.0037 | 0.012 | met | schematic |
-| temp_drift | drift.temp_drift_pct | at most 3.0 % | 1.25 | 2.79 | 3.06 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
-| supply_drift | drift.supply_drift_pct | at most 3.0 % | 2.58 | 2.34 | 3.77 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
+| temp_drift | drift.temp_drift_pct | at most 3.0 % | 1.25 | 2.80 | 3.06 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
+| supply_drift | drift.supply_drift_pct | at most 3.0 % | 2.58 | 2.33 | 3.77 |  |  | missed | extracted amp, resistors, peak, testload; rest schematic |
 | comp_offset | comp.offset_mv | at most 2.5 mV | 0.041 | 0.041 | 0.041 | 0.041 | 0.041 | met | schematic |
 | comp_offset_samples (worst, 10 samples) | comp.offset_mv | at most 2.5 mV | 2.44 |  |  |  |  | met | schematic |
 | comp_decision | comp.decision_ns | at most 200.0 ns | 0.610 | 0.800 | 0.490 | 0.800 | 0.460 | met | schematic |
 | comp_kick | comp.kick_mv | at most 1.3 mV | 0.213 | 0.061 | 0.288 | 0.293 | 0.104 | met | schematic |
-| cdac_dnl | cdac.dnl_lsb | at most 0.5 LSB | 0.280 | 0.306 | 0.093 | 0.222 | 0.413 | met | schematic |
-| cdac_dnl_samples (worst, 10 samples) | cdac.dnl_lsb | at most 0.5 LSB | 0.326 |  |  |  |  | met | schematic |
-| cdac_inl | cdac.inl_lsb | at most 1.0 LSB | 0.141 | 0.154 | 0.057 | 0.127 | 0.208 | met | schematic |
-| cdac_inl_samples (worst, 10 samples) | cdac.inl_lsb | at most 1.0 LSB | 0.164 |  |  |  |  | met | schematic |
+| cdac_dnl | cdac.dnl_lsb | at most 0.5 LSB | 0.280 | 0.311 | 0.093 | 0.231 | 0.413 | met | schematic |
+| cdac_dnl_samples (worst, 10 samples) | cdac.dnl_lsb | at most 0.5 LSB | 0.323 |  |  |  |  | met | schematic |
+| cdac_inl | cdac.inl_lsb | at most 1.0 LSB | 0.141 | 0.157 | 0.057 | 0.123 | 0.208 | met | schematic |
+| cdac_inl_samples (worst, 10 samples) | cdac.inl_lsb | at most 1.0 LSB | 0.163 |  |  |  |  | met | schematic |
 | cdac_floor | cdac.floor_mv | at most 50.0 mV | 22.22 | 18.83 | 26.43 | 19.47 | 25.46 | met | schematic |
 | cdac_top | cdac.top_v | at least 1.35 V | 1.40 | 1.39 | 1.40 | 1.39 | 1.39 | met | schematic |
 | cdac_lsb | cdac.lsb_mv | at most 3.0 mV | 2.69 | 2.68 | 2.69 | 2.68 | 2.68 | met | schematic |
-| conversion_error | main.conversion_error_lsb | at most 1.0 LSB | 0.844 | 0.656 | 0.461 | 19.95 | 0.590 | missed | extracted amp, resistors, peak, testload; rest schematic |
+| conversion_error | main.conversion_error_lsb | at most 1.0 LSB | 0.853 | 1.01 | 0.472 | 20.02 | 0.589 | missed | extracted amp, resistors, peak, testload; rest schematic |
 | decision_fake | main.live_fake | at most 0 | 0 | 0 | 0 | 1.00 | 0 | missed | extracted amp, resistors, peak, testload; rest schematic |
 | decision_live | main.live_live | at least 1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met | extracted amp, resistors, peak, testload; rest schematic |
 | rest_level | main.rest_margin_lsb | at least 10.0 LSB | 126.3 | 28.10 | 251.4 | 125.4 | 158.9 | met | extracted amp, resistors, peak, testload; rest schematic |
+| reenable_settle | reenable.settle_error_pct | at most 1.0 % | 0.0033 | 0.0031 | 0.0042 | 0.0025 | 0.0051 | met | extracted amp, resistors, peak, testload; rest schematic |
+| reenable_swing | reenable.swing_error_pct | at most 1.0 % | 0.036 | 0.091 | 0.298 | 0.173 | 0.065 | met | extracted amp, resistors, peak, testload; rest schematic |
 
 Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), run in the same CI run on its extracted netlist alone; each passed DRC and LVS:
 
@@ -160,8 +162,8 @@ Each drawn leaf also has a configuration of its own (`signoff/romvik_*.toml`), r
 | romvik_testload | load_ratio, 2.0 over 1.6 kOhm | 1.225 to 1.275 | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | 3237 |
 | romvik_peak | holder_efficiency, held step over a 30 mV step at the input | at least 0.9 | 1.96 | 1.89 | 2.03 | 2.14 | 1.79 | 15210 |
 
-In decision mode the main bench holds (mV, at the end of each conversion, 10 us after its sweep) 444.0, 387.4, 479.2, 394.4 and 491.2 with the fake coil, 401.3, 346.3, 439.0, 356.6 and 445.6 with the live coil and 521.0, 452.2, 565.4, 494.5 and 549.4 with the 1.70 kOhm calibration resistor at tt, ss_cold, ff_hot, ss_hot and ff_cold. AMP reads 165, 145, 178, 127 and 184 on the fake coil, 149, 129, 163, 127 and 167 on the live coil and 193, 169, 210, 181 and 205 on the resistor, so TH is 160, 140, 174, 150 and 170. The code size from the array's own MSB step is 2.68 to 2.69 mV, and the array's reset level moves by under 0.0001% between the two conversions at every corner, so VBG has settled by the first conversion, about 39.5 us after EN. The supply current over the normal sweep, with the comparator and the array's buffer on, is 1.26, 2.52, 1.64 and 1.93 mA at the four corners that the specification does not bound. The model's full sweeps give a step of 41.5, 39.6, 39.4, 36.7 and 45.7 mV, against 42.7, 41.2, 40.2, 37.8 and 45.6 mV on transistors. The drift bench's amplitudes move by +1.00 and +1.25% (fake, live) from -20 to 85 C at tt, +2.03 and +2.79% at ss_cold and -3.06 and -2.68% at ff_hot, and by +2.58 and +2.52%, +2.34 and +2.25%, and +3.72 and +3.77% from 1.71 to 1.89 V. The live amplitudes of the ten detect mismatch samples at tt run from 399.1 to 442.6 mV, a sigma of 3.2% of their mean against the stretch goal of 1%, and every sample keeps a step of 41.8 mV or more. The sequencer's flow left 293.74 ns of setup slack (the comparator's decision, taken at the falling edge, is its critical input) and 0.21 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
+In decision mode the main bench holds (mV, at the end of each conversion, 10 us after its sweep) 443.9, 387.4, 479.2, 394.5 and 491.3 with the fake coil, 401.2, 346.2, 438.9, 356.7 and 445.7 with the live coil and 521.0, 452.1, 565.4, 494.5 and 549.4 with the 1.70 kOhm calibration resistor at tt, ss_cold, ff_hot, ss_hot and ff_cold. AMP reads 165, 144, 178, 127 and 184 on the fake coil, 149, 128, 163, 127 and 167 on the live coil and 193, 169, 210, 181 and 205 on the resistor, so TH is 160, 140, 174, 150 and 170. The code size from the array's own MSB step is 2.68 to 2.69 mV, and the array's reset level moves by 0.00015% or less between the two conversions at every corner, so VBG has settled by the first conversion, about 39.5 us after EN. The supply current over the normal sweep, with the comparator and the array's buffer on, is 1.26, 2.52, 1.64 and 1.93 mA at the four corners that the specification does not bound. The model's full sweeps give a step of 41.5, 39.8, 39.4, 36.7 and 45.7 mV, against 42.7, 41.2, 40.2, 37.8 and 45.6 mV on transistors. The drift bench's amplitudes move by +1.00 and +1.25% (fake, live) from -20 to 85 C at tt, +2.03 and +2.79% at ss_cold and -3.06 and -2.66% at ff_hot, and by +2.58 and +2.52%, +2.33 and +2.25%, and +3.72 and +3.77% from 1.71 to 1.89 V. The live amplitudes of the ten detect mismatch samples at tt run from 390.9 to 436.5 mV, a sigma of 3.2% of their mean against the stretch goal of 1%, and every sample keeps a step of 40.6 mV or more. The sequencer's flow left 293.74 ns of setup slack (the comparator's decision, taken at the falling edge, is its critical input) and 0.21 ns of hold slack at its worse corner, with no routing violation. The air load's full sweep (`sweep_air` record, `make sweep`) was last run on commit 5c989c0, before the reference, and is not in this run.
 
 The six planted faults were caught in the same run: the small Miller capacitor (`bridge_pm_air`), the oscillator's loss resistors at half length (the model's `model_delta`), the EN wait counting to one and the stuck SAR bit (`sequencer_bench`), one unit of the array's bit 1 at twice its size (`cdac_dnl`), and the Rd strip drawn at the wrong length in `romvik_resistors` (`rref_rd_ratio`).
 
-Open items, printed by CI from `signoff/pending`: `conversion_error` and `decision_fake` at ss_hot, where the comparator decides wrongly near the crossover of its two input paths and AMP reads 127 on both coils (`doc/design_notes.rst`, "Wrong decisions at ss_hot near the crossover"); beyond that, the calibration resistor's ratio to the coils moves between corners (fake 0.80 to 0.90, live 0.76 to 0.82 of AMP_cal), so one fraction cannot separate them everywhere ("Calibration ratio across the corners"); `temp_drift` at ff_hot (3.06% against 3%), since the comparator's gates joined the hold node; and `supply_drift` at ff_hot (3.77% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the osc, loop, detect, ripple, testmode, detect_midway and drift benches; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
+Open items, printed by CI from `signoff/pending`: `conversion_error` at ss_cold (1.007 LSB, a reading just above a code edge), and `conversion_error` and `decision_fake` at ss_hot, where the comparator decides wrongly near the crossover of its two input paths and AMP reads 127 on both coils (`doc/design_notes.rst`, "Wrong decisions at ss_hot near the crossover"); beyond that, the calibration resistor's ratio to the coils moves between corners (fake 0.80 to 0.90, live 0.76 to 0.82 of AMP_cal), so one fraction cannot separate them everywhere ("Calibration ratio across the corners"); `temp_drift` at ff_hot (3.06% against 3%), since the comparator's gates joined the hold node; and `supply_drift` at ff_hot (3.77% against 3%), after four recorded attempts (`doc/design_notes.rst`, "Drift of the held amplitude"). The stretch row `live_amp_sigma` is missed, as above, and gates nothing. In that CI run ngspice's transient fallback gave an operating point in the osc, loop, detect, ripple, testmode, detect_midway and drift benches; the sign-off run notes each of them (`doc/design_notes.rst`, "Known weaknesses"). On the model (`make model-records`, written into `doc/model_records.rst`, before the reference), one coil of the 48 in the grid of 7 to 14 MHz and Q of 3 to 8 keeps a step under 25 mV (7 MHz, Q of 3: 21.0 mV), and no mismatch draw does; the model follows mismatch samples only to within 9.3%. The datasheet lists these and the other known limits.
