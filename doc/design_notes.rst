@@ -1061,8 +1061,9 @@ Operating points after the clearing device
   detect and detect_midway at ff_cold fell back instead (``holder_efficiency`` 1.27 against
   1.40). Nodesets for the start-up stack (s1 to s3 and dead, at their running levels) in
   ``benches/fixture/guesses.py`` let those converge. ``signoff sim`` of every bench but
-  main at the five corners then took the fallback in the same runs as before the device,
-  and in the drift bench, whose ``temp_drift`` at ff_hot read 3.056% as before.
+  main at the five corners then took the fallback in the same benches and corners as
+  before the device, and in the drift bench, whose ``temp_drift`` at ff_hot read 3.056% as
+  before.
 
 Known weaknesses
 ----------------
@@ -1090,10 +1091,10 @@ Conversion error at ss_cold
   against 129.007 from its held readings. The channel between the two runs changed only by
   the reference's clearing device. AMP is the difference of two truncated codes, while the
   row's expected figure comes from the held readings 2 us after each sweep, before the
-  droop during a conversion (0.30 mV, 0.11 LSB, at ss_cold) and the comparator's offset.
-  Where a reading sits just above a code edge the error therefore comes near 1 LSB, and a
-  move of a fraction of a millivolt in the readings takes it over. Not mended; the row
-  stays in ``signoff/pending`` with ss_hot.
+  droop during a conversion (0.30 mV, 0.11 LSB, at ss_cold) and the comparator's offset,
+  so a reading just above a code edge gives an error near 1 LSB and a small move of the
+  readings can take it over. That is the likely cause; the conversion was not traced
+  against its waveforms. Not mended; the row stays in ``signoff/pending`` with ss_hot.
 
 Reference settling in the part
   The ``ref`` bench starts the reference from forced zero-current node voltages on a supply
