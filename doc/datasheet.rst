@@ -139,9 +139,9 @@ Production calibration
 
 AMP scales with the part's own Rref, IT and holder gain, and with VBG, which sets the code
 size (VBG's mismatch sigma is 1.43% over 10 samples at tt). The tester takes this out with
-one decision run on each part with a precision resistor of 1.70 kOhm (0.1%) across DUT_IN
-and DUT_OUT in place of the coil, TEST low, and reads its AMP as ``AMP_cal``. The CPU then
-stores
+one decision run on each part at 27 C and 1.8 V, with a precision resistor of 1.70 kOhm
+(0.1%) across DUT_IN and DUT_OUT in place of the coil, TEST low, and reads its AMP as
+``AMP_cal``. The CPU then stores
 
 - ``TH = (AMP_cal x 53 + 32) / 64``, rounded down, and
 - ``FLOOR = (AMP_cal x 32 + 32) / 64``, rounded down.
@@ -150,14 +150,26 @@ The resistor gives the same swing at every code, so AMP_cal does not depend on w
 code grid falls. A coil at resonance keeps less than the resistor of equal value because
 the bridge's loop gain is lowest there and the grid samples the peak off its top, so the
 ratio 53/64 sits between the fake coil's and the live coil's AMP over AMP_cal where it can:
-in the CI run of commit 03fb474 the fake coil read 0.86, 0.86, 0.85 and 0.90 of AMP_cal at
-tt, ss_cold, ff_hot and ff_cold, and the live coil 0.77, 0.76, 0.78 and 0.82. At ss_hot the
-held readings put the fake coil at 0.80, under the ratio, so the decision there is open
-(``signoff/pending``). The calibration leaves the drift over temperature and supply (rows
-``temp_drift`` and ``supply_drift``), the coil's own tolerance and Q, and where the coil's
-resonance falls between two codes, which is what moves the ratio between corners. The main bench
-applies the same rule to its calibration board in every run, and rows ``decision_fake`` and
-``decision_live`` hold the result.
+in the CI run of commit 3c29854, with the calibration taken at the corner of the reading,
+the fake coil read 0.85, 0.85, 0.85 and 0.90 of AMP_cal at tt, ss_cold, ff_hot and
+ff_cold, and the live coil 0.77, 0.76, 0.78 and 0.81. At ss_hot AMP read 127 on both coils,
+0.70 of AMP_cal, because the comparator decides wrongly there, so the decision at ss_hot is
+open (``signoff/pending``). The calibration leaves the coil's own tolerance and Q, and
+where the coil's resonance falls between two codes, which is what moves the ratio between
+corners. The main bench applies the same rule to its calibration board in every run, and
+rows ``decision_fake`` and ``decision_live`` hold the result.
+
+**One calibration does not hold the decision over temperature and supply; it fails.** With
+TH and FLOOR from the calibration at 27 C and 1.8 V and held, the fake coil (1.8 kOhm)
+reads LIVE at 1.71 V, at 85 C on slow and on fast parts and at -20 C on slow parts. The
+live coil reads live in each of these cases. The cause is the margin against the drift:
+at 27 C and 1.8 V the fake coil sits little above the threshold (AMP 165 against TH 160,
+3.2% above 53/64 of AMP_cal, at tt in the CI run of commit 3c29854), while the held
+amplitude moves by up to 3.06% from -20 to 85 C and by up to 3.77% from 1.71 to 1.89 V in
+the drift bench of the same run (rows ``temp_drift`` and ``supply_drift``, transistors,
+extracted core leaves, the rest schematic). The main bench judges the decision only with
+the calibration taken at the corner of the reading, and no bench of the channel reads a
+part at one condition against thresholds taken at another.
 
 Pins
 ----
@@ -1108,7 +1120,8 @@ inside the oscillator.
 
 Process still moves the amplitude by the spread of Rref, of IT and of the holder's gain
 (about 0.41 to 0.51 V for the fake load over the corners). The one-point production
-calibration of the decision mode (see Production calibration above) takes it out. The
+calibration of the decision mode takes it out, but not the drift above, which makes the
+decision fail away from the calibration's 27 C and 1.8 V (Production calibration). The
 on-chip test loads cannot serve as the calibration, because they are res_high_po like Rref
 and give a ratio only.
 
@@ -1297,6 +1310,9 @@ Limitations and open items
   leaves, the rest schematic). The oscillator first runs 10.5 us after EN, so no reading
   is affected, but the ``ref_settle`` row, read in the ``ref`` bench, does not describe
   the part.
+- One production calibration at 27 C and 1.8 V does not hold the decision: the fake coil
+  reads LIVE at 1.71 V, at 85 C on slow and fast parts and at -20 C on slow parts
+  (Production calibration).
 - In the CI run, the loop bench at ss_cold still took ngspice's transient fallback for the
   operating point of its two runs with a 250 Ohm Rd, a record that no row reads. Every
   other operating point converged.

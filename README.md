@@ -31,7 +31,7 @@ The sequencer runs a sweep on a rising edge of START from the CPU, so a START le
 
 An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. The follower's drain is supplied only while a small detector sees that swing, so with the oscillator stopped the reading is the holder's preset, which sits where a crest reading's own offset would and so cancels most of it. While DONE is high the holder is frozen: the clamp is cut off, the follower's gate is pulled low and its drain is held at VDD, so both readings droop by the holder's constant bleed alone and the droop cancels. 
 
-In decision mode (DECIDE high with START) the sequencer runs a REST sweep and converts its reading, runs a normal sweep and converts its reading, and raises DONE with AMP, the normal code less the REST code, and LIVE for `FLOOR <= AMP < TH`. Each conversion is nine bits of successive approximation, one bit a clock, against `romvik_cdac`, a binary array of 512 MIM units whose top plate is reset from VREF, a 1.40 V reference buffered from VBG. The comparator `romvik_comp` compares the top plate with the hold node through complementary source followers, so its gates are all the conversion puts on the hold node. The run takes 72 clocks. TH and FLOOR come from one decision run at production test with a precision resistor of 1.70 kOhm in place of the coil: `TH = (AMP_cal x 53 + 32) / 64` and `FLOOR = (AMP_cal x 32 + 32) / 64`, rounded down (`doc/datasheet.rst`, "Production calibration"). DECIDE is refused while REST or TEST is high, and any START, abort or reset clears LIVE, so a run that holds no amplitude never reads live.
+In decision mode (DECIDE high with START) the sequencer runs a REST sweep and converts its reading, runs a normal sweep and converts its reading, and raises DONE with AMP, the normal code less the REST code, and LIVE for `FLOOR <= AMP < TH`. Each conversion is nine bits of successive approximation, one bit a clock, against `romvik_cdac`, a binary array of 512 MIM units whose top plate is reset from VREF, a 1.40 V reference buffered from VBG. The comparator `romvik_comp` compares the top plate with the hold node through complementary source followers, so its gates are all the conversion puts on the hold node. The run takes 72 clocks. TH and FLOOR come from one decision run at production test, at 27 C and 1.8 V, with a precision resistor of 1.70 kOhm in place of the coil: `TH = (AMP_cal x 53 + 32) / 64` and `FLOOR = (AMP_cal x 32 + 32) / 64`, rounded down (`doc/datasheet.rst`, "Production calibration"). That one calibration does not hold the decision over temperature and supply: with it, the fake coil reads LIVE at 1.71 V, at 85 C on slow and fast parts and at -20 C on slow parts, because the held amplitude drifts by some 3% while the fake coil sits about 3% above the threshold at 27 C and 1.8 V. DECIDE is refused while REST or TEST is high, and any START, abort or reset clears LIVE, so a run that holds no amplitude never reads live.
 
 | port | direction | function |
 |---|---|---|
@@ -89,7 +89,7 @@ make test          # the tests: the linearity script's tests, then signoff run o
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 3c29854, on 8 cores, which took 67 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. `conversion_error` misses at ss_cold as well as at ss_hot in this run (1.007 LSB, a reading just above a code edge; `doc/design_notes.rst`, "Conversion error at ss_cold"). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle` and `reenable_swing` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 3c29854, on 8 cores, which took 67 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. `conversion_error` misses at ss_cold as well as at ss_hot in this run (1.007 LSB, a reading just above a code edge; `doc/design_notes.rst`, "Conversion error at ss_cold"). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `standby_current`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle`, `reenable_swing`, `temp_drift` and `supply_drift` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
