@@ -1085,6 +1085,26 @@ Operating points from the transient fallback
   can bring the fallback back or take it away; the sign-off run notes every bench where it
   happens.
 
+Time-outs of the whole run on a slower machine
+  A whole ``.ci/run`` of commit 2bc900a (documents only, no circuit changed since commit
+  3c29854) in a fresh clone with an empty HOME, on an 8-core AMD EPYC of family 23, model
+  1 at 2 GHz with 8 MB of L3 shared by the eight cores, failed after 154 minutes (spec
+  check 122, faults 32) on time-outs alone: all five corners of the ``main`` bench ran
+  past its 45 minutes, the three ``drift`` corners past their 20 minutes and the ``model``
+  bench at ss_cold past its 20 minutes, so the rows read from those runs gave no value,
+  and the fault ``osc_loss_half`` could not be judged because ``model_delta`` had no value
+  without the fault either. The four leaf configurations passed, and the 49 lines of the
+  results table (``doc/results.tcl``) that had values were the same, compared line by
+  line, as those of the run of commit 3c29854. The drift bench at tt alone on that machine
+  took 12.6 minutes on one thread (``signoff sim signoff/romvik.toml drift --corner tt
+  --samples 0``, the same figures as in the CI run of commit 3c29854), against the about 8
+  minutes that ``signoff/romvik.toml`` gives, and it ran past 20 minutes with the eight
+  cores loaded. On the machine of the run of commit 3c29854 the whole run took 67 minutes
+  and the main bench 28 to 32 minutes a corner, 1.4 times under its time-out, so the run
+  needs a machine about as fast as that one. Not mended: raising the time-outs would not
+  bring the whole run under CI's 120 minutes on the slower machine; a shorter main bench
+  is the likely remedy.
+
 Conversion error at ss_cold
   In the CI run of commit 3c29854 ``conversion_error`` read 1.007 LSB at ss_cold, where it
   had read 0.656 LSB in the run of commit b65960a: the live board's AMP came out 128
