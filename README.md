@@ -31,7 +31,7 @@ The sequencer runs a sweep on a rising edge of START from the CPU, so a START le
 
 An amplitude is the difference between two readings of VPEAK: one after a normal sweep and one after a sweep with REST high, in which the oscillator stays off. The holder is passive. A clamp ahead of its source follower holds the troughs of the bridge output, so the follower sees twice the bridge swing and keeps about 1.5 times the bridge's fake-to-live step. The follower's drain is supplied only while a small detector sees that swing, so with the oscillator stopped the reading is the holder's preset, which sits where a crest reading's own offset would and so cancels most of it. While DONE is high the holder is frozen: the clamp is cut off, the follower's gate is pulled low and its drain is held at VDD, so both readings droop by the holder's constant bleed alone and the droop cancels. 
 
-In decision mode (DECIDE high with START) the sequencer runs a REST sweep and converts its reading, runs a normal sweep and converts its reading, and raises DONE with AMP, the normal code less the REST code, and LIVE for `FLOOR <= AMP < TH`. Each conversion is nine bits of successive approximation, one bit a clock, against `romvik_cdac`, a binary array of 512 MIM units whose top plate is reset from VREF, a 1.40 V reference buffered from VBG. The comparator `romvik_comp` compares the top plate with the hold node through complementary source followers, so its gates are all the conversion puts on the hold node. The run takes 72 clocks. TH and FLOOR come from one decision run at production test, at 27 C and 1.8 V, with a precision resistor of 1.70 kOhm in place of the coil: `TH = (AMP_cal x 53 + 32) / 64` and `FLOOR = (AMP_cal x 32 + 32) / 64`, rounded down (`doc/datasheet.rst`, "Production calibration"). That one calibration does not hold the decision over temperature and supply: with it, the fake coil reads LIVE at 1.71 V, at 85 C on slow and fast parts and at -20 C on slow parts, because the held amplitude drifts by some 3% while the fake coil sits about 3% above the threshold at 27 C and 1.8 V. DECIDE is refused while REST or TEST is high, and any START, abort or reset clears LIVE, so a run that holds no amplitude never reads live.
+In decision mode (DECIDE high with START) the sequencer runs a REST sweep and converts its reading, runs a normal sweep and converts its reading, and raises DONE with AMP, the normal code less the REST code, and LIVE for `FLOOR <= AMP < TH`. Each conversion is nine bits of successive approximation, one bit a clock, against `romvik_cdac`, a binary array of 512 MIM units whose top plate is reset from VREF, a 1.40 V reference buffered from VBG. The comparator `romvik_comp` compares the top plate with the hold node through complementary source followers, so its gates are all the conversion puts on the hold node. The run takes 72 clocks. TH and FLOOR come from one decision run at production test, at 27 C and 1.8 V, with a precision resistor of 1.70 kOhm in place of the coil: `TH = (AMP_cal x 53 + 32) / 64` and `FLOOR = (AMP_cal x 32 + 32) / 64`, rounded down (`doc/datasheet.rst`, "Production calibration"). That one calibration does not hold the decision over temperature and supply: with it, the fake coil reads LIVE at 1.71 V, at 85 C on slow and fast parts and at -20 C on slow parts, because the held amplitude drifts by up to 3.77% over supply and 3.06% over temperature while the fake coil sits 3.2% above 53/64 of AMP_cal at tt (CI run of commit 3c29854, transistors, extracted core leaves, the rest schematic). DECIDE is refused while REST or TEST is high, and any START, abort or reset clears LIVE, so a run that holds no amplitude never reads live.
 
 | port | direction | function |
 |---|---|---|
