@@ -72,8 +72,9 @@ Xbuf_comp comp_out comp vdd 0 romvik_dbuf
 
 .control
 save v(top) v(rst) i(vmeter)
-* to t0 + 12 us
-tran 1n 42u
+* to t0 + 12 us; a 2 ns step, which also caps ngspice's own, moved the DNL at ff_cold by
+* 0.0007 LSB against 1 ns and took half the time (5 ns moved it by 0.014 LSB)
+tran 2n 42u
 
 * slots from the release of RST: the reset level half a clock before it,
 * then each code 500 ns after its rising edge, where the comparator decides

@@ -36,8 +36,10 @@ cadc vpeak 0 2p
 .control
 save v(dut_out) v(vpeak) v(xchip.vmid_ref)
 
-* resonant code: scan every code with the fake coil, 0.6 us a code
-tran 2n 15.4u
+* resonant code: scan every code with the fake coil, 0.6 us a code. The scan only picks the
+* code of the largest swing, so it takes a 5 ns step: at tt the swings moved by 1.6% or less
+* against a 2 ns step, and the readings below keep 2 ns.
+tran 5n 15.4u
 let best = -1
 let code_best = -1
 let code = 0

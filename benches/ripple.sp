@@ -36,8 +36,9 @@ cadc vpeak 0 2p
 .control
 save v(dut_out) v(vpeak) v(vdd) v(xchip.vmid_ref)
 
-* resonant code: scan every code with the air coil, 0.6 us a code
-tran 2n 15.4u
+* resonant code: scan every code with the air coil, 0.6 us a code, with a 5 ns step as in the
+* detect bench's scan; the readings below keep 2 ns, since the shifts are tens of microvolts
+tran 5n 15.4u
 let best = -1
 let code_best = -1
 let code = 0

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = os.path.join(ROOT, "model", "blocks")
@@ -67,6 +68,32 @@ def finish(name, work, process):
 
 def run(name, work, path):
     return finish(name, work, start(name, work, path))
+
+
+# The sign-off run gives each bench one core of the machine's, so the block simulations run two
+# at a time rather than all at once: five corners of this bench beside the other benches would
+# otherwise put some twenty ngspice runs on eight cores.
+AT_ONCE = 2
+
+
+def run_all(work, jobs):
+    """Run (name, deck path) jobs AT_ONCE at a time, longest first as listed; return their logs."""
+    texts, waiting, running = {}, list(jobs), []
+    while waiting or running:
+        while waiting and len(running) < AT_ONCE:
+            name, path = waiting.pop(0)
+            running.append((name, start(name, work, path)))
+        done = None
+        while done is None:
+            for entry in running:
+                if entry[1].poll() is not None:
+                    done = entry
+                    break
+            else:
+                time.sleep(0.5)
+        running.remove(done)
+        texts[done[0]] = finish(done[0], work, done[1])
+    return texts
 
 
 def rows(text, tag):
@@ -209,20 +236,18 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError("{} is not installed".format(tool))
 
-    # transistors: the channel's own three-step detect, run beside the block simulations
-    detect = start("detect", work, deck("detect", work, header, netlist,
-                                        open(os.path.join(ROOT, "benches", "detect.sp")).read()))
-
-    # blocks
-    osc = start("osc", work, deck("osc", work, header, netlist))
-    conversion = start("cdac", work, deck("cdac", work, header, netlist,
-                                          open(os.path.join(ROOT, "benches", "cdac.sp")).read()))
-    comparator = start("comp", work, deck("comp", work, header, netlist,
-                                          open(os.path.join(ROOT, "benches", "comp.sp")).read()))
-    amp_text = run("amp", work, deck("amp", work, header, netlist))
-    resistor_text = run("resistors", work, deck("resistors", work, header, netlist))
-    holder_text = run("holder", work, deck("holder", work, header, netlist))
-    finish("osc", work, osc)
+    # the blocks, and the transistors' own three-step detect, which the model is held against
+    texts = run_all(work, [
+        ("osc", deck("osc", work, header, netlist)),
+        ("detect", deck("detect", work, header, netlist,
+                        open(os.path.join(ROOT, "benches", "detect.sp")).read())),
+        ("holder", deck("holder", work, header, netlist)),
+        ("cdac", deck("cdac", work, header, netlist, open(os.path.join(ROOT, "benches", "cdac.sp")).read())),
+        ("comp", deck("comp", work, header, netlist, open(os.path.join(ROOT, "benches", "comp.sp")).read())),
+        ("amp", deck("amp", work, header, netlist)),
+        ("resistors", deck("resistors", work, header, netlist)),
+    ])
+    amp_text, resistor_text, holder_text = texts["amp"], texts["resistors"], texts["holder"]
 
     params = {}
     for name, value in rows(resistor_text, "resistors"):
@@ -235,7 +260,6 @@ def main():
         params["grid"].append((f, complex(av_re, av_im), complex(zo_re, zo_im)))
 
     # conversion range from the array's own bench and its linearity script
-    finish("cdac", work, conversion)
     result = subprocess.run(["tclsh", os.path.join(ROOT, "benches", "linearity.tcl"),
                              os.path.join(work, "readings.txt")], capture_output=True, text=True)
     array = {}
@@ -247,7 +271,7 @@ def main():
         raise BenchError("linearity: " + result.stdout + result.stderr)
 
     # comparator's offset at mid-range, from its own bench
-    offsets = [number(line.split("=")[1]) for line in finish("comp", work, comparator).splitlines()
+    offsets = [number(line.split("=")[1]) for line in texts["comp"].splitlines()
                if line.startswith("offset_070_mv = ")]
     if len(offsets) != 1:
         raise BenchError("comp printed {} offset_070_mv lines, not one".format(len(offsets)))
@@ -309,7 +333,7 @@ def main():
             array["floor_mv"] / 1000, array["lsb_mv"] / 1000, comp_offset_v))
 
     # transistors
-    detect_text = finish("detect", work, detect)
+    detect_text = texts["detect"]
     figures = {}
     for line in detect_text.splitlines():
         match = re.match(r"^(resonant_code|amp_fake_mv|amp_live_mv) = (\S+)$", line)
