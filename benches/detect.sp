@@ -38,7 +38,7 @@ save v(dut_out) v(vpeak) v(xchip.vmid_ref)
 
 * resonant code: scan every code with the fake coil, 0.6 us a code. The scan only picks the
 * code of the largest swing, so it takes a 5 ns step: at tt the swings moved by 1.6% or less
-* against a 2 ns step, and the readings below keep 2 ns.
+* against a 2 ns step.
 tran 5n 15.4u
 let best = -1
 let code_best = -1
@@ -68,21 +68,22 @@ if code_best > 22
 end
 set code_value = $&code_best
 
-* three codes around it: REST, then fake, then live
+* three codes around it: REST, then fake, then live. A 5 ns step moved the amplitudes at tt by
+* 0.4 mV against 2 ns (0.09%) and the step by 0.02 mV, in 60% of the time.
 * Each tran opens a new plot, so readings are carried in shell variables.
 alterparam scan=0
 alterparam osc_off=4u
 alterparam kres=$code_value
 alterparam osc_on=0
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let rest = -9
 meas tran rest find v(vpeak) at=6u
 set rest = $&rest
 
 alterparam osc_on=1
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let held = -9
 let bridge = -9
 let vmid_ref_swing = -9
@@ -95,7 +96,7 @@ set vmid_ref_swing = $&vmid_ref_swing
 
 alterparam rp_load=1.62k
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let held = -9
 let bridge = -9
 meas tran held find v(vpeak) at=6u

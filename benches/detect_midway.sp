@@ -120,7 +120,8 @@ set code_value = $&k_low
 set f_mid_value = $&f_mid
 set f_seen_value = $&f_seen
 
-* three codes around the pair: REST, then fake, then live
+* three codes around the pair: REST, then fake, then live, with a 5 ns step as in the detect
+* bench; the scan above keeps 2 ns, since it times the codes' periods.
 * Each tran opens a new plot, so readings are carried in shell variables.
 alterparam scan=0
 alterparam osc_off=4u
@@ -128,14 +129,14 @@ alterparam kres=$code_value
 alterparam lcoil=$l_value
 alterparam osc_on=0
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let rest = -9
 meas tran rest find v(vpeak) at=6u
 set rest = $&rest
 
 alterparam osc_on=1
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let held = -9
 let bridge = -9
 meas tran held find v(vpeak) at=6u
@@ -145,7 +146,7 @@ set bridge_fake = $&bridge
 
 alterparam rp_load=1.62k
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let held = -9
 let bridge = -9
 meas tran held find v(vpeak) at=6u

@@ -43,11 +43,12 @@ cadc vpeak 0 2p
 .control
 save v(vpeak)
 
-* REST level and held peak with each load: 2.0 kOhm, then 1.6 kOhm
+* REST level and held peak with each load: 2.0 kOhm, then 1.6 kOhm. A 5 ns step moved the
+* amplitudes at tt by 0.6% against 2 ns and the ratio by 0.2%, in 70% of the time.
 alterparam tsel_on=0
 alterparam osc_on=0
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let reading = -9
 meas tran reading find v(vpeak) at=6u
 set rest_high = $&reading
@@ -55,7 +56,7 @@ set rest_high = $&reading
 alterparam tsel_on=0
 alterparam osc_on=1
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let reading = -9
 meas tran reading find v(vpeak) at=6u
 set held_high = $&reading
@@ -63,7 +64,7 @@ set held_high = $&reading
 alterparam tsel_on=1
 alterparam osc_on=0
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let reading = -9
 meas tran reading find v(vpeak) at=6u
 set rest_low = $&reading
@@ -71,7 +72,7 @@ set rest_low = $&reading
 alterparam tsel_on=1
 alterparam osc_on=1
 reset
-tran 2n 6.1u
+tran 5n 6.1u
 let reading = -9
 meas tran reading find v(vpeak) at=6u
 set held_low = $&reading

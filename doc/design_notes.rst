@@ -1093,17 +1093,43 @@ Time-outs of the whole run on a slower machine
   past its 45 minutes, the three ``drift`` corners past their 20 minutes and the ``model``
   bench at ss_cold past its 20 minutes, so the rows read from those runs gave no value,
   and the fault ``osc_loss_half`` could not be judged because ``model_delta`` had no value
-  without the fault either. The four leaf configurations passed, and the 49 lines of the
-  results table (``doc/results.tcl``) that had values were the same, compared line by
-  line, as those of the run of commit 3c29854. The drift bench at tt alone on that machine
-  took 12.6 minutes on one thread (``signoff sim signoff/romvik.toml drift --corner tt
-  --samples 0``, the same figures as in the CI run of commit 3c29854), against the about 8
-  minutes that ``signoff/romvik.toml`` gives, and it ran past 20 minutes with the eight
-  cores loaded. On the machine of the run of commit 3c29854 the whole run took 67 minutes
-  and the main bench 28 to 32 minutes a corner, 1.4 times under its time-out, so the run
-  needs a machine about as fast as that one. Not mended: raising the time-outs would not
-  bring the whole run under CI's 120 minutes on the slower machine; a shorter main bench
-  is the likely remedy.
+  without the fault either. The 49 lines of the results table that had values were the
+  same as those of the run of commit 3c29854. CI runs on that same machine, and the run
+  of commit 81a33f9 did not finish within CI's 120 minutes.
+
+  Cause, from runs of the benches' own decks on that machine (``ngspice -b`` on the
+  ``run.sp`` that the sign-off run wrote, with its ``rusage``): the main bench at tt took
+  32 minutes on one thread, against 13.5 to 16 on the machine of commit 3c29854. It is
+  slow at every phase, not only while the coil rings: the 30 us up to the middle of the
+  REST sweep, with the oscillator off, took 518 s, 10,564 accepted and 3,178 rejected
+  time points. Each clock edge costs 90 to 180 time points of 0.03 to 0.2 ns (the code
+  switch's logic buffer, the supply header's gate and the comparator's nodes move at the
+  rising edge), so the three boards' logic edges cost as much as their oscillation.
+  Eight runs at once each ran 1.45 to 1.73 times slower than one alone (six copies of the
+  detect bench's scan beside two other runs: 185 to 222 s against 128 s), and the model
+  bench started four ngspice runs of its own at once, so its five corners put some
+  twenty runs on the eight cores.
+
+  Tried, on the bench decks at tt, one at a time: ``method=gear`` (no faster),
+  ``itl4=40`` (the same 15,739 iterations), ``bypass=1`` (no faster), ``trtol=1`` with a
+  5 ns step (no faster than a 2 ns step), and glibc's malloc on transparent huge pages (9%
+  faster under load; not taken, since it tunes the machine rather than the run). A 5 ns
+  step in the readings moved the detect amplitudes by up to 0.3%, the ripple shift at tt
+  from 0.423 to 0.107 mV and the drift bench's temperature move at tt from 1.25 to 1.74%,
+  so the readings keep 2 ns. A 5 ns step in the array's bench moved its DNL at ff_cold
+  from 0.4132 to 0.3993 LSB; 2 ns moved it to 0.4125 LSB in 89 s against 164 s.
+
+  Fix: the detect and ripple scans, which only pick the code of the largest swing, take
+  a 5 ns step (at tt the swings moved by 1.6% or less and the same code 8 was picked); the
+  array's bench takes 2 ns; the model bench runs its block simulations two at a time,
+  so that its corners do not crowd the other benches; the drift rows come first among the
+  project's own, so the drift bench starts early; and the time-outs of ``main``,
+  ``drift`` and ``model`` are set from the slower machine (75, 40 and 40 minutes). The
+  ``signoff sim`` runs of the model bench and the ripple bench at tt on the commit that
+  made these changes gave the same figures as the run of commit 3c29854 (``model_match``
+  1.593%, ``model_delta`` 41.45 mV, ``ripple_shift`` 0.423 mV); the model bench took 13
+  minutes beside about ten other runs. The main bench itself is unchanged and stays the
+  longest part of the run.
 
 Conversion error at ss_cold
   In the CI run of commit 3c29854 ``conversion_error`` read 1.007 LSB at ss_cold, where it

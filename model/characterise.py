@@ -70,17 +70,26 @@ def run(name, work, path):
     return finish(name, work, start(name, work, path))
 
 
-# The sign-off run gives each bench one core of the machine's, so the block simulations run two
-# at a time rather than all at once: five corners of this bench beside the other benches would
-# otherwise put some twenty ngspice runs on eight cores.
-AT_ONCE = 2
+def at_once():
+    """How many block simulations to run side by side: the cores that the machine's load leaves
+    free, at least one. A sign-off run gives each bench one core, so with every core busy the
+    simulations run one after another, where five corners of this bench beside the other
+    benches once put some twenty ngspice runs on eight cores; a planted-fault run gives each
+    fault one core and runs this bench's corners one after another, with most cores idle, and
+    there they all run at once. The figures do not depend on it."""
+    free = (os.cpu_count() or 1) - int(round(os.getloadavg()[0]))
+    return max(1, free)
 
 
 def run_all(work, jobs):
-    """Run (name, deck path) jobs AT_ONCE at a time, longest first as listed; return their logs."""
+    """Run (name, deck path) jobs, as many at a time as at_once() gives, longest first as listed;
+    return their logs."""
+    limit = at_once()
+    with open(os.path.join(work, "at_once.txt"), "w") as out:
+        out.write("{} block simulations at a time\n".format(limit))
     texts, waiting, running = {}, list(jobs), []
     while waiting or running:
-        while waiting and len(running) < AT_ONCE:
+        while waiting and len(running) < limit:
             name, path = waiting.pop(0)
             running.append((name, start(name, work, path)))
         done = None
