@@ -33,7 +33,7 @@ cadc vpeak 0 2p
 .control
 save v(osci) v(vmid) v(drv)
 * A 1 ns print step for the crossings and the fundamental, with ngspice's own step up to 2 ns:
-* model_match at tt read 1.567% against 1.593% with 1 ns, in about half the time (1.015% with 5 ns)
+* model_match at tt read 1.567% against 1.593% with 1 ns, and 1.015% with 5 ns
 tran 1n 25u 0 2n
 linearize v(osci) v(vmid) v(drv)
 wrdata osc_wave v(osci) v(vmid) v(drv)
