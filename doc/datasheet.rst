@@ -263,7 +263,10 @@ Electrical characteristics
 Every figure in this section comes from one whole CI run (``.ci/run``, which runs ``make
 test``) in a fresh clone of commit 3c29854, which ended in ``SIGNOFF PASS`` for the four
 leaf configurations and ``SIGNOFF OPEN`` for ``romvik``, whose failing rows all stand in
-``signoff/pending``, at the five judged corners listed under Operating conditions. A bench
+``signoff/pending``, at the five judged corners listed under Operating conditions. Later
+benches take longer steps in places, to shorten the whole run; the README gives the figures
+that moved (the array's DNL by up to 0.042 LSB, the detect amplitudes by 0.4 mV and the
+test-mode amplitudes by 0.6% at tt). A bench
 that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the
 test loads from their extracted layouts (capacitance only) and the other blocks, the
 comparator and the array among them, from the schematic with estimated wire loads; the

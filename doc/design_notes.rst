@@ -1119,17 +1119,34 @@ Time-outs of the whole run on a slower machine
   so the readings keep 2 ns. A 5 ns step in the array's bench moved its DNL at ff_cold
   from 0.4132 to 0.3993 LSB; 2 ns moved it to 0.4125 LSB in 89 s against 164 s.
 
-  Fix: the detect and ripple scans, which only pick the code of the largest swing, take
-  a 5 ns step (at tt the swings moved by 1.6% or less and the same code 8 was picked); the
-  array's bench takes 2 ns; the model bench runs its block simulations two at a time,
-  so that its corners do not crowd the other benches; the drift rows come first among the
-  project's own, so the drift bench starts early; and the time-outs of ``main``,
-  ``drift`` and ``model`` are set from the slower machine (75, 40 and 40 minutes). The
-  ``signoff sim`` runs of the model bench and the ripple bench at tt on the commit that
-  made these changes gave the same figures as the run of commit 3c29854 (``model_match``
-  1.593%, ``model_delta`` 41.45 mV, ``ripple_shift`` 0.423 mV); the model bench took 13
-  minutes beside about ten other runs. The main bench itself is unchanged and stays the
-  longest part of the run.
+  First fix (commit ba21cb3): the detect and ripple scans, which only pick the code of the
+  largest swing, take a 5 ns step (at tt the swings moved by 1.6% or less and the same code
+  8 was picked); the array's bench takes 2 ns; the model bench runs its block simulations
+  two at a time; the drift rows come first among the project's own, so the drift bench
+  starts early; and the time-outs of ``main``, ``drift`` and ``model`` are set from the
+  slower machine (75, 40 and 40 minutes). A whole ``.ci/run`` of commit ba21cb3 in a fresh
+  clone on the slower machine ended in ``SIGNOFF OPEN`` with the same open rows, but took
+  about 135 minutes: the spec check 5,624 s (94 minutes), the fault check about 40. Its
+  figures equal those of the run of commit 3c29854 but for the array (the 2 ns step moved
+  its DNL by 0.001 to 0.005 LSB, and by 0.042 LSB at ff_hot, 0.093 to 0.051 LSB) and
+  ``live_amp_sigma`` (0.031 against 0.032). Read from its bench folders: the spec check
+  kept all eight cores busy but for its last 8 minutes; the main bench took 239 of its 721
+  bench-minutes, 48 minutes a corner under the load; and the fault check was long because
+  the sign-off tool gives each of the five faults one core, so under ``osc_loss_half`` the
+  model bench's five corners ran one after another, about 7 minutes each.
+
+  Second fix (commit e8586f7): the model bench runs its block simulations on the cores
+  that the machine's load leaves free, one at a time while the spec check fills the cores
+  and all at once in the fault check; its oscillator block lets ngspice's step reach 2 ns
+  with a 1 ns print step (``model_match`` at tt 1.567% against 1.593%; 5 ns gave 1.015% and
+  was not taken); the detect, detect_midway and testmode readings take a 5 ns step; and the
+  re-enable rows come early, so that bench does not run last. ``signoff sim`` on that
+  commit gave, at tt, the detect step 43.685 mV (43.709 with 2 ns) with amplitudes 0.4 mV
+  lower, the testmode ratio 1.2352 (1.2377), the detect_midway step 43.642 mV (43.646) and
+  ``model_delta`` 41.39 mV (41.45), and at ss_hot the detect step 38.794 mV (38.774). A
+  whole run of commit e8586f7 was started on the slower machine but had not finished when
+  this note was written, so its time is not known. The main bench is unchanged and stays
+  the largest part of the run, and the run stays well over the 30 minutes aimed at.
 
 Conversion error at ss_cold
   In the CI run of commit 3c29854 ``conversion_error`` read 1.007 LSB at ss_cold, where it

@@ -85,11 +85,11 @@ make plots         # datasheet plots, in a virtual environment under build/ that
 make test          # the tests: the linearity script's tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself and about 30 minutes in CI. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit 3c29854 took 67 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, 28 to 32 minutes each while they share the cores, are its longest part, and the spec check took 51 minutes and the faults 16. On a slower 8-core machine (an AMD EPYC of family 23 at 2 GHz) the same run of commit 2bc900a ran the main, drift and model benches past their time-outs and failed after 154 minutes (`doc/design_notes.rst`, "Time-outs of the whole run on a slower machine"). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself on the machine of the run of commit 3c29854, and 32 minutes on the slower 8-core machine that CI now runs on (an AMD EPYC of family 23 at 2 GHz), where it took 48 minutes a corner in a whole run. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit 3c29854 took 67 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, 28 to 32 minutes each while they share the cores, are its longest part, and the spec check took 51 minutes and the faults 16. On the slower machine the same run of commit 2bc900a ran the main, drift and model benches past their time-outs and failed after 154 minutes. After shorter scans, a 2 ns step in the array's bench and time-outs set from that machine, a whole run of commit ba21cb3 there took about 135 minutes (spec check 94, faults about 40), still over CI's 120; commit e8586f7 then shortened the model bench's corners in the fault check and the detect, detect_midway and testmode benches, and its whole run had not finished when this was written, so its time is not known (`doc/design_notes.rst`, "Time-outs of the whole run on a slower machine"). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 3c29854, on 8 cores, which took 67 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. `conversion_error` misses at ss_cold as well as at ss_hot in this run (1.007 LSB, a reading just above a code edge; `doc/design_notes.rst`, "Conversion error at ss_cold"). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `standby_current`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle`, `reenable_swing`, `temp_drift` and `supply_drift` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone of commit 3c29854, on 8 cores, which took 67 minutes and ended in `SIGNOFF PASS` for the four leaf configurations and `SIGNOFF OPEN` for `romvik`, whose failing rows all stand in `signoff/pending`. A whole run of commit ba21cb3 gave the same figures but for the array, whose bench then took a 2 ns step (`cdac_dnl` 0.281, 0.316, 0.051, 0.229 and 0.412 LSB, its samples 0.322, `cdac_inl` 0.142, 0.159, 0.067, 0.123 and 0.207, its samples 0.164, `cdac_floor` 26.44 mV at ff_hot), and `live_amp_sigma` (0.031); the detect, detect_midway, testmode and model benches changed after it, and `signoff sim` of commit e8586f7 at tt reads a detect step of 43.685 mV, a test ratio of 1.2352, a midway step of 43.642 mV, `model_match` 1.567% and `model_delta` 41.39 mV, and at ss_hot a detect step of 38.794 mV. `conversion_error` misses at ss_cold as well as at ss_hot in this run (1.007 LSB, a reading just above a code edge; `doc/design_notes.rst`, "Conversion error at ss_cold"). A bench that holds the core simulates the bridge amplifier, Rref and Rd, the peak holder and the test loads from their extracted layouts (Magic, capacitance only; wire resistance is not extracted), and the supply switch, the bias, the reference, the VDD/2 buffer, the oscillator, the Rref driver, the comparator, the array and the logic buffers from the schematic with estimated wire loads. The sign-off tool labels a bench with any undrawn cell "schematic"; the source column says which leaves were extracted, read from each bench's netlist. The `model` rows are the real-number model, whose parameters come from block simulations at the same corner; the `seq` rows are logic simulation, and the `flow` rows the routed layout. The table is written by `tclsh doc/results.tcl build/signoff/romvik/spec/values.csv md`. The limits of `air_swing_margin`, `midway_delta`, `fake_live_delta_samples`, `bias_en_high`, `bias_dip`, `holder_efficiency`, `rest_window_drift`, `model_delta`, `standby_current`, `enable_peak_current`, the `ref`, `comp` and `cdac` rows, `conversion_error`, `decision_fake`, `decision_live`, `rest_level`, `reenable_settle`, `reenable_swing`, `temp_drift` and `supply_drift` are the project's own; all others are the specification's. Supply current and `sweep_delta_typical` are bounded at tt only, the logic and flow rows are judged once, the mismatch rows are judged over ten fixed-seed samples at tt, and the drift rows at tt, ss_cold and ff_hot, because the drift bench sets its own temperatures and supplies.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status | source |
 |---|---|---|---|---|---|---|---|---|---|
