@@ -1125,8 +1125,9 @@ Time-outs of the whole run on a slower machine
   two at a time; the drift rows come first among the project's own, so the drift bench
   starts early; and the time-outs of ``main``, ``drift`` and ``model`` are set from the
   slower machine (75, 40 and 40 minutes). A whole ``.ci/run`` of commit ba21cb3 in a fresh
-  clone on the slower machine ended in ``SIGNOFF OPEN`` with the same open rows, but took
-  about 135 minutes: the spec check 5,624 s (94 minutes), the fault check about 40. Its
+  clone on the slower machine ended in ``SIGNOFF OPEN`` with the same open rows and caught all five faults, but took
+  137 minutes: the spec check 5,624 s (94 minutes) and the fault check 2,560 s (43 minutes,
+  its last 12 beside the start of another whole run). Its
   figures equal those of the run of commit 3c29854 but for the array (the 2 ns step moved
   its DNL by 0.001 to 0.005 LSB, and by 0.042 LSB at ff_hot, 0.093 to 0.051 LSB) and
   ``live_amp_sigma`` (0.031 against 0.032). Read from its bench folders: the spec check

@@ -85,7 +85,7 @@ make plots         # datasheet plots, in a virtual environment under build/ that
 make test          # the tests: the linearity script's tests, then signoff run on every configuration in signoff/, whole
 ```
 
-`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself on the machine of the run of commit 3c29854, and 32 minutes on the slower 8-core machine that CI now runs on (an AMD EPYC of family 23 at 2 GHz), where it took 48 minutes a corner in a whole run. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit 3c29854 took 67 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, 28 to 32 minutes each while they share the cores, are its longest part, and the spec check took 51 minutes and the faults 16. On the slower machine the same run of commit 2bc900a ran the main, drift and model benches past their time-outs and failed after 154 minutes. After shorter scans, a 2 ns step in the array's bench and time-outs set from that machine, a whole run of commit ba21cb3 there took about 135 minutes (spec check 94, faults about 40), still over CI's 120; commit e8586f7 then shortened the model bench's corners in the fault check and the detect, detect_midway and testmode benches, and its whole run had not finished when this was written, so its time is not known (`doc/design_notes.rst`, "Time-outs of the whole run on a slower machine"). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
+`make sweep` prints `amp_air_mv` from the `sweep_air` bench and `amp_fake_mv`, `amp_live_mv` and `delta_mv` from the `main` bench. It runs the two benches side by side, one core each; the main bench, with three boards in decision mode, takes about 16 minutes a corner on one thread with a core to itself on the machine of the run of commit 3c29854, and 32 minutes on the slower 8-core machine that CI now runs on (an AMD EPYC of family 23 at 2 GHz), where it took 48 minutes a corner in a whole run. `make test` runs each drawn leaf's own configuration (DRC, LVS, extraction and its row), then every bench of the channel at the five corners (tt, ss_cold, ff_hot, ss_hot, ff_cold) with the model bench among them, the sequencer's bench and reset test and its flow once, the mismatch samples and the planted faults. A whole `.ci/run` in a fresh clone of commit 3c29854 took 67 minutes on 8 cores, whose figures are those of the table below; the main bench's five corners, 28 to 32 minutes each while they share the cores, are its longest part, and the spec check took 51 minutes and the faults 16. On the slower machine the same run of commit 2bc900a ran the main, drift and model benches past their time-outs and failed after 154 minutes. After shorter scans, a 2 ns step in the array's bench and time-outs set from that machine, a whole run of commit ba21cb3 there ended in `SIGNOFF OPEN` after 137 minutes (spec check 94, faults 43), still over CI's 120; commit e8586f7 then shortened the model bench's corners in the fault check and the detect, detect_midway and testmode benches, and its whole run had not finished when this was written, so its time is not known (`doc/design_notes.rst`, "Time-outs of the whole run on a slower machine"). CI runs `.ci/run`, which builds the sequencer for co-simulation, draws the leaves and then runs `make test`.
 
 ## Results
 
