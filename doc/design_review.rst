@@ -354,10 +354,10 @@ of the plan's repairs and its regulated rail (K1 to K5) follow in the same table
      - The decision runs inside the main bench; every bench is timed before the 30-minute
        aim is relied on.
      - The CI run's time, in the README. The decision sequence is main's only sequence; main
-       runs on KLU with a 10 ns step. The four core leaves are simulated as extracted. Every
-       bench was timed on the slower machine that CI runs on, and the whole run is still over
-       the 30-minute aim (``doc/design_notes.rst``, "Time-outs of the whole run on a slower
-       machine").
+       runs on KLU with a 10 ns step. The four core leaves are simulated as extracted. The
+       benches' times were read from a whole run on the slower machine that CI runs on, and
+       the whole run is still over the 30-minute aim (``doc/design_notes.rst``, "Time-outs
+       of the whole run on a slower machine").
    * - J1
      - EN's rise drew 36 to 47 mA for about a nanosecond, because the header's gate fell in
        2 ns and VDDA's 50 pC charged at once.
